@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from muxlet import lef, template
+from muxlet import lef, structures, template
 from muxlet.cells import all_modules
 
 
@@ -17,6 +17,8 @@ def draw(build):
         drawing.write_gds(build / "gds" / f"{cell.NAME}.gds")
         (build / "lef" / f"{cell.NAME}.lef").write_text(lef.library(drawing, cell.CLASS, list(cell.PINS)))
         print(f"drew {cell.NAME}")
+    structures.write(build)
+    print(f"drew {structures.ROWS}")
 
 
 def main():

@@ -17,9 +17,16 @@ PSD = (14, 0)
 NWELL = (31, 0)
 PR_BOUNDARY = (189, 4)
 
+SUPPLIES = ("VDD", "VSS")
+
 
 def nm(value):
     return int(round(value * 1000))
+
+
+def on_grid(value):
+    """value in nm, rounded up to the 5 nm drawing grid"""
+    return -(-value // 5) * 5
 
 
 def to_um(value):
@@ -133,10 +140,19 @@ class Drawing:
         return Rect(x0, start, x0 + size, start + span)
 
     def diffusion_contacts(self, net, x0, active):
-        """A contact column on an active strip, covered by Metal1 of net."""
+        """A contact column on an active strip, covered by Metal1 of net.
+
+        Signal Metal1 stays between the template's signal limits, so a column on a
+        full-height active is shortened rather than brought within M1.b of a rail.
+        """
         inset = nm(rule("active_enclose_contact"))
-        extent = self.contact_column(x0, active.y0 + inset, active.y1 - inset)
-        return self.wire(net, extent.grown(0, nm(rule("metal1_endcap_contact"))))
+        endcap = nm(rule("metal1_endcap_contact"))
+        y0, y1 = active.y0 + inset, active.y1 - inset
+        if net not in SUPPLIES:
+            y0 = max(y0, nm(tp.SIGNAL_METAL1_BOTTOM) + endcap)
+            y1 = min(y1, nm(tp.SIGNAL_METAL1_TOP) - endcap)
+        extent = self.contact_column(x0, y0, y1)
+        return self.wire(net, extent.grown(0, endcap))
 
     def gate_contact(self, net, x_centre, y_centre):
         """A poly pad with one contact; returns the pad."""

@@ -23,6 +23,8 @@ def load_deck(path):
         data = json.loads(path.read_text())
     except FileNotFoundError:
         raise DeckError(f"{path}: no such file")
+    except OSError as error:
+        raise DeckError(f"{path}: cannot be read ({error})")
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise DeckError(f"{path}: not JSON ({error})")
     rules = data.get("drc_rules") if isinstance(data, dict) else None

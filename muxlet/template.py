@@ -37,6 +37,10 @@ PMOS_ACTIVE_TOP = um(ROW_HEIGHT - max(rule("nwell_enclose_pactive"), rule("psd_e
 GATE_CONTACT_BOTTOM = um(NMOS_ACTIVE_TOP + rule("poly_contact_space_active"))
 GATE_CONTACT_TOP = um(PMOS_ACTIVE_BOTTOM - rule("poly_contact_space_active"))
 
+# signal Metal1 keeps M1.b to the rails
+SIGNAL_METAL1_BOTTOM = um(RAIL_WIDTH / 2 + rule("metal1_space"))
+SIGNAL_METAL1_TOP = um(ROW_HEIGHT - SIGNAL_METAL1_BOTTOM)
+
 ACTIVE_MARGIN = um(rule("active_space") / 2)
 # mu_tap has no pSD beside its NWell tie, so a P+ active keeps pSD.c to the cell edge
 PACTIVE_MARGIN = um(max(ACTIVE_MARGIN, rule("psd_enclose_pactive_nwell")))
@@ -86,6 +90,8 @@ TABLE = [
     ("PMOS active top", PMOS_ACTIVE_TOP, "row height less the larger of NW.c and pSD.i"),
     ("gate contact band bottom", GATE_CONTACT_BOTTOM, "NMOS active top plus Cnt.e"),
     ("gate contact band top", GATE_CONTACT_TOP, "PMOS active bottom less Cnt.e"),
+    ("lowest signal Metal1", SIGNAL_METAL1_BOTTOM, "half the rail plus M1.b"),
+    ("highest signal Metal1", SIGNAL_METAL1_TOP, "row height less half the rail and M1.b"),
     ("N+ active side margin", ACTIVE_MARGIN, "half of Act.b"),
     ("P+ active side margin", PACTIVE_MARGIN, "pSD.c to the edge of a tap, which has no pSD there"),
     ("GatPoly side margin", POLY_MARGIN, "half of Gat.b"),

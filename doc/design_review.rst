@@ -1,0 +1,174 @@
+Design review
+=============
+
+This note lists every finding of the plan's design review (R1 to R10) and every case of a second
+review of the plan (S1 to S3), each with the test or run that holds its fix. A test whose part is not
+built yet is owed by the issue that builds that part, and the row names the part. The second review's
+cases were found by reading the plan and the specification, with no simulation, so their figures are
+hand estimates. Anything not met or not built yet stands in ``signoff/pending``.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 31 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With the latch devices first listed, the storage loop either ran through the Q pin, so setup
+       moved by over 1 ns across the load range, or held one inversion and left Q mid-rail when G
+       fell.
+     - high
+     - The loop runs from X through the forward inverter to Y and back through the feedback
+       inverter and feedback gate. Q has its own inverter outside the loop, and G passes through two
+       inverters (16 devices).
+     - signoff ``logic`` and ``arcs`` on ``mu_dlhq_1`` at both corners, and a characterisation test
+       that holds setup at 1 fF and at 0.3 pF on Q within 5 % of each other. Owed by the latch and
+       the latch characterisation.
+   * - R2
+     - The restorer limit was found with D on an ideal ground. Behind a real output stage in series
+       with the pass NMOS the limit falls from about 1.45 um to about 0.95 um, so a restorer chosen
+       inside the ideal limit reads a 0 as 1.
+     - high
+     - The sweep and ``switch_margin_mv`` put ``mu_inv_1``'s output stage in series with the pass
+       NMOS. The limit is taken at ss and sf, the restorer is at most 0.7 of it, and the datasheet
+       states the weakest driver allowed.
+     - Spec row ``restorer_switches`` at both CI corners, at -40 C and 125 C, and at sf in
+       ``signoff/rdbit_corners.toml``. The ``rdbit_wide_restorer`` fault must fail it. Owed by the
+       rdbit restorer study.
+   * - R3
+     - A 1 passed by the NMOS stops near 0.5 V at 1.08 V, below the switching point of a balanced
+       receiving inverter, so the restorer never turns on. The cold and sf cases are worse than the
+       slow corner at 125 C.
+     - high
+     - The receiving inverter is skewed to about 0.35 V at the slow corner, and
+       ``pass_high_margin_mv`` is held above zero.
+     - Spec row ``restorer_pass_high`` at both CI corners and both temperatures, and the sf and fs
+       runs of ``signoff/rdbit_corners.toml``. Owed by the rdbit restorer study.
+   * - R4
+     - The build rewrote ``lef/`` in place before signoff, so a hand edit in a committed LEF was
+       compared with itself and could not fail.
+     - medium
+     - Every step writes under ``build/``, and signoff and the block read from there. Only
+       ``make views`` copies built views over the committed ones, and CI never runs it.
+     - signoff ``rebuilt``, which runs now with ``[[rebuilt]]`` pairs for ``lef/*.lef`` (built from
+       ``build/lef/``) and ``doc/template.md`` (from ``build/doc/template.md``). The ``lib/`` and
+       ``verilog/`` pairs come with the characteriser and the Verilog models, and the
+       ``doc/datasheets/`` pair with the datasheet writer.
+   * - R5
+     - A narrowed D2 PMOS gave one spread figure that named no input, and nothing held D0, D1 and
+       D3. The light load is thin as well (the kit's own mux4 spreads 6.8 % at 1 fF).
+     - medium
+     - The bench prints ``d0_shift_pct`` to ``d3_shift_pct``, each input against the mean of the
+       other three, and each is held to 5 %. Our own command finds D0, D1 and D3 at their clean
+       values under the fault. The cell is drawn symmetric for the lightest load.
+     - Spec rows ``mux4_d0_shift`` to ``mux4_d3_shift`` and the ``mux4_narrow_d2_pmos`` fault. Owed
+       by the mux4 bench.
+   * - R6
+     - A push-out of G-to-Q at the closing edge can be negative and is not monotone, and a late D
+       gives no Q edge, which stopped the build.
+     - medium
+     - Setup allows D-to-Q, timed from the D edge, at most 10 % longer than with D well ahead. Hold
+       keeps a held Q within 10 % of VDD. A probe that does not capture is a search outcome, and
+       only a simulator error stops the build.
+     - The search run on the kit's ``sg13g2_dlhq_1`` against the kit's Liberty, and signoff
+       ``arcs`` on ``mu_dlhq_1`` at the constraint and 30 % short of it. Owed by the latch
+       characterisation.
+   * - R7
+     - A PMOS active top at 3.06 um left 0.30 um of NWell enclosure at a VDD edge that faces
+       outward, short of NW.c (0.31 um). Flipped rows hide it.
+     - medium
+     - The PMOS active top is 3.05 um, computed in ``muxlet/template.py`` as the row height less
+       the larger of NW.c and pSD.i.
+     - ``tests/test_template.py`` (each template limit equals the rule that binds it) and signoff
+       ``drc`` on every cell. Both run now on ``mu_inv_1``, ``mu_tap`` and ``mu_fill_1``.
+   * - R8
+     - ``tapcell -distance 30`` sets taps 60 um apart in a row, so a PMOS in a top row facing
+       outward could sit about 29.5 um from an NWell tie, past LU.a (20 um). A placement test of
+       our own would also have repeated LU.a and LU.b.
+     - medium
+     - The tap rule is ``tapcell -distance 15`` with ``mu_tap`` as tap and as endcap at both ends
+       of every row. ``TAP_DISTANCE`` in ``muxlet/template.py`` sets it, and ``template.check()``
+       holds it plus half a tap inside LU.a. We write no LU check.
+     - ``template.check()`` runs now. The placement itself is held by signoff ``routed``, whose DRC
+       runs LU.a and LU.b, once the register file block exists.
+   * - R9
+     - The block netlist never used ``mu_inv_1``, so ``routed`` fails for the missing cell. An
+       inverting driver on an active-high enable would also open the 15 other words during every
+       write.
+     - low
+     - A role table places every core cell. ``mu_inv_1`` makes the active-low word enable and
+       ``mu_inv_4`` inverts it onto G.
+     - signoff ``routed``, and the gate-level run that writes one word and reads the other 15 back
+       unchanged. Owed by the register file block.
+   * - R10
+     - A pSD band over the full cell width would turn ``mu_tap``'s N+ NWell tie into P+.
+     - low
+     - ``mu_tap`` draws no pSD band over its NWell tie, and its substrate tie has its own pSD patch.
+       Note that ``mu_tap`` draws a pSD strip along its VDD edge, because without it the pSD of
+       abutting rows met corner to corner at a tap (pSD.a and pSD.b in signoff's abutment rows).
+       P+ active keeps pSD.c (0.18 um) from a cell's side edge, because the tap has no pSD beside
+       its NWell tie.
+     - signoff ``lvs``, ``drc`` and ``abutment`` on ``mu_tap``, which pass now.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 28 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule the part must keep
+     - Where tested
+   * - S1
+     - A normal read starts with an address change over stored words. Each read cell takes S
+       straight to one pass gate and through its S inverter to the other, so one side starts about
+       one inverter delay (20 to 40 ps) late in a read of a few hundred ps. The mux4 rows hold the
+       selects still, and Liberty keeps only the slowest side state of a select arc, so neither
+       sees the skew. In the
+       transmission-gate cells each gate gets one early and one late polarity, so there the skew
+       follows the data value and the select edge rather than the input alone.
+     - high
+     - Every read cell (``mu_mux2_1``, ``mu_mux4_1``, ``mu_rdbit_1``) makes its true and complement
+       selects inside the cell with matched delays, for example from a select buffer of two
+       inverters beside the single inverter or from one balanced pair. Select arcs are
+       characterised per side state, not only the slowest.
+     - The read cells and their characterisation for the per-side-state select arcs. A read bench
+       with the register file block times RA-to-output for all 16 words and both data values, and
+       holds the spread to 5 %.
+   * - S2
+     - The routed spread of the 16 read delays has no limit, and OpenROAD places the 128 latches
+       and 32 mux4 cells freely. In a block about 90 um wide, an 80 um latch-to-mux4 net against a
+       10 um one adds 14 fF at 0.2 fF/um, and 0.69 x 3 kohm x 14 fF is 29 ps, 7 % of a 400 ps read.
+       Every mux4 row times a lone cell and passes. Note that a latch-to-mux4 net lies on the
+       latch-launched paths that OpenSTA reports but not on a read started by RA, where the latch
+       outputs have settled. There the select nets and the nets after the mux4 vary in the same way.
+     - high
+     - The register file places the latches and read cells of each bit from a script, in a regular
+       array with matched nets.
+     - A project test with the register file block holds the routed spread of the 16 read delays of
+       each bit to 5 %, on the latch-launched paths and on reads started by RA.
+   * - S3
+     - The D arcs of ``mu_rdbit_1`` come from an ideal ramp. With the restorer as a constant current
+       at 0.7 of its limit, a 0.35 V threshold and VDD at 1.08 V, the pass node behind a real driver
+       (driver and pass NMOS each R) heads for 0.24 V and crosses after about 4.1 RC. From an ideal
+       source it heads for 0.12 V and crosses after 1.4 RC, and the driver's own 0.7 RC into the pin
+       capacitance makes a Liberty sum of 2.1 RC. A pin capacitance cannot carry the restorer's
+       current, and signoff ``arcs`` passes because it uses the same ramp. The sum is half the true
+       figure for the pass node only, since the receiving and output inverters add the same delay to
+       both.
+     - medium
+     - ``mu_rdbit_1`` is simulated behind its weakest allowed driver (``mu_inv_1``'s output stage)
+       and compared with the Liberty sum for the pair. The difference is a delay margin in the
+       block's timing and in the datasheet.
+     - The rdbit restorer study, on the extracted cell with the driver in place, and the
+       characterisation of ``mu_rdbit_1``. The margin is carried by the register file block's timing
+       and the ``mu_rdbit_1`` datasheet.

@@ -1,0 +1,4 @@
+* garbled: a continuation line before any card
++ w=1.00u
+.SUBCKT mu_fill_1 VDD VSS
+.ENDS

@@ -1,0 +1,8 @@
+* mu_inv_1 with A and Y swapped in the port list
+
+.SUBCKT mu_inv_1 Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=640n l=130n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos
++ w=1.00u l=0.13u
+.ENDS mu_inv_1
