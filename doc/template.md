@@ -18,6 +18,8 @@ at the cell's bottom left corner (the VSS edge).
 | PMOS active top | 3.050 | row height less the larger of NW.c and pSD.i |
 | gate contact band bottom | 1.430 | NMOS active top plus Cnt.e |
 | gate contact band top | 1.770 | PMOS active bottom less Cnt.e |
+| lowest signal Metal1 | 0.330 | half the rail plus M1.b |
+| highest signal Metal1 | 3.030 | row height less half the rail and M1.b |
 | N+ active side margin | 0.105 | half of Act.b |
 | P+ active side margin | 0.180 | pSD.c to the edge of a tap, which has no pSD there |
 | GatPoly side margin | 0.090 | half of Gat.b |
