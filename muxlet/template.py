@@ -9,8 +9,9 @@ METAL1_PITCH = 0.42
 METAL2_PITCH = 0.48
 ROW_TRACKS = 8
 
-# The NWell edge splits the row so that the PMOS row is about 1.15 times as
-# tall as the NMOS row; every device limit below follows from it.
+# The NWell edge splits the row so that an inverter of full-height devices
+# switches near mid-rail (benches/template_vm.sp); every device limit below
+# follows from it.
 NWELL_BOTTOM = 1.60
 
 TAP_DISTANCE = 15.0  # tapcell -distance, so taps stand 30 um apart in a row
@@ -28,7 +29,7 @@ METAL2_OFFSET = um(METAL2_PITCH / 2)
 RAIL_WIDTH = um(min(2 * (METAL1_PITCH - rule("metal1_width") / 2 - rule("metal1_space")),
                     rule("metal1_wide_width")))
 
-# the substrate tie's pSD of a tap may reach the VSS edge
+# pSD.j from the VSS edge, so a substrate tie's pSD may reach it
 NMOS_ACTIVE_BOTTOM = rule("psd_space_ngate")
 NMOS_ACTIVE_TOP = um(NWELL_BOTTOM - max(rule("nwell_space_nactive"), rule("psd_space_ngate")))
 PMOS_ACTIVE_BOTTOM = um(NWELL_BOTTOM + max(rule("nwell_enclose_pactive"), rule("psd_enclose_pgate")))
@@ -83,8 +84,8 @@ TABLE = [
     ("rail width", RAIL_WIDTH, "M1.a and M1.b to the first inner track, at most the M1.e width"),
     ("Metal1 tracks", "y = 0.42 k, k = 1 to 7", "rails sit on k = 0 and 8"),
     ("Metal2 tracks", f"x = {METAL2_OFFSET} + {METAL2_PITCH} k", "site centres"),
-    ("NWell and pSD bottom edge", NWELL_BOTTOM, "chosen, to the top edge at full cell width"),
-    ("NMOS active bottom", NMOS_ACTIVE_BOTTOM, "pSD.j to a tap's substrate pSD at the VSS edge"),
+    ("NWell and pSD bottom edge", NWELL_BOTTOM, "chosen for a full-height inverter near mid-rail, to the top edge at full cell width"),
+    ("NMOS active bottom", NMOS_ACTIVE_BOTTOM, "pSD.j, so that a substrate tie's pSD may reach the VSS edge"),
     ("NMOS active top", NMOS_ACTIVE_TOP, "NWell edge less the larger of NW.d and pSD.j"),
     ("PMOS active bottom", PMOS_ACTIVE_BOTTOM, "NWell edge plus the larger of NW.c and pSD.i"),
     ("PMOS active top", PMOS_ACTIVE_TOP, "row height less the larger of NW.c and pSD.i"),

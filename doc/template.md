@@ -11,8 +11,8 @@ at the cell's bottom left corner (the VSS edge).
 | rail width | 0.300 | M1.a and M1.b to the first inner track, at most the M1.e width |
 | Metal1 tracks | y = 0.42 k, k = 1 to 7 | rails sit on k = 0 and 8 |
 | Metal2 tracks | x = 0.24 + 0.48 k | site centres |
-| NWell and pSD bottom edge | 1.600 | chosen, to the top edge at full cell width |
-| NMOS active bottom | 0.300 | pSD.j to a tap's substrate pSD at the VSS edge |
+| NWell and pSD bottom edge | 1.600 | chosen for a full-height inverter near mid-rail, to the top edge at full cell width |
+| NMOS active bottom | 0.300 | pSD.j, so that a substrate tie's pSD may reach the VSS edge |
 | NMOS active top | 1.290 | NWell edge less the larger of NW.d and pSD.j |
 | PMOS active bottom | 1.910 | NWell edge plus the larger of NW.c and pSD.i |
 | PMOS active top | 3.050 | row height less the larger of NW.c and pSD.i |
