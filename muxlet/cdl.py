@@ -2,6 +2,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from muxlet.cells import Device
+
 DIRECTIONS = {"INPUT": "I", "OUTPUT": "O", "INOUT": "B"}
 UNITS = {"u": 1.0, "n": 1e-3}  # to um
 SIZE = re.compile(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([a-z]*)", re.IGNORECASE)
@@ -13,16 +15,8 @@ class CdlError(Exception):
     pass
 
 
-@dataclass
-class Transistor:
-    name: str
-    model: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    w: float  # um
-    l: float  # um
+@dataclass(frozen=True)
+class Transistor(Device):
     m: int = 1
     ng: int = 1
 
