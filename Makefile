@@ -1,0 +1,53 @@
+PYTHON      ?= python3
+VENV        = .venv
+BUILD       = build
+KLAYOUT     ?= klayout
+SIGNOFF     ?= signoff
+
+CELLS       = $(filter-out __init__,$(basename $(notdir $(wildcard muxlet/cells/*.py))))
+SOURCES     = $(filter-out muxlet/png.py,$(wildcard rules/*.py muxlet/*.py muxlet/cells/*.py))
+PICTURES    = $(CELLS:%=$(BUILD)/png/%.png)
+
+# the pins are read from pyproject.toml, so they are written down once
+PINS        = $(shell $(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
+
+.PHONY: all venv check views clean pdk
+
+all: venv $(BUILD)/draw.stamp $(PICTURES)
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/stamp
+
+$(VENV)/stamp: pyproject.toml
+	@$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info[:2] == (3, 11) else "$(PYTHON) is Python %d.%d, Muxlet needs 3.11" % sys.version_info[:2])'
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet $(PINS)
+	touch $@
+
+# LAYOUT, LEF AND TEMPLATE TABLE
+$(BUILD)/draw.stamp: $(VENV)/stamp $(SOURCES) | pdk
+	$(VENV)/bin/python -m muxlet draw --build $(BUILD)
+	touch $@
+
+# LAYOUT PICTURES
+$(BUILD)/png/%.png: $(BUILD)/draw.stamp muxlet/png.py | pdk
+	$(KLAYOUT) -zz -rd gds=$(BUILD)/gds/$*.gds -rd png=$@ -r muxlet/png.py
+
+pdk:
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "no ihp-sg13g2 kit under PDK_ROOT ($$PDK_ROOT)" >&2; exit 1; }
+
+# TESTS AND SIGN-OFF
+check: all
+	$(VENV)/bin/python -m pytest -q
+	$(SIGNOFF) lock
+	$(SIGNOFF) run signoff/muxlet.toml
+	$(SIGNOFF) run signoff/template.toml
+
+# COMMITTED VIEWS
+views: $(BUILD)/draw.stamp
+	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/doc/template.md doc/
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,46 @@
+# Muxlet
+
+Muxlet is a small pass-gate standard-cell library for the IHP SG13G2 kit, together with the Python generator that draws it. It is meant for library designers and register-file designers who need matched read paths in latch arrays. The cells sit on our own 3.36 um rows (site `mu_site`, 0.48 x 3.36 um), which fit a bit pitch better than the kit's 3.78 um cells.
+
+Every cell is drawn from one table of kit rules, every output is restored by an inverter, and each pass input of a multiplexer is measured on its own, so the spread between read paths shows in the figures instead of being hidden by a rail-driven output.
+
+## Set-up
+
+```
+make          # builds the library under build/
+make check    # builds, then runs the tests and the sign-off
+```
+
+`make` creates `.venv` with the pinned Python packages, draws every cell (`build/gds/`, `build/lef/`, `build/doc/template.md`) and writes a layout picture of each cell to `build/png/`. `make views` copies the built LEF and the template table over the committed copies in `lef/` and `doc/`. `make clean` removes `build/`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Python 3.11 | the generator and the tests |
+| gdstk 1.0.2, numpy 2.4.6 | drawing the layout |
+| pytest 9.2.0 | our own tests |
+| KLayout | layout pictures, and DRC with the kit's deck |
+| Magic, Netgen | extraction and LVS |
+| ngspice | simulation of the extracted cells |
+| `signoff` | the sign-off |
+
+The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, and `make` stops if `PDK_ROOT` is not set. Every Python package above is served by PyPI at its pinned version, and the pins are kept in `pyproject.toml` only.
+
+## Sign-off
+
+`make check` ends with two sign-off runs, `signoff run signoff/muxlet.toml` for the library and `signoff run signoff/template.toml` for the template's test structures. The last line of each run is its verdict. Only `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending` with its reason, so the run exits 0 while work is still open. `SIGNOFF FAIL` is a failure that no row of the pending list explains.
+
+## Repository
+
+```
+rules/sg13g2.py     kit rule values, each with the rule it comes from
+muxlet/             template, drawing primitives, cells/, LEF writer, layout pictures
+cells/              hand-written CDL of every cell
+lef/                committed LEF, copied from build/lef/ by make views
+benches/            SPICE benches of the studies
+signoff/            sign-off configuration, its locked limits and the pending list
+tests/              our own tests, cases/ (our inputs) and fixtures/ (files from elsewhere)
+doc/                template table, design review and CI budget
+.ci/run             the CI script, which runs make check and prints the pending list
+```
