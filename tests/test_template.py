@@ -38,6 +38,12 @@ def test_row_and_rails(kit):
     assert same(tp.RAIL_WIDTH, min(2 * (0.42 - kit("M1.a") / 2 - kit("M1.b")), kit("M1.e_w")))
 
 
+def test_signal_metal_limits(kit):
+    assert same(tp.SIGNAL_METAL1_BOTTOM, tp.RAIL_WIDTH / 2 + kit("M1.b"))
+    assert same(tp.SIGNAL_METAL1_TOP, tp.ROW_HEIGHT - tp.RAIL_WIDTH / 2 - kit("M1.b"))
+    assert tp.SIGNAL_METAL1_BOTTOM <= tp.metal1_tracks()[0] - kit("M1.a") / 2
+
+
 # DEVICE ROWS
 def test_active_rows(kit):
     assert same(tp.NMOS_ACTIVE_BOTTOM, kit("pSD.j"))

@@ -25,12 +25,17 @@ def draw():
     space = nm(rule("metal1_space"))
     half_via = nm(rule("via1_size")) // 2 + nm(rule("metal1_enclose_via1"))
 
-    # device rows against the right margin
+    # input pin on the middle Metal1 track, wide enough for a Via1 there
+    contact_y = m1_tracks[3]
+    pin_low, pin_high = contact_y - half_via, contact_y + half_via
+
+    # device rows against the right margin, the PMOS source column M1.b above the input pin
     x1 = cell.width - nm(tp.PACTIVE_MARGIN)
     row_length = 2 * nm(rule("active_enclose_contact")) + 2 * nm(rule("contact_size")) \
         + 2 * nm(rule("active_contact_space_poly")) + nm(rule("poly_width"))
     n_top = nm(tp.NMOS_ACTIVE_TOP)
-    p_bottom = nm(tp.PMOS_ACTIVE_BOTTOM)
+    p_bottom = max(nm(tp.PMOS_ACTIVE_BOTTOM), pin_high + space - nm(rule("active_enclose_contact"))
+                   + nm(rule("metal1_endcap_contact")))
     n_row = cell.device_row(x1 - row_length, n_top - nm(nmos.w), n_top,
                             [("contact", nmos.source), ("gate", nmos.gate), ("contact", nmos.drain)])
     p_row = cell.device_row(x1 - row_length, p_bottom, p_bottom + nm(pmos.w),
@@ -49,18 +54,14 @@ def draw():
     output = cell.pin("Y", Rect(min(n_drain.x0, track - half_via), n_drain.y0,
                                 max(n_drain.x1, track + half_via), p_drain.y1), "OUTPUT")
 
-    # gate, its contact on the first Metal2 track and the middle Metal1 track
+    # gate, its contact on the first Metal2 track
     endcap = nm(rule("poly_endcap"))
     gate_x0, gate_x1, _ = n_row.gates[0]
     cell.gate(gate_x0, n_row.active.y0 - endcap, p_row.active.y1 + endcap)
-    contact_y = m1_tracks[3]
     cell.gate_contact("A", m2_tracks[0], contact_y)
     arm = nm(rule("poly_width")) // 2
     cell.rect(GATPOLY, Rect(m2_tracks[0], contact_y - arm, gate_x1, contact_y + arm))
 
-    # input pin along the gate contact band, between the source columns and up to Y
-    top = p_source.y0 - space
-    cut_half = nm(rule("contact_size")) // 2
-    left = m2_tracks[0] - cut_half - nm(rule("metal1_endcap_contact"))
-    cell.pin("A", Rect(left, top - nm(tp.RAIL_WIDTH), output.x0 - space, top), "INPUT")
+    left = m2_tracks[0] - nm(rule("contact_size")) // 2 - nm(rule("metal1_endcap_contact"))
+    cell.pin("A", Rect(left, pin_low, output.x0 - space, pin_high), "INPUT")
     return cell

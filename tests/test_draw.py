@@ -1,0 +1,60 @@
+import pytest
+
+from muxlet import template as tp
+from muxlet.draw import CONT, Drawing, Rect, nm, on_grid
+
+
+def full_nmos_row():
+    return Rect(1000, nm(tp.NMOS_ACTIVE_BOTTOM), 1500, nm(tp.NMOS_ACTIVE_TOP))
+
+
+def test_signal_column_keeps_off_the_rail():
+    cell = Drawing("test", 4)
+    metal = cell.diffusion_contacts("Y", 1100, full_nmos_row())
+    assert metal.y0 >= nm(tp.SIGNAL_METAL1_BOTTOM)
+    assert metal.y1 <= nm(tp.SIGNAL_METAL1_TOP)
+
+
+def test_supply_column_uses_the_whole_active():
+    cell = Drawing("test", 4)
+    supply = cell.diffusion_contacts("VSS", 1100, full_nmos_row())
+    signal = Drawing("test", 4).diffusion_contacts("Y", 1100, full_nmos_row())
+    assert supply.y0 < signal.y0
+
+
+def test_contacts_on_grid_and_inside():
+    cell = Drawing("test", 4)
+    active = full_nmos_row()
+    cell.diffusion_contacts("VSS", 1100, active)
+    cuts = [rect for layer, rect in cell.shapes if layer == CONT]
+    assert cuts
+    for cut in cuts:
+        assert cut.y0 % 5 == 0 and cut.y0 >= active.y0 + 70 and cut.y1 <= active.y1 - 70
+
+
+def test_no_room_for_a_contact():
+    with pytest.raises(ValueError):
+        Drawing("test", 4).contact_column(0, 0, 150)
+
+
+def test_device_row_spacing():
+    cell = Drawing("test", 4)
+    row = cell.device_row(0, 300, 940, [("contact", "S"), ("gate", "G"), ("contact", "D")])
+    (gate_x0, gate_x1, _), = row.gates
+    assert gate_x0 == 70 + 160 + 110 and gate_x1 - gate_x0 == 130
+    assert row.active.x1 == gate_x1 + 110 + 160 + 70
+
+
+def test_two_gates_need_a_diffusion_between():
+    with pytest.raises(ValueError):
+        Drawing("test", 4).device_row(0, 300, 940, [("contact", "S"), ("gate", "A"), ("gate", "B")])
+
+
+@pytest.mark.parametrize("value, snapped", [(570, 570), (571, 575), (574, 575), (575, 575)])
+def test_on_grid(value, snapped):
+    assert on_grid(value) == snapped
+
+
+def test_empty_rectangle():
+    with pytest.raises(ValueError):
+        Rect(10, 0, 10, 5)
