@@ -86,7 +86,9 @@ Findings of the design review
      - The PMOS active top is 3.05 um, computed in ``muxlet/template.py`` as the row height less
        the larger of NW.c and pSD.i.
      - ``tests/test_template.py`` (each template limit equals the rule that binds it) and signoff
-       ``drc`` on every cell. Both run now on ``mu_inv_1``, ``mu_tap`` and ``mu_fill_1``.
+       ``drc`` on every cell. Both run now on ``mu_inv_1``, ``mu_tap`` and ``mu_fill_1``. The
+       template structure ``mu_template_rows`` (``signoff/template.toml``) puts full-height PMOS
+       up to 3.05 um under an outward VDD edge, and its ``drc`` passes now.
    * - R8
      - ``tapcell -distance 30`` sets taps 60 um apart in a row, so a PMOS in a top row facing
        outward could sit about 29.5 um from an NWell tie, past LU.a (20 um). A placement test of

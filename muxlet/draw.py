@@ -131,9 +131,10 @@ class Drawing:
         count = (y1 - y0 + space) // (size + space)
         if count < 1:
             raise ValueError(f"{self.name}: no room for a contact in {y0}..{y1}")
+        if y0 % 5 or y1 % 5:
+            raise ValueError(f"{self.name}: contact range {y0}..{y1} is off the 5 nm grid")
         span = count * size + (count - 1) * space
-        start = y0 + (y1 - y0 - span) // 2
-        start -= start % 5
+        start = y0 + (y1 - y0 - span) // 2 // 5 * 5
         for index in range(count):
             y = start + index * (size + space)
             self.rect(CONT, Rect(x0, y, x0 + size, y + size))

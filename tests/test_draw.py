@@ -58,3 +58,8 @@ def test_on_grid(value, snapped):
 def test_empty_rectangle():
     with pytest.raises(ValueError):
         Rect(10, 0, 10, 5)
+
+
+def test_contact_range_off_grid():
+    with pytest.raises(ValueError):
+        Drawing("test", 4).contact_column(0, 302, 900)
