@@ -1,4 +1,3 @@
-from muxlet import template as tp
 from muxlet.draw import to_um
 
 HEADER = "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n"
