@@ -53,6 +53,10 @@ All times in seconds, measured on 2026-12-20 under `taskset -c 0,1`, both runs a
 
 Both sign-off runs ended in SIGNOFF OPEN, and pytest passed all 86 tests.
 
+## Latest whole run
+
+At commit 3fc22f0 (99 tests, both configurations) the whole script took 92 s on 2 cores, run on 2026-12-20 at 21:12 UTC in a fresh clone as `env HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, with a read-only copy of the shared folder beside the clone. Both sign-off runs ended in SIGNOFF OPEN.
+
 ## Where the time goes
 
 - The venv step is almost all download and install of gdstk, numpy and pytest.
