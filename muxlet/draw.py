@@ -33,6 +33,43 @@ def to_um(value):
     return value / 1000
 
 
+def row_positions(x0, items):
+    """Gates, contact columns and the active's right edge of a device row starting at x0 (nm)."""
+    contact = nm(rule("contact_size"))
+    enclose = nm(rule("active_enclose_contact"))
+    to_gate = nm(rule("active_contact_space_poly"))
+    length = nm(rule("poly_width"))
+    gates, columns = [], []
+    x = x0
+    previous = None
+    for item in items:
+        kind = item[0]
+        if kind == "contact":
+            x += enclose if previous is None else to_gate
+            columns.append((x, x + contact, item[1]))
+            x += contact
+        elif kind == "gate":
+            if previous == "gate":
+                raise ValueError("two gates need a contact or a shared diffusion between them")
+            if previous is None:
+                x += nm(rule("active_extension"))
+            elif previous == "contact":
+                x += to_gate
+            gates.append((x, x + length, item[1]))
+            x += length
+        elif kind == "shared":
+            x += nm(rule("poly_space"))
+        else:
+            raise ValueError(f"unknown row item {item!r}")
+        previous = kind
+    x += enclose if previous == "contact" else nm(rule("active_extension"))
+    return gates, columns, x
+
+
+def row_length(items):
+    return row_positions(0, items)[2]
+
+
 @dataclass
 class Rect:
     x0: int
@@ -171,36 +208,8 @@ class Drawing:
         items: ("contact", net), ("gate", net) or ("shared",) for an uncontacted
         diffusion between two gates. Gates are returned for the caller to draw poly.
         """
-        contact = nm(rule("contact_size"))
-        enclose = nm(rule("active_enclose_contact"))
-        to_gate = nm(rule("active_contact_space_poly"))
-        length = nm(rule("poly_width"))
-        row = Row(active=Rect(x0, y0, x0 + 1, y1))
-        x = x0
-        previous = None
-        for item in items:
-            kind = item[0]
-            if kind == "contact":
-                x += enclose if previous is None else to_gate
-                row.columns.append((x, x + contact, item[1]))
-                x += contact
-            elif kind == "gate":
-                if previous == "gate":
-                    raise ValueError("two gates need a contact or a shared diffusion between them")
-                if previous is None:
-                    x += nm(rule("active_extension"))
-                elif previous == "contact":
-                    x += to_gate
-                row.gates.append((x, x + length, item[1]))
-                x += length
-            elif kind == "shared":
-                x += nm(rule("poly_space"))
-                kind = "shared"
-            else:
-                raise ValueError(f"unknown row item {item!r}")
-            previous = kind
-        x += enclose if previous == "contact" else nm(rule("active_extension"))
-        row.active = Rect(x0, y0, x, y1)
+        gates, columns, x1 = row_positions(x0, items)
+        row = Row(active=Rect(x0, y0, x1, y1), gates=gates, columns=columns)
         self.rect(ACTIV, row.active)
         for cx0, cx1, net in row.columns:
             row.contacts.append((net, self.diffusion_contacts(net, cx0, row.active)))

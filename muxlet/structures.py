@@ -5,7 +5,7 @@ import gdstk
 from muxlet import lef
 from muxlet import template as tp
 from muxlet.cells import Device, module
-from muxlet.draw import ACTIV, GATPOLY, METAL1_TEXT, Drawing, Rect, nm, on_grid, to_um
+from muxlet.draw import ACTIV, GATPOLY, METAL1_TEXT, Drawing, Rect, nm, on_grid, row_length
 from rules.sg13g2 import rule
 
 # A test structure, not a library cell: two inverters of full-height devices
@@ -41,13 +41,11 @@ def limits():
     poly_margin, metal_margin = nm(tp.POLY_MARGIN), nm(tp.METAL1_MARGIN)
 
     # device rows centred, actives stretched to the side margins
-    length = 2 * nm(rule("active_enclose_contact")) + 3 * nm(rule("contact_size")) \
-        + 4 * nm(rule("active_contact_space_poly")) + 2 * nm(rule("poly_width"))
-    x0 = (cell.width - length) // 2
-    n_row = cell.device_row(x0, n_bottom, n_top,
-                            [("contact", "YA"), ("gate", "A"), ("contact", "VSS"), ("gate", "B"), ("contact", "YB")])
-    p_row = cell.device_row(x0, p_bottom, p_top,
-                            [("contact", "YA"), ("gate", "A"), ("contact", "VDD"), ("gate", "B"), ("contact", "YB")])
+    n_items = [("contact", "YA"), ("gate", "A"), ("contact", "VSS"), ("gate", "B"), ("contact", "YB")]
+    p_items = [("contact", "YA"), ("gate", "A"), ("contact", "VDD"), ("gate", "B"), ("contact", "YB")]
+    x0 = (cell.width - row_length(n_items)) // 2
+    n_row = cell.device_row(x0, n_bottom, n_top, n_items)
+    p_row = cell.device_row(x0, p_bottom, p_top, p_items)
     cell.rect(ACTIV, Rect(n_margin, n_bottom, cell.width - n_margin, n_top))
     cell.rect(ACTIV, Rect(p_margin, p_bottom, cell.width - p_margin, p_top))
 
@@ -79,8 +77,7 @@ def limits():
     # outputs join the drain columns across the band
     outputs = {}
     for net in ("YA", "YB"):
-        low = [rect for name, rect in n_row.contacts if name == net][0]
-        high = [rect for name, rect in p_row.contacts if name == net][0]
+        low, high = cell.metal_of(net, n_row), cell.metal_of(net, p_row)
         outputs[net] = cell.pin(net, Rect(low.x0, low.y0, low.x1, high.y1), "OUTPUT")
 
     # Metal1 on the first and last inner tracks, from the side margin to YA
@@ -122,7 +119,7 @@ def rows_library():
             x += width
     for index in range(len(ROW_PLAN) + 1):
         name = "VSS" if index % 2 == 0 else "VDD"
-        top.add(gdstk.Label(name, (to_um(nm(0.48)), index * height), layer=METAL1_TEXT[0], texttype=METAL1_TEXT[1]))
+        top.add(gdstk.Label(name, (tp.SITE_WIDTH, index * height), layer=METAL1_TEXT[0], texttype=METAL1_TEXT[1]))
     library.add(top)
     return library
 

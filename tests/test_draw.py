@@ -1,7 +1,7 @@
 import pytest
 
 from muxlet import template as tp
-from muxlet.draw import CONT, Drawing, Rect, nm, on_grid
+from muxlet.draw import CONT, Drawing, Rect, nm, on_grid, row_length
 
 
 def full_nmos_row():
@@ -43,6 +43,7 @@ def test_device_row_spacing():
     (gate_x0, gate_x1, _), = row.gates
     assert gate_x0 == 70 + 160 + 110 and gate_x1 - gate_x0 == 130
     assert row.active.x1 == gate_x1 + 110 + 160 + 70
+    assert row_length([("contact", "S"), ("gate", "G"), ("contact", "D")]) == row.active.x1
 
 
 def test_two_gates_need_a_diffusion_between():

@@ -1,6 +1,6 @@
 from muxlet import template as tp
 from muxlet.cells import Device
-from muxlet.draw import GATPOLY, Drawing, Rect, nm
+from muxlet.draw import GATPOLY, Drawing, Rect, nm, row_length
 from rules.sg13g2 import rule
 
 NAME = "mu_inv_1"
@@ -30,16 +30,14 @@ def draw():
     pin_low, pin_high = contact_y - half_via, contact_y + half_via
 
     # device rows against the right margin, the PMOS source column M1.b above the input pin
-    x1 = cell.width - nm(tp.PACTIVE_MARGIN)
-    row_length = 2 * nm(rule("active_enclose_contact")) + 2 * nm(rule("contact_size")) \
-        + 2 * nm(rule("active_contact_space_poly")) + nm(rule("poly_width"))
+    n_items = [("contact", nmos.source), ("gate", nmos.gate), ("contact", nmos.drain)]
+    p_items = [("contact", pmos.source), ("gate", pmos.gate), ("contact", pmos.drain)]
+    x0 = cell.width - nm(tp.PACTIVE_MARGIN) - row_length(n_items)
     n_top = nm(tp.NMOS_ACTIVE_TOP)
     p_bottom = max(nm(tp.PMOS_ACTIVE_BOTTOM), pin_high + space - nm(rule("active_enclose_contact"))
                    + nm(rule("metal1_endcap_contact")))
-    n_row = cell.device_row(x1 - row_length, n_top - nm(nmos.w), n_top,
-                            [("contact", nmos.source), ("gate", nmos.gate), ("contact", nmos.drain)])
-    p_row = cell.device_row(x1 - row_length, p_bottom, p_bottom + nm(pmos.w),
-                            [("contact", pmos.source), ("gate", pmos.gate), ("contact", pmos.drain)])
+    n_row = cell.device_row(x0, n_top - nm(nmos.w), n_top, n_items)
+    p_row = cell.device_row(x0, p_bottom, p_bottom + nm(pmos.w), p_items)
 
     # supply straps
     n_source = cell.metal_of("VSS", n_row)
