@@ -2,8 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from muxlet import lef, structures, template
+from muxlet import lef, liberty, structures, template, verilog
 from muxlet.cells import all_modules
+from muxlet.characterise import characterise, errors
+
+TYPICAL = "typ_1p20V_25C"
 
 
 def draw(build):
@@ -21,13 +24,36 @@ def draw(build):
     print(f"drew {structures.ROWS}")
 
 
+def library_path(build, corner):
+    return build / "lib" / f"muxlet_{corner}.lib"
+
+
 def main():
     parser = argparse.ArgumentParser(prog="muxlet")
-    parser.add_argument("step", choices=["draw"])
+    parser.add_argument("step", choices=["draw", "characterise", "verilog"])
     parser.add_argument("--build", default="build", type=Path)
+    parser.add_argument("--corner", help="characterise: a corner of signoff/muxlet.limits.toml")
+    parser.add_argument("--jobs", type=int, help="characterise: ngspice runs at a time (default: the cores)")
     args = parser.parse_args()
     if args.step == "draw":
         draw(args.build)
+    elif args.step == "characterise":
+        if not args.corner:
+            parser.error("characterise needs --corner")
+        try:
+            result = characterise(args.corner, args.build, args.jobs)
+        except errors() as error:
+            sys.exit(f"characterise: {error}")
+        path = library_path(args.build, args.corner)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty.write(result))
+        print(f"wrote {path}")
+    elif args.step == "verilog":
+        try:
+            written = verilog.write(args.build, library_path(args.build, TYPICAL))
+        except verilog.ModelError as error:
+            sys.exit(f"verilog: {error}")
+        print(f"wrote {len(written)} models in {args.build / 'verilog'}")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ SITES = 1
 CLASS = "CORE SPACER"
 PINS = {"VDD": "INOUT", "VSS": "INOUT"}
 FUNCTION = {}
+VERILOG = ""
 DEVICES = []
 
 

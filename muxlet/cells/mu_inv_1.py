@@ -8,6 +8,7 @@ SITES = 3
 CLASS = "CORE"
 PINS = {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 FUNCTION = {"Y": "!A"}
+VERILOG = "assign Y = ~A;"
 DEVICES = [
     Device("MN0", "sg13_lv_nmos", drain="Y", gate="A", source="VSS", bulk="VSS", w=0.64, l=0.13),
     Device("MP0", "sg13_lv_pmos", drain="Y", gate="A", source="VDD", bulk="VDD", w=1.00, l=0.13),

@@ -11,18 +11,22 @@ make          # builds the library under build/
 make check    # builds, then runs the tests and the sign-off
 ```
 
-`make` creates `.venv` with the pinned Python packages, draws every cell (`build/gds/`, `build/lef/`, `build/doc/template.md`) and writes a layout picture of each cell to `build/png/`. `make views` copies the built LEF and the template table over the committed copies in `lef/` and `doc/`. `make clean` removes `build/`.
+`make` creates `.venv` with the pinned Python packages, draws every cell (`build/gds/`, `build/lef/`, `build/doc/template.md`) and writes a layout picture of each cell to `build/png/`. It then extracts every cell with `signoff extract` (`build/extracted/`), characterises the extracted netlists with ngspice at `typ_1p20V_25C` and `slow_1p08V_125C` (`build/lib/`), and writes a Verilog model of each cell whose specify block comes from the typical Liberty (`build/verilog/`). `make views` copies the built LEF, Liberty, Verilog and template table over the committed copies in `lef/`, `lib/`, `verilog/` and `doc/`. `make clean` removes `build/`.
+
+The characteriser runs one ngspice process per core. `python -m muxlet characterise --corner typ_1p20V_25C --jobs N` sets the number by hand. The method is described in `doc/characterisation.md`.
 
 ## Tools
 
 | tool | use |
 |---|---|
 | Python 3.11 | the generator and the tests |
-| gdstk 1.0.2, numpy 2.4.6 | drawing the layout |
+| gdstk 1.0.2, numpy 2.4.6 | drawing the layout, and the waveform arithmetic of the characteriser |
+| liberty-parser 0.0.29 (with lark, sympy and mpmath) | reading the built Liberty back for the Verilog models |
 | pytest 9.2.0 | our own tests |
 | KLayout | layout pictures, and DRC with the kit's deck |
 | Magic, Netgen | extraction and LVS |
-| ngspice | simulation of the extracted cells |
+| ngspice | characterisation of the extracted cells |
+| OpenSTA, Yosys, Icarus Verilog | reading the Liberty and the Verilog models in the tests |
 | `signoff` | the sign-off |
 
 The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, and `make` stops if `PDK_ROOT` is not set. Every Python package above is served by PyPI at its pinned version, and the pins are kept in `pyproject.toml` only.
@@ -35,12 +39,15 @@ The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, and `make` stops if `PDK
 
 ```
 rules/sg13g2.py     kit rule values, each with the rule it comes from
-muxlet/             template, drawing primitives, cells/, LEF writer, layout pictures
+muxlet/             template, drawing primitives, cells/, LEF writer, layout pictures,
+                    characterise/, Liberty and Verilog writers, kit comparison
 cells/              hand-written CDL of every cell
 lef/                committed LEF, copied from build/lef/ by make views
+lib/                committed Liberty, one file per corner, copied from build/lib/ by make views
+verilog/            committed Verilog models, copied from build/verilog/ by make views
 benches/            SPICE benches of the studies
 signoff/            sign-off configuration, its locked limits and the pending list
 tests/              our own tests, cases/ (our inputs) and fixtures/ (files from elsewhere)
-doc/                template table, design review and CI budget
+doc/                template table, characterisation method, kit comparison, design review and CI budget
 .ci/run             the CI script, which runs make check and prints the pending list
 ```

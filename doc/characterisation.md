@@ -1,0 +1,38 @@
+# Characterisation
+
+We characterise every cell ourselves with ngspice, on the netlist that `signoff extract` writes to `build/extracted/`, so the figures in `lib/` belong to the same netlist that sign-off simulates again. `python -m muxlet characterise --corner NAME` writes `build/lib/muxlet_NAME.lib` for one corner of the specification's limits file, and `make` runs it at `typ_1p20V_25C` and `slow_1p08V_125C`.
+
+## Method
+
+The method follows the kit's Liberty, so that our tables can be compared with the kit's point by point.
+
+| item | value |
+|---|---|
+| grid | 7 x 7, the index values of the kit's `TIMING_DELAY_7x7ds1` (input slew 0.0186 to 2.5074 ns, load 0.001 to 0.3 pF) |
+| input waveform | a straight ramp whose 20 to 80 % time is the index slew |
+| delay | 50 % of VDD on the input to 50 % of VDD on the output |
+| output slew | 20 to 80 % of VDD, not scaled |
+| internal energy | supply energy of the edge, less the static power before the edge over the window, less C VDD^2 of the load on an output rise |
+| pin capacitance | charge into the pin over the whole edge divided by VDD, at slew 0.0966 ns and load 0.0234 pF |
+| leakage | power that the supply and every input source deliver at the operating point of each input state |
+| models | `cornerMOSlv.lib`, section `mos_tt` or `mos_ss`, with the corner's VDD and temperature |
+
+Each delay table is one deck that sweeps all 49 points with `alterparam` and `reset`, so the models load once per table. A point's transient runs from the operating point, starts the ramp at 0.1 ns and stops 3 ns plus 20 ns per pF of load after the ramp ends, with a largest time step of 1/2000 of that window. ngspice writes the input, the output and the source currents with `wrdata`, and `muxlet/characterise/waveform.py` measures them. The node must start and end within 2 % of VDD of its rails, or the point fails.
+
+The decks run on a pool of one worker per core. Each worker runs one single-threaded ngspice (`set num_threads=1`, `OMP_NUM_THREADS=1`) in its own folder under `build/char/CORNER/CELL/DECK/`, and the folder keeps the deck and the ngspice log after the run. The waveforms are deleted once every figure of the cell is measured. No deck holds a random source, so no seed is set.
+
+## Side states
+
+An arc from an input to the output is sensitised by each state of the other inputs in which the output follows that input. For each output edge we simulate every such state at the probe point (slew 0.3294 ns, load 0.0648 pF) and at two check points (the first and the last grid point). The slowest state at the probe point is swept on the full grid. A state that is more than 0.5 % slower than it at a check point is swept too, and the arc without a `when` takes the slowest swept state point by point, with the slew and energy of that state. Pins that a cell lists in `WHEN_PINS` get one arc per state with its `when` beside the default arc, each swept on the full grid.
+
+A pin's capacitance is the largest over the states that sensitise it. For a pass input this is the state in which its gate conducts. Over a whole edge, charge is a function of the end states, so the rise and fall capacitances of a pin come out equal.
+
+## Failures
+
+A deck whose ngspice run exits with an error, prints an error or does not finish stops the build, and so does a missing waveform or operating point, a waveform that is truncated, garbled or not settled, or a measurement that finds no crossing. The message names the deck or the waveform file. Nothing is written to `build/lib/` in that case.
+
+## Accuracy
+
+- signoff's `arcs` check simulates one grid point of each table again and holds it to 5 % or 2 ps, and compares capacitance, leakage and energy within a factor of 1.35.
+- `tests/test_characterise_reference.py` compares one delay of `mu_inv_1` with a hand calculation from the device currents and one energy with a second simulation that has an explicit load capacitor and measures with ngspice's own `.meas`.
+- Internal energies are small differences of large numbers at heavy loads. Rerunning `mu_inv_1` at `typ_1p20V_25C` with a largest step of 1/20000 of the window instead of 1/2000 (the working tree of this change, on 2026-12-20) moved delays and slews by at most 0.14 ps and internal energies by at most 0.45 fJ, against about 3 fJ per edge.
