@@ -306,8 +306,8 @@ def document(tables, commit, date):
         f"We compare our inverter {OURS} with the kit's {KIT} on the same footing. Both cells are "
         "extracted from their layout and simulated by our own characteriser at both sign-off corners, "
         "with a straight input ramp. The kit's Liberty figure is given beside them. It comes from the "
-        f"kit's own characterisation, and its delays lie {least:+.1f} to {greatest:+.1f} % from our "
-        "simulation of the same cell in the tables below.",
+        f"kit's own characterisation, and in the tables below its delays differ from our simulation "
+        f"of the same cell by {least:+.1f} to {greatest:+.1f} %.",
         "",
         "Delays run from 50 % of the input to 50 % of the output, and the input slew is taken from "
         "20 to 80 %. Every point is an index point of the 7x7 tables, so no figure is interpolated. "
