@@ -71,6 +71,16 @@ def test_measure_subtracts_load_only_when_it_charges(tmp_path):
     assert point == Point(pytest.approx(0.06), pytest.approx(0.06), pytest.approx(1.2e-3, rel=1e-6))
 
 
+# inverter_rise_sag.txt: the mirror edge, with 12 fC from the supply and Y ending at 1.19 V
+def test_measure_takes_off_the_charge_the_load_took(tmp_path):
+    test_deck = inverter_deck(tmp_path)
+    run = Run("point", {"A": (VDD, 0.0)}, slew=0.06, load=0.01)
+    (tmp_path / "point.txt").write_text((CASES / "inverter_rise_sag.txt").read_text())
+    point = measure(test_deck, run, "A", "rise", VDD)
+    internal = VDD * 12e-15 - 0.01e-12 * VDD * 1.19
+    assert point == Point(pytest.approx(0.06), pytest.approx(0.06), pytest.approx(internal * 1e12, rel=1e-6))
+
+
 def test_miller_bump_before_the_fall():
     data = wave("bump_then_fall.txt")
     delay = waveform.delay(data["time"], data["v(a)"], data["v(y)"], "rise", "fall", VDD)

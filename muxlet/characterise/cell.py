@@ -75,7 +75,9 @@ def measure(deck, run, pin, output_edge, vdd):
     start = waveform.motion_start(time, source, input_edge, vdd, where)
     energy = waveform.supply_energy(time, data["i(vdd)"], vdd, START * 1e-9, where)
     if output_edge == "rise":
-        energy -= run.load * 1e-12 * vdd ** 2
+        # the charge the load has taken, so that a last millivolt still to come at a heavy
+        # load does not count against the internal energy
+        energy -= run.load * 1e-12 * vdd * target[-1]
     return Point(
         delay=waveform.delay(time, source, target, input_edge, output_edge, vdd, where) * 1e9,
         transition=waveform.transition(time, target, output_edge, vdd, start, where) * 1e9,
