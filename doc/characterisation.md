@@ -36,4 +36,4 @@ A deck whose ngspice run exits with an error, prints an error or does not finish
 - signoff's `arcs` check simulates one grid point of each table again and holds it to 5 % or 2 ps, and compares capacitance, leakage and energy within a factor of 1.35.
 - `tests/test_characterise_reference.py` compares one delay of `mu_inv_1` with a hand calculation from the device currents and one energy with a second simulation that has an explicit load capacitor and measures with ngspice's own `.meas`.
   Run by pytest at commit 26304e9 (`typ_1p20V_25C`), the delays at slew 0.0186 ns and 0.3 pF were 785.5 ps against 778.3 ps by hand for the fall and 940.3 ps against 932.1 ps for the rise, both 0.9 % above the hand value, which leaves out the drain junctions. The energies at slew 0.0966 ns and 1 fF were 3.395 fJ against 3.394 fJ for the rise and -0.622 fJ against -0.622 fJ for the fall. The tolerances are 3 % and 0.1 fJ.
-- The time step was checked once by rerunning `mu_inv_1` at `typ_1p20V_25C` with a largest step of 1/20000 of the window instead of 1/2000 (commit 2ec5d83, on 2026-12-20). Delays and slews moved by at most 0.14 ps and internal energies by at most 0.002 fJ, against about 3 fJ per edge at the lightest load.
+- The window and time step were checked once on `mu_inv_1` at commit 480f804 (2026-12-20) against a run with a 3 ns settling time and a largest step of 1/20000 of the window. Over both corners and all 98 points of each corner, delays moved by at most 0.36 ps, slews by at most 0.15 ps and internal energies by at most 0.003 fJ.

@@ -57,11 +57,38 @@ Both sign-off runs ended in SIGNOFF OPEN, and pytest passed all 86 tests.
 
 At commit 3fc22f0 (99 tests, both configurations) the whole script took 92 s on 2 cores, run on 2026-12-20 at 21:12 UTC in a fresh clone as `env HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, with a read-only copy of the shared folder beside the clone. Both sign-off runs ended in SIGNOFF OPEN.
 
+## Characterisation
+
+`python -m muxlet characterise` was timed on 2 cores (`taskset -c 0,1`, `--jobs 2`) at commit 480f804 on 2026-12-20 at 23:17 UTC, twice at each corner, with mu_inv_1, mu_tap and mu_fill_1. The time is the characteriser's own figure, and the wall time of the command is given beside it.
+
+| corner | run 1 (s) | run 2 (s) |
+|---|---|---|
+| typ_1p20V_25C | 5.7 (wall 7.1) | 6.8 (wall 8.1) |
+| slow_1p08V_125C | 6.6 (wall 7.8) | 6.7 (wall 7.9) |
+
+mu_inv_1 takes 106 transients and 2 operating points at each corner: 6 at the probe and check points, 2 for the pin capacitance and 98 in its two tables. Each table is one deck of 49 transients that runs on one worker in about 5.5 s, so a transient costs about 0.11 s of one core, and the two tables run side by side. mu_tap and mu_fill_1 take no simulation.
+
+The projection for the twelve cells counts the transients that the present method needs for each cell at one corner. The counts for the read cells and the latch follow the plan's arcs, and the latch's searches are estimated at 12 probes per constraint point.
+
+| cells | transients per corner | how they add up |
+|---|---|---|
+| mu_inv_1, mu_inv_4, mu_buf_2 | 3 x 106 | 2 tables, 6 probes, 2 capacitance runs |
+| mu_tiehi, mu_tielo, mu_tap, mu_fill_1 | 0 | no input, so leakage only |
+| mu_mux2_1, mu_rdbit_1 | 2 x 440 | 8 tables (the S arcs per side state), 36 probes, 12 capacitance runs |
+| mu_xnor2_1 | 424 | 8 tables (arcs per side state of both inputs), 24 probes, 8 capacitance runs |
+| mu_mux4_1 | 1688 | 8 D tables and 16 select tables (4 data pairs per select), 384 probes, 128 capacitance runs |
+| mu_dlhq_1 | 1010 | 4 delay tables, setup and hold on 4 x 4 tables of 2 D edges, pulse width at 4 points |
+| total | about 4320 | |
+
+Both corners take about 8640 transients, which at 0.11 s each come to about 8 minutes on 2 cores. With model loading once per deck and the runs not packing perfectly on two workers, we project 9 minutes for the characterisation of the library.
+
+Note that the present characteriser sweeps every full side state of a pin that gets `when` arcs. For mu_mux4_1 that is 16 states per select, or 64 select tables instead of the 16 counted above, which would add about 2,350 transients per corner and 4 minutes on 2 cores. The mux4 work must reduce the select arcs to the data pairs that make Z switch.
+
 ## Where the time goes
 
-- The venv step is almost all download and install of gdstk, numpy and pytest.
-- Drawing takes 0.3 s. Nearly all of `make all` is KLayout, which needs about 2.7 s to start, so each layout picture costs about 3.5 s and the pictures are made one after another. Twelve cells will take about 45 s.
-- In the library's sign-off, the `drc` and `abutment` checks take nearly all the time (13 to 14 s each on 8 cores, 23 to 24 s on 2 cores) and run side by side. Their time is expected to grow with the number of drawn cells, and today only 3 of the 12 cells are drawn.
+- The venv step is almost all download and install of gdstk, numpy, liberty-parser and pytest.
+- Drawing takes 0.3 s. Nearly all of the drawing step is KLayout, which needs about 2.7 s to start, so each layout picture costs about 3.5 s and the pictures are made one after another. Twelve cells will take about 45 s.
+- In the library's sign-off, the `drc`, `abutment` and `arcs` checks take nearly all the time and run side by side. Their time is expected to grow with the number of drawn cells, and today only 3 of the 12 cells are drawn.
 
 ## Projection for 2 cores
 
@@ -69,13 +96,14 @@ A measured figure replaces the plan's estimate where the step is built. Every ot
 
 | step | plan's estimate (min) | measured on 2 cores (min) | projection (min) |
 |---|---|---|---|
-| venv, draw and pictures | 2 | 0.5, with 3 cells | 1.0, with 12 pictures |
-| extract | 1 | not built | 1 |
-| characterise, 12 cells, 2 corners | 10 | not built | 10 |
+| venv, draw and pictures | 1 | 0.5, with 3 cells | 1.0, with 12 pictures |
+| extract | 1 | under 0.1, with 3 cells | 1 |
+| characterise, 12 cells, 2 corners | 10 | 0.25, with mu_inv_1 at both corners | 9 |
 | block, Icarus and OpenROAD | 8 | not built | 8 |
-| pytest | 2 | 0.02 | 2 |
-| `signoff run`, with faults | 25 | 0.7, with 3 cells, no faults and both configurations | 25 |
+| pytest | 0.5 | 0.2 | 0.5 |
+| `signoff run`, with faults | 25 | 1.0, with 3 cells, no faults and both configurations | 25 |
 | TG ladder and restorer corner configurations | 4 | not built | 4 |
-| total | 52 | 1.0 to 1.2 | 51 |
+| read benches and routed spread | 3 | not built | 3 |
+| total | 52.5 | WHOLE_RUN | 51.5 |
 
-The measured total on 2 cores is 1.0 to 1.2 minutes today. The projection for the full library is 51 minutes, which is within the 60-minute limit but leaves only 9 minutes of margin. It rests on estimates for every step that is not built, and it is just past the 50-minute line at which a part must be made faster before more is added. The estimates for characterisation and for the sign-off run with faults carry most of the total, so they are the first to be replaced by measured figures as those parts land.
+The projection for the full library is 51.5 minutes. It is within the 60-minute limit, but it is past the 50-minute line at which a part must be made faster before more is added. The earlier projection of 51 minutes left out the read benches and routed spread (3 minutes), which this table now counts. The characteriser's measured rate replaces the plan's 10 minutes by 9, and the sign-off run with faults (25 minutes) is now the largest estimate that is not measured, so it is the next step to measure, with the first multiplexer and its faults.
