@@ -11,7 +11,8 @@ from typing import Callable
 from muxlet import template
 from muxlet.cells import module
 from muxlet.characterise import characterise, corners, errors, logic
-from muxlet.verilog import ModelError, axis, floats, one, position, read, text
+from muxlet.verilog import ModelError, one, read, text
+from muxlet.verilog import entry as table_entry
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = Path("build") / "compare"  # own folder, never build/char or build/lib
@@ -117,12 +118,7 @@ def entry(library, timing_group, name, slew, load):
     variables = [text(one(library, "lu_table_template", table.args[0]).get(f"variable_{k}")) for k in (1, 2)]
     if variables[0] not in SLEW_VARIABLES or variables[1] != LOAD_VARIABLE:
         raise ComparisonError(f"{name} ({table.args[0]}): axes {variables}, expected input slew then load")
-    slews, loads = axis(table, library, "index_1"), axis(table, library, "index_2")
-    row, column = position(slews, slew, f"{name} index_1"), position(loads, load, f"{name} index_2")
-    rows = [floats(text(item), f"{name} values") for item in table.get_attribute("values") or []]
-    if [len(values) for values in rows] != [len(loads)] * len(slews):
-        raise ComparisonError(f"{name}: values are not {len(slews)} x {len(loads)}")
-    return rows[row][column]
+    return table_entry(timing_group, library, name, slew, load)
 
 
 def full_state(function, state):

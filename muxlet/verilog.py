@@ -72,8 +72,12 @@ def position(values, wanted, where):
 
 def delay(timing, library, name):
     """Entry of the timing group's table `name` at DELAY_POINT, in ns."""
+    return entry(timing, library, name, *DELAY_POINT)
+
+
+def entry(timing, library, name, slew, load):
+    """Entry of the timing group's table `name` at an index point."""
     table = one(timing, name)
-    slew, load = DELAY_POINT
     slews, loads = axis(table, library, "index_1"), axis(table, library, "index_2")
     row, column = position(slews, slew, f"{name} index_1"), position(loads, load, f"{name} index_2")
     rows = [floats(text(item), f"{name} values") for item in table.get_attribute("values") or []]

@@ -36,8 +36,10 @@ def rising_input(label):
 # MEASUREMENTS ON A KNOWN WAVEFORM
 # inverter_fall.txt: A rises 0 to 1.2 V from 100 to 200 ps, Y falls from 160 to 260 ps, the
 # supply gives 1 fC above a 100 pA static current and the input takes 3.6 fC
-def test_delay_at_half_vdd():
-    data = wave("inverter_fall.txt")
+# bump_then_fall.txt: the same edge with a Miller bump of Y above the rail before it falls
+@pytest.mark.parametrize("name", ["inverter_fall.txt", "bump_then_fall.txt"])
+def test_delay_at_half_vdd(name):
+    data = wave(name)
     delay = waveform.delay(data["time"], data["v(a)"], data["v(y)"], "rise", "fall", VDD)
     assert delay == pytest.approx(60e-12, rel=1e-9)
 
@@ -79,12 +81,6 @@ def test_measure_takes_off_the_charge_the_load_took(tmp_path):
     point = measure(test_deck, run, "A", "rise", VDD)
     internal = VDD * 12e-15 - 0.01e-12 * VDD * 1.19
     assert point == Point(pytest.approx(0.06), pytest.approx(0.06), pytest.approx(internal * 1e12, rel=1e-6))
-
-
-def test_miller_bump_before_the_fall():
-    data = wave("bump_then_fall.txt")
-    delay = waveform.delay(data["time"], data["v(a)"], data["v(y)"], "rise", "fall", VDD)
-    assert delay == pytest.approx(60e-12, rel=1e-9)
 
 
 # LIMITS
