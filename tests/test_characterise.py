@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from muxlet.cells import module
-from muxlet.characterise import corners, deck, logic, waveform
+from muxlet.characterise import corners, deck, logic, simulate, waveform
 from muxlet.characterise.cell import (SETTLED, SLOWER_MARGIN, Cell, CharacterisationError, Point, largest,
                                       measure, slowest, to_sweep)
 from muxlet.characterise.deck import Deck, DeckError, Run
@@ -322,3 +322,19 @@ def test_pass_input_taken_conducting(tmp_path):
     off = waveform.capacitance(data["time"], data["i(vd0)"], "rise", VDD) * 1e12
     assert rise > 2 * off
     assert fall > 2 * off
+
+
+def test_failed_deck_stops_the_pool(tmp_path, monkeypatch):
+    started = []
+
+    def fake_run(test_deck):
+        started.append(test_deck.title)
+        if test_deck.title == "first":
+            raise DeckError("first/deck.sp: ngspice exited with 1")
+
+    monkeypatch.setattr(deck, "run", fake_run)
+    decks = [Deck(title, tmp_path / title, "mu_inv_1", CASES / "mu_inv_1.spice", [], [], None, TYPICAL)
+             for title in ("first", "second", "third")]
+    with pytest.raises(DeckError, match="first/deck.sp"):
+        simulate(decks, 1)
+    assert started == ["first"]

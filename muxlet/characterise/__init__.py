@@ -8,8 +8,8 @@ from muxlet.cells import all_modules
 from muxlet.characterise import deck as decks
 from muxlet.characterise import logic
 from muxlet.characterise.cell import Cell, CharacterisationError
-from muxlet.characterise.waveform import MeasurementError
 from muxlet.characterise.model import Corner, Library
+from muxlet.characterise.waveform import MeasurementError
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "muxlet.limits.toml"
 
@@ -38,10 +38,16 @@ def workers():
 
 def simulate(deck_list, jobs):
     """Run the decks on a pool of jobs workers, one single-threaded ngspice each.
-    The first failure is raised once every started deck has ended."""
+    The first failure cancels the decks not yet started and is raised once the
+    started ones have ended."""
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for future in [pool.submit(decks.run, deck) for deck in deck_list]:
-            future.result()
+        futures = [pool.submit(decks.run, deck) for deck in deck_list]
+        try:
+            for future in futures:
+                future.result()
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
 
 
 def characterise(corner_name, build, jobs=None, modules=None):
