@@ -5,7 +5,7 @@ We compare our inverter mu_inv_1 with the kit's sg13g2_inv_1 on the same footing
 
 Delays run from 50 % of the input to 50 % of the output, and the input slew is taken from 20 to 80 %. Every point is an index point of the 7x7 tables, so no figure is interpolated. A simulated input capacitance is the larger of the rise and fall values, while the kit's Liberty column gives its `capacitance` attribute. Leakage is given as the mean over the input states and for each state. The ratio is that of our cell to the kit cell as both were simulated here.
 
-The figures were made at commit 990c1d0 on 2026-12-20 at 22:55 UTC by `python -m muxlet.compare`.
+The figures were made at commit 9fdbe94 on 2026-12-20 at 23:22 UTC by `python -m muxlet.compare`.
 
 ## typ_1p20V_25C
 
