@@ -6,7 +6,6 @@ from muxlet.characterise import logic, waveform
 from muxlet.characterise.deck import START, Deck, Run, static_power
 from muxlet.characterise.deck import run as deck_run
 from muxlet.characterise.model import LOADS, SLEWS, Arc, CellResult, Leakage, Pin, Table
-from muxlet.characterise.waveform import MeasurementError
 
 PROBE = (3, 3)  # slew and load index where the slowest side state is found
 CHECKS = ((0, 0), (6, 6))  # where the other states are held against it
@@ -144,6 +143,7 @@ class Cell:
         self.when_pins = tuple(getattr(module, "WHEN_PINS", ()))
         if self.kind == "logic" and len(self.outputs) != 1:
             raise CharacterisationError(f"{self.name}: {len(self.outputs)} outputs; one is supported")
+        self.arcs = self.sensitised() if self.kind == "logic" else {}
         self.probe_deck = self.capacitance_deck = self.leakage_deck = None
         self.capacitance_runs = []  # (pin, edge, run)
         self.table_decks = {}
@@ -153,15 +153,15 @@ class Cell:
     def output(self):
         return self.outputs[0]
 
-    def arcs(self):
-        """(pin, [(state, sense)]) for every input."""
+    def sensitised(self):
+        """{pin: {state label: (state, sense)}} for every input."""
         function = self.module.FUNCTION[self.output]
-        found = []
+        found = {}
         for pin in self.inputs:
             states = logic.sensitising(function, self.inputs, pin)
             if not states:
                 raise CharacterisationError(f"{self.name}: the output never follows {pin}")
-            found.append((pin, states))
+            found[pin] = {state_label(state): (state, sense) for state, sense in states}
         return found
 
     def deck(self, title):
@@ -181,8 +181,8 @@ class Cell:
         self.check_ports()
         vdd = self.corner.vdd
         self.probe_deck = self.deck("probe")
-        for pin, states in self.arcs():
-            for state, sense in states:
+        for pin, states in self.arcs.items():
+            for state, sense in states.values():
                 for output_edge in EDGES:
                     edge = logic.input_edge(sense, output_edge)
                     for index in (PROBE, *CHECKS):
@@ -192,8 +192,8 @@ class Cell:
                             slew=SLEWS[index[0]], load=LOADS[index[1]]))
         self.capacitance_deck = self.deck("capacitance")
         slew, load = SLEWS[CAPACITANCE_POINT[0]], LOADS[CAPACITANCE_POINT[1]]
-        for pin, states in self.arcs():
-            for state, _ in states:
+        for pin, states in self.arcs.items():
+            for state, _ in states.values():
                 for edge in EDGES:
                     run = Run(f"{pin}_{state_label(state)}_{edge}", levels(self.inputs, vdd, state, pin, edge),
                               slew=slew, load=load)
@@ -211,16 +211,14 @@ class Cell:
             return []
         vdd = self.corner.vdd
         decks = []
-        for pin, states in self.arcs():
-            senses = dict((state_label(state), sense) for state, sense in states)
-            by_label = dict((state_label(state), state) for state, _ in states)
+        for pin, states in self.arcs.items():
             for output_edge in EDGES:
-                probe = {label: self.probe_point(pin, by_label[label], output_edge, PROBE).delay
-                         for label in by_label}
-                checks = [{label: self.probe_point(pin, by_label[label], output_edge, index).delay
-                           for label in by_label} for index in CHECKS]
+                probe = {label: self.probe_point(pin, state, output_edge, PROBE).delay
+                         for label, (state, _) in states.items()}
+                checks = [{label: self.probe_point(pin, state, output_edge, index).delay
+                           for label, (state, _) in states.items()} for index in CHECKS]
                 if pin in self.when_pins:
-                    chosen = sorted(by_label)
+                    chosen = sorted(states)
                 else:
                     chosen = to_sweep(probe, checks)
                 self.chosen[(pin, output_edge)] = chosen
@@ -229,11 +227,12 @@ class Cell:
                     if key in self.table_decks:
                         continue
                     deck = self.deck(f"{pin}_{label}_{output_edge}")
-                    edge = logic.input_edge(senses[label], output_edge)
+                    state, sense = states[label]
+                    edge = logic.input_edge(sense, output_edge)
                     for i, slew in enumerate(SLEWS):
                         for j, load in enumerate(LOADS):
                             deck.runs.append(Run(f"point_{i}_{j}",
-                                                 levels(self.inputs, vdd, by_label[label], pin, edge),
+                                                 levels(self.inputs, vdd, state, pin, edge),
                                                  slew=slew, load=load))
                     self.table_decks[key] = deck
                     decks.append(deck)
@@ -249,23 +248,23 @@ class Cell:
         area = getattr(self.module, "AREA", None)  # a kit cell's, from its own LEF
         if area is None:
             area = round(self.module.SITES * template.SITE_WIDTH * template.ROW_HEIGHT, 4)
-        pins = [Pin(pin, "input") for pin in self.inputs]
         if self.kind != "logic":
-            return CellResult(self.name, area, self.kind, pins=[])
+            return CellResult(self.name, area, self.kind)
+        pins = [Pin(pin, "input") for pin in self.inputs]
         pins += [Pin(self.output, "output", function=self.module.FUNCTION[self.output])]
         result = CellResult(self.name, area, self.kind, pins=pins)
         for pin in pins[:-1]:
             pin.rise_capacitance, pin.fall_capacitance = self.capacitance(pin.name)
-        for pin, states in self.arcs():
-            senses = {state_label(state): sense for state, sense in states}
-            by_label = {state_label(state): state for state, _ in states}
+        for pin, states in self.arcs.items():
             grids = {edge: {label: self.grid(pin, label, edge) for label in self.chosen[(pin, edge)]}
                      for edge in EDGES}
-            result.arcs.append(self.arc(pin, logic.arc_sense(senses.values()), None,
+            senses = [sense for _, sense in states.values()]
+            result.arcs.append(self.arc(pin, logic.arc_sense(senses), None,
                                         slowest(grids["rise"]), slowest(grids["fall"])))
             if pin in self.when_pins:
-                for label in sorted(by_label):
-                    result.arcs.append(self.arc(pin, senses[label], logic.condition(by_label[label]),
+                for label in sorted(states):
+                    state, sense = states[label]
+                    result.arcs.append(self.arc(pin, sense, logic.condition(state),
                                                 grids["rise"][label], grids["fall"][label]))
         for run in self.leakage_deck.runs:
             power = static_power(self.leakage_deck.waveform(run),
@@ -307,13 +306,11 @@ class Cell:
         return largest(found, f"{self.capacitance_deck.path} pin {pin}")
 
 
-
 def point(module, corner, build, pin, state, output_edge, slew, load):
     """One transient of one arc, simulated and measured as the tables are."""
     cell = Cell(module, corner, build)
     cell.check_ports()
-    sense = dict((state_label(known), sense) for known, sense in logic.sensitising(
-        module.FUNCTION[cell.output], cell.inputs, pin))[state_label(state)]
+    _, sense = cell.arcs[pin][state_label(state)]
     deck = cell.deck(f"point_{pin}_{state_label(state)}_{output_edge}")
     run = Run("point", levels(cell.inputs, corner.vdd, state, pin, logic.input_edge(sense, output_edge)),
               slew=slew, load=load)
