@@ -338,3 +338,13 @@ def test_failed_deck_stops_the_pool(tmp_path, monkeypatch):
     with pytest.raises(DeckError, match="first/deck.sp"):
         simulate(decks, 1)
     assert started == ["first"]
+
+
+@pytest.mark.parametrize("value", [None, "/nokit"])
+def test_missing_kit_fails(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    with pytest.raises(DeckError):
+        deck.spiceinit()

@@ -117,6 +117,8 @@ class Deck:
 
 # RUNNING
 def spiceinit():
+    if not os.environ.get("PDK_ROOT"):
+        raise DeckError("PDK_ROOT is not set")
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if not kit.is_file():
         raise DeckError(f"no ngspice set-up at {kit}")
