@@ -35,8 +35,8 @@ def test_read_good_file():
     nmos, pmos = subckt.devices
     assert (nmos.name, nmos.model, nmos.drain, nmos.gate, nmos.source, nmos.bulk) == \
         ("MN0", "sg13_lv_nmos", "Y", "A", "VSS", "VSS")
-    assert (nmos.w, nmos.l, nmos.m, nmos.ng) == pytest.approx((0.64, 0.13, 1, 1))
-    assert (pmos.w, pmos.l, pmos.m, pmos.ng) == pytest.approx((1.0, 0.13, 1, 1))
+    assert (nmos.w, nmos.l, nmos.m, nmos.ng) == pytest.approx((0.74, 0.13, 1, 1))
+    assert (pmos.w, pmos.l, pmos.m, pmos.ng) == pytest.approx((1.12, 0.13, 1, 1))
 
 
 @pytest.mark.parametrize("text, value", [("0.64u", 0.64), ("640n", 0.64), ("1.00u", 1.0), ("6.4e-1U", 0.64)])

@@ -94,7 +94,8 @@ def measured(log, name):
 #   delay = t50 + ramp * (1/2 - m)
 # C is the load plus the wiring on Y. Drain junctions and gate overlap of both devices (1 to 2 fF,
 # under 1 % of the load) are left out, so the hand value comes out about 1 % fast. The 3 %
-# tolerance is well inside the 17 % between the two edges, so a swapped edge fails too.
+# tolerance is well inside the 20 % between the two edges (fall 0.67 ns, rise 0.84 ns with
+# mu_inv_1's 0.74 and 1.12 um devices), so a swapped edge fails too.
 def test_delay_against_device_currents(build):
     corner = corners()[CORNER]
     assert corner.process == "tt"

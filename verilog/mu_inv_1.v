@@ -8,7 +8,7 @@ module mu_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.1230, 0.1120);
+    (A => Y) = (0.1153, 0.1029);
   endspecify
 endmodule
 `endcelldefine

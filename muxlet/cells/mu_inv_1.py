@@ -10,8 +10,8 @@ PINS = {"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
 FUNCTION = {"Y": "!A"}
 VERILOG = "assign Y = ~A;"
 DEVICES = [
-    Device("MN0", "sg13_lv_nmos", drain="Y", gate="A", source="VSS", bulk="VSS", w=0.64, l=0.13),
-    Device("MP0", "sg13_lv_pmos", drain="Y", gate="A", source="VDD", bulk="VDD", w=1.00, l=0.13),
+    Device("MN0", "sg13_lv_nmos", drain="Y", gate="A", source="VSS", bulk="VSS", w=0.74, l=0.13),
+    Device("MP0", "sg13_lv_pmos", drain="Y", gate="A", source="VDD", bulk="VDD", w=1.12, l=0.13),
 ]
 
 
@@ -30,19 +30,23 @@ def draw():
     contact_y = m1_tracks[3]
     pin_low, pin_high = contact_y - half_via, contact_y + half_via
 
-    # device rows against the right margin, the PMOS source column M1.b above the input pin
+    # device rows against the right margin and against the template's active limits next to the
+    # gate contact band; the input pin runs between the supply columns, M1.b from both
     n_items = [("contact", nmos.source), ("gate", nmos.gate), ("contact", nmos.drain)]
     p_items = [("contact", pmos.source), ("gate", pmos.gate), ("contact", pmos.drain)]
     x0 = cell.width - nm(tp.PACTIVE_MARGIN) - row_length(n_items)
     n_top = nm(tp.NMOS_ACTIVE_TOP)
-    p_bottom = max(nm(tp.PMOS_ACTIVE_BOTTOM), pin_high + space - nm(rule("active_enclose_contact"))
-                   + nm(rule("metal1_endcap_contact")))
+    p_bottom = nm(tp.PMOS_ACTIVE_BOTTOM)
+    if p_bottom + nm(pmos.w) > nm(tp.PMOS_ACTIVE_TOP):
+        raise ValueError(f"{NAME}: a PMOS of {pmos.w} um does not fit under the template's active top")
     n_row = cell.device_row(x0, n_top - nm(nmos.w), n_top, n_items)
     p_row = cell.device_row(x0, p_bottom, p_bottom + nm(pmos.w), p_items)
 
     # supply straps
     n_source = cell.metal_of("VSS", n_row)
     p_source = cell.metal_of("VDD", p_row)
+    if p_source.y0 - pin_high < space or pin_low - n_source.y1 < space:
+        raise ValueError(f"{NAME}: the input pin breaks M1.b to a supply column")
     cell.wire("VSS", Rect(n_source.x0, 0, n_source.x1, n_source.y1))
     cell.wire("VDD", Rect(p_source.x0, p_source.y0, p_source.x1, cell.height))
 

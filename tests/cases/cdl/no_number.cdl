@@ -4,5 +4,5 @@
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos m=1 w=n l=130n ng=1
 MP0 Y A VDD VDD sg13_lv_pmos
-+ w=1.00u l=0.13u
++ w=1.12u l=0.13u
 .ENDS mu_inv_1

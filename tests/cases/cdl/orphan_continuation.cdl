@@ -1,4 +1,4 @@
 * garbled: a continuation line before any card
-+ w=1.00u
++ w=1.12u
 .SUBCKT mu_fill_1 VDD VSS
 .ENDS

@@ -2,8 +2,8 @@
 
 .SUBCKT mu_inv_1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_lv_nmos m=1 w=640n l=130n ng=1
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
 MP0 Y A VDD VDD sg13_lv_pmos
-+ w=1.00u l=0.13u
++ w=1.12u l=0.13u
 R0 A Y 1k
 .ENDS mu_inv_1

@@ -10,6 +10,12 @@ library (nokit_typ) {
     index_1 ("0.0186, 0.0966, 0.174");
     index_2 ("0.001, 0.0234, 0.039");
   }
+  power_lut_template (POWER_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174");
+    index_2 ("0.001, 0.0234, 0.039");
+  }
   cell (sg13g2_inv_2) {
     area : 7.2576;
     cell_leakage_power : 900;
@@ -65,6 +71,23 @@ library (nokit_typ) {
             "0.200, 0.201, 0.202", \
             "0.210, 0.211, 0.212", \
             "0.220, 0.221, 0.222" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_3x3) {
+          values ( \
+            "0.0040, 0.0041, 0.0043", \
+            "0.0050, 0.0052, 0.0056", \
+            "0.0060, 0.0061, 0.0062" \
+          );
+        }
+        fall_power (POWER_3x3) {
+          values ( \
+            "-0.0010, -0.0008, -0.0004", \
+            "0.0010, 0.0012, 0.0020", \
+            "0.0030, 0.0031, 0.0032" \
           );
         }
       }
