@@ -5,7 +5,7 @@ We compare our inverter mu_inv_1 with the kit's sg13g2_inv_1 on the same footing
 
 Delays run from 50 % of the input to 50 % of the output, and the input slew is taken from 20 to 80 %. A simulated figure at an index point of the 7x7 tables is the table entry. A load off the index (100 fF) is simulated as a transient of its own, measured as the tables are, and the kit's Liberty figure there is interpolated linearly in load between the two index loads beside it, as a timing tool reads the table. Internal energy is the supply's energy over the transition, less VDD times the charge that the load took on an output rise; the kit's Liberty column gives its rise_power and fall_power entries. Our characteriser books the charge that the cell's own capacitances draw from VDD to the output rise, so a fall can come out below zero, while the kit's Liberty splits the energy more evenly between the edges. The split is a convention of the characteriser, so the per-edge Liberty figures are not comparable with the simulated ones; the sum of a rise and a fall does not depend on it and is compared in its own row. A simulated input capacitance is the larger of the rise and fall values, while the kit's Liberty column gives its `capacitance` attribute. Leakage is given as the mean over the input states and for each state. The ratio is that of our cell to the kit cell as both were simulated here.
 
-The figures were made at commit 4c599a2 + uncommitted changes on 2026-12-20 at 23:36 UTC by `python -m muxlet.compare`.
+The figures were made at commit 86f39f9 on 2026-12-20 at 23:38 UTC by `python -m muxlet.compare`.
 
 ## typ_1p20V_25C
 
