@@ -55,6 +55,8 @@ Both sign-off runs ended in SIGNOFF OPEN, and pytest passed all 86 tests.
 
 ## Latest whole run
 
+At commit b84f2b4 (230 tests, both configurations, mu_inv_1 at the kit's drive characterised at both corners) the whole script took 126 s on 2 cores, started on 2026-12-20 at 23:38 UTC in the same way as the run below, and both sign-off runs ended in SIGNOFF OPEN.
+
 At commit 9fdbe94 (215 tests, both configurations, mu_inv_1 characterised at both corners) the whole script took 160 s on 2 cores, started on 2026-12-20 at 23:19 UTC in a fresh clone as `env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, with a read-only copy of the shared folder beside the clone. Both sign-off runs ended in SIGNOFF OPEN. An earlier whole run at 2ec5d83, before the settling window was shortened, took 143 s. Between the two runs the characterisation of both corners went from 22 s to 14 s, while the sign-off's `drc` check went from 31 s to 47 s.
 
 ## Characterisation
@@ -104,6 +106,6 @@ A measured figure replaces the plan's estimate where the step is built. Every ot
 | `signoff run`, with faults | 25 | 1.0, with 3 cells, no faults and both configurations | 25 |
 | TG ladder and restorer corner configurations | 4 | not built | 4 |
 | read benches and routed spread | 3 | not built | 3 |
-| total | 52.5 | 2.7 (the whole script at 9fdbe94) | 51.5 |
+| total | 52.5 | 2.1 (the whole script at b84f2b4) | 51.5 |
 
 The projection for the full library is 51.5 minutes. It is within the 60-minute limit, but it is past the 50-minute line at which a part must be made faster before more is added. The earlier projection of 51 minutes left out the read benches and routed spread (3 minutes), which this table now counts. The characteriser's measured rate replaces the plan's 10 minutes by 9, and the sign-off run with faults (25 minutes) is now the largest estimate that is not measured, so it is the next step to measure, with the first multiplexer and its faults.
