@@ -13,7 +13,8 @@ from muxlet.cells import module
 from muxlet.characterise import characterise, corners, errors, logic
 from muxlet.characterise.cell import point
 from muxlet.characterise.model import LOADS, SLEWS
-from muxlet.verilog import ModelError, floats, one, position, read, text
+from muxlet.verilog import ModelError, one, read, row, text
+from muxlet.verilog import template as table_template
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = Path("build") / "compare"  # own folder, never build/char or build/lib
@@ -26,7 +27,6 @@ DOCUMENT = Path("doc") / "kit_comparison.md"
 # (input slew in ns, load in pF); a load off the index is simulated as a point of its own
 POINTS = ((0.0966, 0.001), (0.0966, 0.0234), (0.0966, 0.1))
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
-TEMPLATES = ("lu_table_template", "power_lut_template")
 LOAD_VARIABLE = "total_output_net_capacitance"
 UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW"}
 
@@ -120,35 +120,15 @@ def timing(cell, pin, output):
     return default_group(cell, pin, output, "timing")
 
 
-def table_template(library, name):
-    found = [group for kind in TEMPLATES for group in library.get_groups(kind, name)]
-    if len(found) != 1:
-        raise ComparisonError(f"{len(found)} table templates {name}, expected 1")
-    return found[0]
-
-
-def index(table, library, name):
-    """A table's index values, from the table or else from its template."""
-    values = table.get_attributes(name) or table_template(library, table.args[0]).get_attributes(name)
-    if len(values) != 1:
-        raise ComparisonError(f"{table.group_name} ({table.args[0]}): no single {name}")
-    return floats(text(values[0][0]), f"{table.group_name} {name}")
-
-
 def entry(library, group, name, slew, load):
     """A table's value at an index slew and a load, in Liberty units. A load between two index
     values is interpolated linearly, as a timing tool reads the table; a load outside the
     index fails."""
     table = one(group, name)
-    variables = [text(table_template(library, table.args[0]).get(f"variable_{k}")) for k in (1, 2)]
+    variables = [text(table_template(library, table).get(f"variable_{k}")) for k in (1, 2)]
     if variables[0] not in SLEW_VARIABLES or variables[1] != LOAD_VARIABLE:
         raise ComparisonError(f"{name} ({table.args[0]}): axes {variables}, expected input slew then load")
-    slews, loads = index(table, library, "index_1"), index(table, library, "index_2")
-    row = position(slews, slew, f"{name} index_1")
-    values = [floats(text(item), f"{name} values") for item in table.get_attribute("values") or []]
-    if [len(item) for item in values] != [len(loads)] * len(slews):
-        raise ModelError(f"{name}: values are not {len(slews)} x {len(loads)}")
-    values = values[row]
+    loads, values = row(group, library, name, slew)
     for place, (low, high) in enumerate(zip(loads, loads[1:])):
         if low - 1e-12 <= load <= high + 1e-12:
             share = (load - low) / (high - low)

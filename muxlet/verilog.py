@@ -54,10 +54,21 @@ def floats(value, where):
         raise ModelError(f"{where}: {error}") from error
 
 
+TEMPLATES = ("lu_table_template", "power_lut_template")
+
+
+def template(library, table):
+    """The timing or power template that a table names."""
+    found = [group for kind in TEMPLATES for group in library.get_groups(kind, table.args[0])]
+    if len(found) != 1:
+        raise ModelError(f"{table.group_name}: {len(found)} table templates {table.args[0]}, expected 1")
+    return found[0]
+
+
 def axis(table, library, name):
     values = table.get_attributes(name)
     if not values:  # index values taken from the template
-        values = one(library, "lu_table_template", table.args[0]).get_attributes(name)
+        values = template(library, table).get_attributes(name)
     if len(values) != 1:
         raise ModelError(f"{table.group_name}: no single {name}")
     return floats(text(values[0][0]), f"{table.group_name} {name}")
@@ -75,15 +86,20 @@ def delay(timing, library, name):
     return entry(timing, library, name, *DELAY_POINT)
 
 
-def entry(timing, library, name, slew, load):
-    """Entry of the timing group's table `name` at an index point."""
-    table = one(timing, name)
+def row(group, library, name, slew):
+    """Load index and values of the group's table `name` at an index slew."""
+    table = one(group, name)
     slews, loads = axis(table, library, "index_1"), axis(table, library, "index_2")
-    row, column = position(slews, slew, f"{name} index_1"), position(loads, load, f"{name} index_2")
     rows = [floats(text(item), f"{name} values") for item in table.get_attribute("values") or []]
     if [len(values) for values in rows] != [len(loads)] * len(slews):
         raise ModelError(f"{name}: values are not {len(slews)} x {len(loads)}")
-    return rows[row][column]
+    return loads, rows[position(slews, slew, f"{name} index_1")]
+
+
+def entry(timing, library, name, slew, load):
+    """Entry of the timing group's table `name` at an index point."""
+    loads, values = row(timing, library, name, slew)
+    return values[position(loads, load, f"{name} index_2")]
 
 
 # CONDITIONS
