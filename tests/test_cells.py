@@ -72,7 +72,10 @@ def test_compare_good():
 
 
 @pytest.mark.parametrize("name, word", [("wide", "MP0: w"), ("narrow", "MN0: w"),
-                                        ("swapped_ports", "ports"), ("swapped_directions", "PININFO")])
+                                        ("swapped_ports", "ports"), ("swapped_directions", "PININFO"),
+                                        ("source_on_vdd", "MN0: source VDD in the CDL, VSS declared"),
+                                        ("two_fingers_by_m", "MN0: m=2 ng=1 in the CDL, 1 declared"),
+                                        ("two_fingers_by_ng", "MN0: m=1 ng=2 in the CDL, 1 declared")])
 def test_compare_finds(name, word):
     problems = cdl.compare(cdl.read_subckt(CASES / f"{name}.cdl"), INVERTER)
     assert problems and all(word in problem for problem in problems)

@@ -65,12 +65,17 @@ def test_supply_energy_less_static():
     assert waveform.supply_energy(data["time"], data["i(vdd)"], VDD, 100e-12) == pytest.approx(1.2e-15, rel=1e-9)
 
 
+# inverter_fall_distinct.txt: A rises from 100 to 200 ps (60 ps slew), Y falls from 160 to 307.5 ps
+# (85 ps delay, 90 ps slew) and rests at 0.02 V, and the supply gives 1 fC above a 100 pA static
+# current. Subtracting the load's charge on a fall would take 0.24 fJ off the 1.2 fJ.
 def test_measure_subtracts_load_only_when_it_charges(tmp_path):
     test_deck = inverter_deck(tmp_path)
     run = Run("point", {"A": (0.0, VDD)}, slew=0.06, load=0.01)
-    (tmp_path / "point.txt").write_text((CASES / "inverter_fall.txt").read_text())
+    (tmp_path / "point.txt").write_text((CASES / "inverter_fall_distinct.txt").read_text())
     point = measure(test_deck, run, "A", "fall", VDD)
-    assert point == Point(pytest.approx(0.06), pytest.approx(0.06), pytest.approx(1.2e-3, rel=1e-6))
+    assert point.delay == pytest.approx(0.085, rel=1e-6)
+    assert point.transition == pytest.approx(0.090, rel=1e-6)
+    assert point.energy == pytest.approx(1.2e-3, rel=1e-6)
 
 
 # inverter_rise_sag.txt: the mirror edge, with 12 fC from the supply and Y ending at 1.19 V

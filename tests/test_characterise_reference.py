@@ -20,6 +20,7 @@ CORNER = "typ_1p20V_25C"
 SECTION = "mos_tt"  # model section of the typical corner
 DELAY_TOLERANCE = 0.03  # share of the hand value
 ENERGY_TOLERANCE = 1e-4  # pJ
+TRANSITION_TOLERANCE = 0.02  # share of the reference
 
 
 @pytest.fixture
@@ -130,17 +131,21 @@ def test_delay_against_device_currents(build):
         assert abs(ours[other] - hand[edge]) > DELAY_TOLERANCE * hand[edge], f"{edge} is not told from {other}"
 
 
-# ENERGY AGAINST A DECK WITH AN EXPLICIT LOAD
+# ENERGY AND SLEW AGAINST A DECK WITH AN EXPLICIT LOAD
 # The deck integrates the supply current with .meas from the start of the input ramp to 3 ns after
 # its end, takes off the static current measured before the ramp and, for a rising output,
-# C * VDD^2. At slew 0.0966 ns and 1 fF the internal energy is near 3.4 fJ (rise) and -0.6 fJ
+# C * VDD^2. At slew 0.0966 ns and 1 fF the internal energy is near 3.8 fJ (rise) and -0.7 fJ
 # (fall) against 1.44 fJ for C * VDD^2, so 0.1 fJ catches a factor of 2 and a missing or misplaced
-# C * VDD^2 on either edge. Both windows open at the start of the ramp.
-def test_energy_against_explicit_load(build):
+# C * VDD^2 on either edge. Both windows open at the start of the ramp. The figures themselves
+# must stand further apart than the tolerance, or a doubled figure could still pass.
+# The same deck times Y from 20 to 80 % with .meas. The output slews (about 29 ps rise, 25 ps fall)
+# lie 14 % apart and far below the 96.6 ps input slew, so 2 % tells them from each other and from
+# the input.
+def test_energy_and_slew_against_explicit_load(build):
     corner = corners()[CORNER]
     assert corner.process == "tt"
     slew, load = SLEWS[1], LOADS[0]
-    ours, reference = {}, {}
+    ours, reference, transitions = {}, {}, {}
     for edge in ("rise", "fall"):
         log = simulate(build / f"reference_energy_{edge}", "reference_inverter_energy.sp", {
             "section": SECTION, "netlist": str(build / "extracted" / NETLIST.name), "temp": f"{corner.temp:g}",
@@ -149,8 +154,18 @@ def test_energy_against_explicit_load(build):
         end = corner.vdd if edge == "rise" else 0.0
         assert measured(log, "settled") == pytest.approx(end, abs=0.01 * corner.vdd), f"{edge}: Y has not settled"
         reference[edge] = measured(log, "energy") * 1e12
-        ours[edge] = point(module("mu_inv_1"), corner, build, "A", {}, edge, slew, load).energy
-    print(f"energy pJ, ours against reference: rise {ours['rise']:.6f} {reference['rise']:.6f}, "
-          f"fall {ours['fall']:.6f} {reference['fall']:.6f}")
-    for edge in ours:
-        assert ours[edge] == pytest.approx(reference[edge], abs=ENERGY_TOLERANCE), edge
+        transitions[edge] = measured(log, "transition") * 1e9
+        ours[edge] = point(module("mu_inv_1"), corner, build, "A", {}, edge, slew, load)
+    print(f"energy pJ, ours against reference: rise {ours['rise'].energy:.6f} {reference['rise']:.6f}, "
+          f"fall {ours['fall'].energy:.6f} {reference['fall']:.6f}")
+    print(f"transition ns, ours against reference: rise {ours['rise'].transition:.5f} {transitions['rise']:.5f}, "
+          f"fall {ours['fall'].transition:.5f} {transitions['fall']:.5f}")
+    assert abs(reference["rise"] - reference["fall"]) > ENERGY_TOLERANCE
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        assert abs(reference[edge]) > ENERGY_TOLERANCE, f"{edge} energy lies within the tolerance of zero"
+        assert ours[edge].energy == pytest.approx(reference[edge], abs=ENERGY_TOLERANCE), edge
+        assert ours[edge].transition == pytest.approx(transitions[edge], rel=TRANSITION_TOLERANCE), edge
+        assert abs(transitions[other] - transitions[edge]) > TRANSITION_TOLERANCE * transitions[edge], \
+            f"{edge} slew is not told from {other}"
+        assert abs(slew - transitions[edge]) > TRANSITION_TOLERANCE * transitions[edge], \
+            f"{edge} slew is not told from the input's"

@@ -1,3 +1,4 @@
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -45,7 +46,16 @@ def test_bad_spef_fails(name, message):
         routed.read_spef(CASES / name)
 
 
+# The *CAP lines of y sum to 2.5 fF. SUM_TOLERANCE is 1e-4 of the larger figure.
+def test_spef_total_just_inside_tolerance(tmp_path):
+    assert routed.SUM_TOLERANCE == 1e-4
+    text = (CASES / "two_nets.spef").read_text()
+    (tmp_path / "variant.spef").write_text(text.replace("*D_NET *2 2.5", "*D_NET *2 2.5002", 1))
+    assert routed.read_spef(tmp_path / "variant.spef")["y"].total == pytest.approx(2.5002e-15, rel=1e-12)
+
+
 @pytest.mark.parametrize("old, new, message", [
+    ("*D_NET *2 2.5", "*D_NET *2 2.5003", "totals 2.5003"),
     ("*D_NET *2 2.5", "*D_NET *2 2.6", "totals 2.6"),
     ("*C_UNIT 1 FF\n", "", "before \\*C_UNIT"),
     ("*C_UNIT 1 FF", "*C_UNIT 1 NF", "garbled \\*C_UNIT"),
@@ -94,6 +104,14 @@ def test_path_points():
         ("a", "fall", 0.01), ("u1/Y", "rise", 0.037), ("y", "rise", 0.0372)]
 
 
+def test_data_arrival_a_report_step_past_the_last_point_fails(tmp_path):
+    text = (CASES / "path.rpt").read_text()
+    assert text.count(" 0.0372   data arrival time") == 1
+    (tmp_path / "path.rpt").write_text(text.replace(" 0.0372   data arrival time", " 0.0373   data arrival time"))
+    with pytest.raises(RoutedError, match="data arrival 0.0373 after a last point at 0.0372"):
+        routed.read_paths(tmp_path / "path.rpt")
+
+
 def test_garbled_path_fails():
     with pytest.raises(RoutedError, match="garbled point"):
         routed.read_paths(CASES / "path_garbled.rpt")
@@ -117,10 +135,20 @@ def test_path_of_wrong_sense_fails(tmp_path, old, new, message):
         routed.check_path(path, found, routed.read_arrivals(CASES / "arrivals.txt"))
 
 
-def test_path_past_the_arrivals_file_fails():
+# The report's last point is at 0.0372 ns, and the arrivals file may differ by one report step
+# (0.1 ps).
+@pytest.mark.parametrize("rise", [3.728e-11, 3.712e-11])
+def test_path_within_a_report_step_of_the_arrivals_file(rise):
     [path] = routed.read_paths(CASES / "path.rpt")
     found = routed.chain(routed.read_spef(CASES / "two_nets.spef"), "a", "y")
-    arrivals = {("y", "rise"): ("a", 3.74e-11), ("y", "fall"): ("a", 3.65e-11)}
+    routed.check_path(path, found, {("y", "rise"): ("a", rise), ("y", "fall"): ("a", 3.65e-11)})
+
+
+@pytest.mark.parametrize("rise", [3.732e-11, 3.708e-11, 3.74e-11])
+def test_path_past_the_arrivals_file_fails(rise):
+    [path] = routed.read_paths(CASES / "path.rpt")
+    found = routed.chain(routed.read_spef(CASES / "two_nets.spef"), "a", "y")
+    arrivals = {("y", "rise"): ("a", rise), ("y", "fall"): ("a", 3.65e-11)}
     with pytest.raises(RoutedError, match="the arrivals file at"):
         routed.check_path(path, found, arrivals)
 
@@ -169,6 +197,27 @@ def test_arrivals_from_the_unloaded_copy(tmp_path):
     assert figures.arrival(1, "fall") == pytest.approx(16 * PS, rel=1e-9)
     assert figures.arrival(0, "fall") == pytest.approx(5 * PS, rel=1e-9)
     assert figures.arrival(0, "rise") == pytest.approx(7 * PS, rel=1e-9)
+
+
+def resting_short(short):
+    """n0 resting low and n1 resting high, each a share of VDD short of its rail between the ramps."""
+    low, high = short * VDD, (1 - short) * VDD
+    return dict(CORNERS_OF, **{
+        "v(n0)": [(0, VDD), (0.104, VDD), (0.116, low), (2.104, low), (2.118, VDD), (4.1, VDD)],
+        "v(n1)": [(0, 0), (0.110, 0), (0.130, high), (2.112, high), (2.128, 0), (4.1, 0)],
+    })
+
+
+def test_chain_resting_just_inside_its_rails(tmp_path):
+    assert routed.SETTLED == 0.02
+    routed.measure(synthetic_deck(tmp_path, resting_short(0.017)), VDD)
+
+
+@pytest.mark.parametrize("column", ["v(n0)", "v(n1)"])
+def test_chain_resting_just_past_its_rail_fails(tmp_path, column):
+    corners_of = dict(CORNERS_OF, **{column: resting_short(0.025)[column]})
+    with pytest.raises(MeasurementError, match=rf"{re.escape(column)} at .* not settled"):
+        routed.measure(synthetic_deck(tmp_path, corners_of), VDD)
 
 
 def test_unsettled_chain_fails(tmp_path):

@@ -1,4 +1,4 @@
-reference internal energy of mu_inv_1 with an explicit load capacitor
+reference internal energy and output slew of mu_inv_1 with an explicit load capacitor
 * Words that start with a dollar sign are filled in by the test before the run.
 .lib cornerMOSlv.lib $section
 .include $netlist
@@ -21,6 +21,11 @@ cload y 0 {load}
 .meas tran supply integ i(vdd) from={begin} to={finish}
 .meas tran settled find v(y) at={finish}
 .meas tran energy param='-vdd*(supply-static*(finish-begin))-rise*load*vdd*vdd'
+
+* output 20 to 80 % time
+.meas tran t20 when v(y)={0.2*vdd} cross=1
+.meas tran t80 when v(y)={0.8*vdd} cross=1
+.meas tran transition param='abs(t80-t20)'
 
 .control
 run
