@@ -46,12 +46,18 @@ def test_bad_spef_fails(name, message):
         routed.read_spef(CASES / name)
 
 
+def spef_variant(folder, old, new):
+    text = (CASES / "two_nets.spef").read_text()
+    assert old in text
+    (folder / "variant.spef").write_text(text.replace(old, new, 1))
+    return folder / "variant.spef"
+
+
 # The *CAP lines of y sum to 2.5 fF. SUM_TOLERANCE is 1e-4 of the larger figure.
 def test_spef_total_just_inside_tolerance(tmp_path):
     assert routed.SUM_TOLERANCE == 1e-4
-    text = (CASES / "two_nets.spef").read_text()
-    (tmp_path / "variant.spef").write_text(text.replace("*D_NET *2 2.5", "*D_NET *2 2.5002", 1))
-    assert routed.read_spef(tmp_path / "variant.spef")["y"].total == pytest.approx(2.5002e-15, rel=1e-12)
+    variant = spef_variant(tmp_path, "*D_NET *2 2.5", "*D_NET *2 2.5002")
+    assert routed.read_spef(variant)["y"].total == pytest.approx(2.5002e-15, rel=1e-12)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -63,11 +69,8 @@ def test_spef_total_just_inside_tolerance(tmp_path):
     ("*RES\n1 *3:Y", "*POWER_NETS\n1 *3:Y", "unsupported"),
 ])
 def test_spef_variant_fails(tmp_path, old, new, message):
-    text = (CASES / "two_nets.spef").read_text()
-    assert old in text
-    (tmp_path / "variant.spef").write_text(text.replace(old, new, 1))
     with pytest.raises(RoutedError, match=message):
-        routed.read_spef(tmp_path / "variant.spef")
+        routed.read_spef(spef_variant(tmp_path, old, new))
 
 
 # CHAIN
@@ -117,9 +120,14 @@ def test_garbled_path_fails():
         routed.read_paths(CASES / "path_garbled.rpt")
 
 
+def reported_chain(report):
+    """The one path of a report and the chain of two_nets.spef that it must follow."""
+    [path] = routed.read_paths(report)
+    return path, routed.chain(routed.read_spef(CASES / "two_nets.spef"), "a", "y")
+
+
 def test_path_against_chain_and_arrivals():
-    [path] = routed.read_paths(CASES / "path.rpt")
-    found = routed.chain(routed.read_spef(CASES / "two_nets.spef"), "a", "y")
+    path, found = reported_chain(CASES / "path.rpt")
     routed.check_path(path, found, routed.read_arrivals(CASES / "arrivals.txt"))
 
 
@@ -129,8 +137,7 @@ def test_path_against_chain_and_arrivals():
 ])
 def test_path_of_wrong_sense_fails(tmp_path, old, new, message):
     (tmp_path / "path.rpt").write_text((CASES / "path.rpt").read_text().replace(old, new))
-    [path] = routed.read_paths(tmp_path / "path.rpt")
-    found = routed.chain(routed.read_spef(CASES / "two_nets.spef"), "a", "y")
+    path, found = reported_chain(tmp_path / "path.rpt")
     with pytest.raises(RoutedError, match=message):
         routed.check_path(path, found, routed.read_arrivals(CASES / "arrivals.txt"))
 
@@ -139,15 +146,13 @@ def test_path_of_wrong_sense_fails(tmp_path, old, new, message):
 # (0.1 ps).
 @pytest.mark.parametrize("rise", [3.728e-11, 3.712e-11])
 def test_path_within_a_report_step_of_the_arrivals_file(rise):
-    [path] = routed.read_paths(CASES / "path.rpt")
-    found = routed.chain(routed.read_spef(CASES / "two_nets.spef"), "a", "y")
+    path, found = reported_chain(CASES / "path.rpt")
     routed.check_path(path, found, {("y", "rise"): ("a", rise), ("y", "fall"): ("a", 3.65e-11)})
 
 
 @pytest.mark.parametrize("rise", [3.732e-11, 3.708e-11, 3.74e-11])
 def test_path_past_the_arrivals_file_fails(rise):
-    [path] = routed.read_paths(CASES / "path.rpt")
-    found = routed.chain(routed.read_spef(CASES / "two_nets.spef"), "a", "y")
+    path, found = reported_chain(CASES / "path.rpt")
     arrivals = {("y", "rise"): ("a", rise), ("y", "fall"): ("a", 3.65e-11)}
     with pytest.raises(RoutedError, match="the arrivals file at"):
         routed.check_path(path, found, arrivals)
