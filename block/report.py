@@ -5,8 +5,10 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-# The script runs from its path, so the muxlet package one folder up is put on the path.
+# The script runs from its path, so the muxlet package one folder up and the generator beside it are put on the path.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gen_chains import COMPARE, COMPARE_INPUTS, COMPARE_OUTPUT  # noqa: E402
 from muxlet.routed import RoutedError, read_arrivals  # noqa: E402
 
 GENERATOR = "block/report.py"
@@ -449,13 +451,19 @@ def arrivals(path):
 
 
 def timing(found, path):
-    """Worst arrival of each output, the worst output, and the spread of the outputs' worst arrivals in percent."""
+    """Worst arrival of each output, the worst output, and the spread of the chain outputs' worst arrivals
+    in percent. The compare stage's output counts for the worst output and not for the spread."""
+    if COMPARE_OUTPUT not in found:
+        raise ReportError(f"{path}: no arrival at {COMPARE_OUTPUT}, the output of the compare stage")
     worst = {port: max(edges[edge][1] for edge in EDGES) for port, edges in found.items()}
     latest = max(sorted(worst, key=natural), key=lambda port: worst[port])
-    mean = sum(worst.values()) / len(worst)
+    chains = [arrival for port, arrival in worst.items() if port != COMPARE_OUTPUT]
+    if not chains:
+        raise ReportError(f"{path}: no arrival at a chain output")
+    mean = sum(chains) / len(chains)
     if mean <= 0:
         raise ReportError(f"{path}: a mean worst arrival of {mean:g} s gives no spread")
-    spread = 100 * (max(worst.values()) - min(worst.values())) / mean
+    spread = 100 * (max(chains) - min(chains)) / mean
     return worst, latest, spread
 
 
@@ -590,8 +598,12 @@ def note(figures, name, command):
               f"final layout. The run uses the kit's default OpenRCX rule file, which is nominal, so {SLOW} "
               "uses nominal parasitics and not max RC. The corners differ in their cell library only. VDD and "
               "VSS are ports of the final netlist and carry no parasitics. The spread of the chains is "
-              "(max - min) / mean of the worst arrivals of the outputs. Every chain has the same cells, so "
-              "the spread comes from the wires of a free placement.", "",
+              "(max - min) / mean of the worst arrivals of the chain outputs. Every chain has the same cells, "
+              "so the spread comes from the wires of a free placement. The worst output is taken over every "
+              "output.", "",
+              f"Output {COMPARE_OUTPUT} is not a chain. It is the output of the compare stage, one {COMPARE} "
+              f"between inputs {' and '.join(COMPARE_INPUTS)}, and it is listed with the chain outputs but left "
+              "out of the spread.", "",
               table(["corner", "worst output", "worst arrival (ps)", "spread (%)", "unannotated nets"], summary), ""]
     for corner, (found, (worst, _, _), _) in figures["corners"].items():
         outputs = []

@@ -15,7 +15,7 @@ from muxlet.cells import all_modules
 ROOT = Path(__file__).parents[1]
 GENERATOR = ROOT / "block" / "gen_chains.py"
 SDC = ROOT / "block" / "chains.sdc"
-TYPICAL = ROOT / "lib" / "muxlet_typ_1p20V_25C.lib"
+TYPICAL = ROOT / "build" / "lib" / "muxlet_typ_1p20V_25C.lib"  # the Liberty that block/Makefile reads
 INSTANCE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((\..*)\);$", re.M)
 CONNECTION = re.compile(r"\.(\w+)\((\w+)\)")
 SIZES = [(8, 8), (3, 5), (1, 1), (2, 1), (1, 3)]
@@ -59,6 +59,31 @@ def declared(text, direction):
     return re.findall(rf"^\s*{direction}\s+(\w+);$", text, re.M)
 
 
+def unplaced(text):
+    """Logic cells of muxlet.cells that the netlist does not place, and input or output pins of a placed
+    one that are left open, tied to an undeclared net or not pins of the cell."""
+    nets = set(declared(text, "input") + declared(text, "output") + declared(text, "wire"))
+    found = instances(text)
+    missing = []
+    for cell in all_modules():
+        if "OUTPUT" not in cell.PINS.values():
+            continue
+        signals = [pin for pin, direction in cell.PINS.items() if direction in ("INPUT", "OUTPUT")]
+        placed = [pins for master, pins in found.values() if master == cell.NAME]
+        if not placed:
+            missing.append(cell.NAME)
+        for pins in placed:
+            missing += [f"{cell.NAME}.{pin}" for pin in signals if pins.get(pin) not in nets]
+            missing += [f"{cell.NAME}.{pin}" for pin in pins if pin not in signals]
+    return missing
+
+
+def typical():
+    if not TYPICAL.is_file():
+        pytest.fail(f"no {TYPICAL}, which make builds")
+    return TYPICAL
+
+
 def tool(name):
     if shutil.which(name) is None:
         pytest.fail(f"{name} is not installed")
@@ -87,8 +112,8 @@ def test_command_in_note_remakes_file(tmp_path, chains, stages):
 @pytest.mark.parametrize("chains, stages", SIZES)
 def test_ports(tmp_path, chains, stages):
     text = generate(tmp_path / "chains.v", chains, stages)
-    inputs = [f"a{i}" for i in range(chains)]
-    outputs = [f"y{i}" for i in range(chains)]
+    inputs = [f"a{i}" for i in range(chains)] + ["ca", "cb"]
+    outputs = [f"y{i}" for i in range(chains)] + ["cy"]
     assert re.search(r"^module (\w+) \((.*)\);$", text, re.M).groups() == ("chains", ", ".join(inputs + outputs))
     assert declared(text, "input") == inputs
     assert declared(text, "output") == outputs
@@ -98,9 +123,20 @@ def test_ports(tmp_path, chains, stages):
 @pytest.mark.parametrize("chains, stages", SIZES)
 def test_instance_count(tmp_path, chains, stages):
     found = instances(generate(tmp_path / "chains.v", chains, stages))
-    assert len(found) == chains * stages
-    assert {cell for cell, _ in found.values()} == {generator.CELL}
-    assert set(found) == {f"chain{i}_inv{j}" for i in range(chains) for j in range(stages)}
+    assert len(found) == chains * stages + 1
+    assert [cell for cell, _ in found.values()].count(generator.CELL) == chains * stages
+    assert set(found) == {f"chain{i}_inv{j}" for i in range(chains) for j in range(stages)} | {"compare_xnor"}
+
+
+@pytest.mark.parametrize("chains, stages", SIZES)
+def test_compare_stage_apart_from_chains(tmp_path, chains, stages):
+    found = instances(generate(tmp_path / "chains.v", chains, stages))
+    cell, pins = found["compare_xnor"]
+    assert cell == "mu_xnor2_1"
+    assert pins == {"A": "ca", "B": "cb", "Y": "cy"}
+    chain_nets = {net for name, (_, chain_pins) in found.items() if name != "compare_xnor"
+                  for net in chain_pins.values()}
+    assert not chain_nets & set(pins.values())
 
 
 @pytest.mark.parametrize("chains, stages", SIZES)
@@ -121,7 +157,7 @@ def test_chains_in_order(tmp_path, chains, stages):
 
 def test_default_size_is_8_by_8(tmp_path):
     found = instances(generate(tmp_path / "chains.v"))
-    assert len(found) == 64
+    assert len(found) == 65
     assert "chain7_inv7" in found and "chain8_inv0" not in found and "chain0_inv8" not in found
 
 
@@ -157,13 +193,13 @@ def test_unwritable_out_fails(tmp_path):
 
 def test_output_folder_created(tmp_path):
     out = tmp_path / "build" / "block" / "chains.v"
-    assert len(instances(generate(out, 2, 2))) == 4
+    assert len(instances(generate(out, 2, 2))) == 5
 
 
 def test_runs_from_another_folder(tmp_path):
     result = run("--out", "chains.v", "--chains", "2", "--stages", "3", cwd=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert len(instances((tmp_path / "chains.v").read_text())) == 6
+    assert len(instances((tmp_path / "chains.v").read_text())) == 7
 
 
 # GENERATOR SOURCE
@@ -179,10 +215,23 @@ def test_imports_standard_library_only():
     assert imported and imported <= sys.stdlib_module_names, imported - sys.stdlib_module_names
 
 
-def test_block_uses_every_logic_cell():
-    logic = {cell.NAME: cell.PINS for cell in all_modules() if "OUTPUT" in cell.PINS.values()}
-    assert set(logic) == {generator.CELL}
-    assert logic[generator.CELL][generator.CELL_INPUT] == "INPUT" and logic[generator.CELL][generator.CELL_OUTPUT] == "OUTPUT"
+@pytest.mark.parametrize("chains, stages", SIZES)
+def test_block_uses_every_logic_cell(tmp_path, chains, stages):
+    assert {cell.NAME for cell in all_modules() if "OUTPUT" in cell.PINS.values()} >= {"mu_inv_1", "mu_xnor2_1"}
+    assert unplaced(generate(tmp_path / "chains.v", chains, stages)) == []
+
+
+@pytest.mark.parametrize("old, new, missing", [
+    ("  mu_xnor2_1 compare_xnor (.A(ca), .B(cb), .Y(cy));\n", "", ["mu_xnor2_1"]),
+    (".A(ca), .B(cb), .Y(cy)", ".A(ca), .Y(cy)", ["mu_xnor2_1.B"]),
+    (".A(ca), .B(cb), .Y(cy)", ".A(ca), .B(cb), .Y(nowhere)", ["mu_xnor2_1.Y"]),
+    (".A(ca), .B(cb), .Y(cy)", ".A(ca), .B(cb), .Y(cy), .C(cb)", ["mu_xnor2_1.C"]),
+    (".A(a1), .Y(chain1_n0)", ".Y(chain1_n0)", ["mu_inv_1.A"]),
+])
+def test_unplaced_cell_or_pin_found(tmp_path, old, new, missing):
+    text = generate(tmp_path / "chains.v", 2, 2)
+    assert old in text
+    assert unplaced(text.replace(old, new)) == missing
 
 
 # CONSTRAINTS
@@ -202,7 +251,7 @@ def test_sdc_driving_cell_is_block_cell():
     assert option(driving[0], "-lib_cell") == generator.CELL
     assert option(driving[0], "-pin") == generator.CELL_OUTPUT
     assert re.search(rf"cell \({generator.CELL}\) {{.*?pin \({generator.CELL_OUTPUT}\) {{\s*direction : \"output\";",
-                     TYPICAL.read_text(), re.S)
+                     typical().read_text(), re.S)
 
 
 def test_sdc_ports_exist_in_netlist(tmp_path):
@@ -231,7 +280,7 @@ def test_sdc_clock_is_virtual():
 # TOOLS
 def opensta(tmp_path, netlist, sdc, checks):
     script = tmp_path / "chains.tcl"
-    script.write_text(f"read_liberty {TYPICAL}\nread_verilog {netlist}\nlink_design chains\n"
+    script.write_text(f"read_liberty {typical()}\nread_verilog {netlist}\nlink_design chains\n"
                       f"read_sdc {sdc}\n{checks}\nexit\n")
     run = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
                          capture_output=True, text=True, timeout=120)
@@ -243,14 +292,17 @@ def test_opensta_times_every_chain(tmp_path):
     generate(netlist, 3, 5)
     output = opensta(tmp_path, netlist, SDC, "check_setup -verbose\nputs CHECKED\n"
                      "report_checks -unconstrained -group_path_count 100 -format end\n"
-                     "report_checks -unconstrained -through chain1_inv2/A")
+                     "report_checks -unconstrained -through chain1_inv2/A\n"
+                     "report_checks -unconstrained -through compare_xnor/A")
     assert "Warning" not in output and "Error" not in output, output
     assert output.startswith("CHECKED\n"), output
-    ends = re.findall(r"^(y\d+) \(output\)\s+2\.00\s+\d+\.\d+\s+\d+\.\d+ \(MET\)$", output, re.M)
-    assert sorted(ends) == ["y0", "y1", "y2"], output
+    ends = re.findall(r"^(\w+) \(output\)\s+2\.00\s+\d+\.\d+\s+\d+\.\d+ \(MET\)$", output, re.M)
+    assert sorted(ends) == ["cy", "y0", "y1", "y2"], output
     path = re.findall(r"[v^] (a1 \(in\)|chain1_inv\d/Y \(mu_inv_1\)|y1 \(out\))", output)
     assert path == ["a1 (in)"] + [f"chain1_inv{j}/Y (mu_inv_1)" for j in range(5)] + ["y1 (out)"], output
     assert "Startpoint: a1 (input port clocked by vclk)" in output
+    compare = re.findall(r"[v^] (\w+(?:/Y)? \((?:in|out|mu_\w+)\))", output.split("Startpoint: ca ")[-1])
+    assert compare == ["ca (in)", "compare_xnor/Y (mu_xnor2_1)", "cy (out)"], output
 
 
 def test_opensta_rejects_unknown_driving_cell(tmp_path):
@@ -265,8 +317,9 @@ def test_opensta_rejects_unknown_driving_cell(tmp_path):
 def test_yosys_hierarchy(tmp_path):
     netlist = tmp_path / "chains.v"
     generate(netlist, 3, 5)
-    run = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {TYPICAL}; read_verilog {netlist}; "
+    run = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {typical()}; read_verilog {netlist}; "
                           "hierarchy -check -top chains; stat"], capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "Warning" not in run.stdout, run.stdout
     assert re.search(r"^\s+15\s+mu_inv_1$", run.stdout, re.M), run.stdout
+    assert re.search(r"^\s+1\s+mu_xnor2_1$", run.stdout, re.M), run.stdout

@@ -62,17 +62,20 @@ def test_pins_in_declared_order(cell):
         assert ("SHAPE ABUTMENT ;" in body) == (name in USES)
 
 
-def test_pin_covers_its_metal(cell):
+def test_pin_or_obstruction_covers_its_metal(cell):
     declared, drawing, text = cell
     shapes = {name: rects(body) for name, body in pins(text)}
+    hidden = obstructions(text)
     for net, rect in drawing.metal:
-        assert any(inside(rect, other) for other in shapes[net]), (net, rect)
+        covering = shapes[net] if net in declared.PINS else hidden
+        assert any(inside(rect, other) for other in covering), (net, rect)
 
 
-def test_drawn_cells_have_no_obstruction(cell):
+def test_obstruction_only_over_internal_nets(cell):
     declared, drawing, text = cell
-    assert all(net in declared.PINS for net, rect in drawing.metal)
-    assert "OBS" not in text
+    internal = [rect for net, rect in drawing.metal if net not in declared.PINS]
+    assert len(obstructions(text)) <= len(internal)
+    assert ("OBS" in text) == bool(internal)
 
 
 # HAND-DRAWN CELL

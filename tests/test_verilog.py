@@ -41,6 +41,13 @@ def test_conditional_arcs():
                              "    (S => Y) = (0.9110, 1.0110);"]
 
 
+def test_pass_input_arcs(models):
+    assert specify(models["mu_xnor2_1"].read_text()) == ["    if (B) (A => Y) = (1.1110, 1.2110);",
+                                                         "    if (~B) (A => Y) = (1.3110, 1.4110);",
+                                                         "    ifnone (A => Y) = (1.5110, 1.6110);",
+                                                         "    (B => Y) = (1.7110, 1.8110);"]
+
+
 def test_delay_from_written_liberty(tmp_path):
     tables = [Table([[base + 0.01 * i + 0.0001 * j for j in range(7)] for i in range(7)]) for base in range(6)]
     pins = [Pin("A", "input", rise_capacitance=0.002, fall_capacitance=0.002), Pin("Y", "output", function="!A")]

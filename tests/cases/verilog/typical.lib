@@ -1,8 +1,9 @@
-/* Hand-written typical Liberty for tests/test_verilog.py: mu_inv_1, mu_tap and mu_fill_1 as
- muxlet.cells declares them, and mu_mystery_1, a made-up cell with conditional arcs. Entry
+/* Hand-written typical Liberty for tests/test_verilog.py: mu_inv_1, mu_xnor2_1, mu_tap and
+ mu_fill_1 as muxlet.cells declares them, and mu_mystery_1, a made-up cell with conditional arcs. Entry
  (i, j) of a table is its base + 0.01 i + 0.001 j, i the slew index, j the load index;
  the table of S -> Y takes its index values from the template. Only the tables the Verilog
- writer reads are here, so OpenSTA warns of the missing transitions of mu_mystery_1. */
+ writer reads are here, so OpenSTA warns of the missing transitions of mu_xnor2_1 and
+ mu_mystery_1. */
 library (muxlet_typ) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -92,6 +93,147 @@ library (muxlet_typ) {
     dont_touch : true;
     dont_use : true;
     is_filler_cell : true;
+  }
+  cell (mu_xnor2_1) {
+    area : 12.9024;
+    pin (A) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (B) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!(A^B)";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "B";
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "1.1000, 1.1010, 1.1020, 1.1030, 1.1040, 1.1050, 1.1060", \
+            "1.1100, 1.1110, 1.1120, 1.1130, 1.1140, 1.1150, 1.1160", \
+            "1.1200, 1.1210, 1.1220, 1.1230, 1.1240, 1.1250, 1.1260", \
+            "1.1300, 1.1310, 1.1320, 1.1330, 1.1340, 1.1350, 1.1360", \
+            "1.1400, 1.1410, 1.1420, 1.1430, 1.1440, 1.1450, 1.1460", \
+            "1.1500, 1.1510, 1.1520, 1.1530, 1.1540, 1.1550, 1.1560", \
+            "1.1600, 1.1610, 1.1620, 1.1630, 1.1640, 1.1650, 1.1660" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "1.2000, 1.2010, 1.2020, 1.2030, 1.2040, 1.2050, 1.2060", \
+            "1.2100, 1.2110, 1.2120, 1.2130, 1.2140, 1.2150, 1.2160", \
+            "1.2200, 1.2210, 1.2220, 1.2230, 1.2240, 1.2250, 1.2260", \
+            "1.2300, 1.2310, 1.2320, 1.2330, 1.2340, 1.2350, 1.2360", \
+            "1.2400, 1.2410, 1.2420, 1.2430, 1.2440, 1.2450, 1.2460", \
+            "1.2500, 1.2510, 1.2520, 1.2530, 1.2540, 1.2550, 1.2560", \
+            "1.2600, 1.2610, 1.2620, 1.2630, 1.2640, 1.2650, 1.2660" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!B";
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "1.3000, 1.3010, 1.3020, 1.3030, 1.3040, 1.3050, 1.3060", \
+            "1.3100, 1.3110, 1.3120, 1.3130, 1.3140, 1.3150, 1.3160", \
+            "1.3200, 1.3210, 1.3220, 1.3230, 1.3240, 1.3250, 1.3260", \
+            "1.3300, 1.3310, 1.3320, 1.3330, 1.3340, 1.3350, 1.3360", \
+            "1.3400, 1.3410, 1.3420, 1.3430, 1.3440, 1.3450, 1.3460", \
+            "1.3500, 1.3510, 1.3520, 1.3530, 1.3540, 1.3550, 1.3560", \
+            "1.3600, 1.3610, 1.3620, 1.3630, 1.3640, 1.3650, 1.3660" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "1.4000, 1.4010, 1.4020, 1.4030, 1.4040, 1.4050, 1.4060", \
+            "1.4100, 1.4110, 1.4120, 1.4130, 1.4140, 1.4150, 1.4160", \
+            "1.4200, 1.4210, 1.4220, 1.4230, 1.4240, 1.4250, 1.4260", \
+            "1.4300, 1.4310, 1.4320, 1.4330, 1.4340, 1.4350, 1.4360", \
+            "1.4400, 1.4410, 1.4420, 1.4430, 1.4440, 1.4450, 1.4460", \
+            "1.4500, 1.4510, 1.4520, 1.4530, 1.4540, 1.4550, 1.4560", \
+            "1.4600, 1.4610, 1.4620, 1.4630, 1.4640, 1.4650, 1.4660" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "1.5000, 1.5010, 1.5020, 1.5030, 1.5040, 1.5050, 1.5060", \
+            "1.5100, 1.5110, 1.5120, 1.5130, 1.5140, 1.5150, 1.5160", \
+            "1.5200, 1.5210, 1.5220, 1.5230, 1.5240, 1.5250, 1.5260", \
+            "1.5300, 1.5310, 1.5320, 1.5330, 1.5340, 1.5350, 1.5360", \
+            "1.5400, 1.5410, 1.5420, 1.5430, 1.5440, 1.5450, 1.5460", \
+            "1.5500, 1.5510, 1.5520, 1.5530, 1.5540, 1.5550, 1.5560", \
+            "1.5600, 1.5610, 1.5620, 1.5630, 1.5640, 1.5650, 1.5660" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "1.6000, 1.6010, 1.6020, 1.6030, 1.6040, 1.6050, 1.6060", \
+            "1.6100, 1.6110, 1.6120, 1.6130, 1.6140, 1.6150, 1.6160", \
+            "1.6200, 1.6210, 1.6220, 1.6230, 1.6240, 1.6250, 1.6260", \
+            "1.6300, 1.6310, 1.6320, 1.6330, 1.6340, 1.6350, 1.6360", \
+            "1.6400, 1.6410, 1.6420, 1.6430, 1.6440, 1.6450, 1.6460", \
+            "1.6500, 1.6510, 1.6520, 1.6530, 1.6540, 1.6550, 1.6560", \
+            "1.6600, 1.6610, 1.6620, 1.6630, 1.6640, 1.6650, 1.6660" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "1.7000, 1.7010, 1.7020, 1.7030, 1.7040, 1.7050, 1.7060", \
+            "1.7100, 1.7110, 1.7120, 1.7130, 1.7140, 1.7150, 1.7160", \
+            "1.7200, 1.7210, 1.7220, 1.7230, 1.7240, 1.7250, 1.7260", \
+            "1.7300, 1.7310, 1.7320, 1.7330, 1.7340, 1.7350, 1.7360", \
+            "1.7400, 1.7410, 1.7420, 1.7430, 1.7440, 1.7450, 1.7460", \
+            "1.7500, 1.7510, 1.7520, 1.7530, 1.7540, 1.7550, 1.7560", \
+            "1.7600, 1.7610, 1.7620, 1.7630, 1.7640, 1.7650, 1.7660" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "1.8000, 1.8010, 1.8020, 1.8030, 1.8040, 1.8050, 1.8060", \
+            "1.8100, 1.8110, 1.8120, 1.8130, 1.8140, 1.8150, 1.8160", \
+            "1.8200, 1.8210, 1.8220, 1.8230, 1.8240, 1.8250, 1.8260", \
+            "1.8300, 1.8310, 1.8320, 1.8330, 1.8340, 1.8350, 1.8360", \
+            "1.8400, 1.8410, 1.8420, 1.8430, 1.8440, 1.8450, 1.8460", \
+            "1.8500, 1.8510, 1.8520, 1.8530, 1.8540, 1.8550, 1.8560", \
+            "1.8600, 1.8610, 1.8620, 1.8630, 1.8640, 1.8650, 1.8660" \
+          );
+        }
+      }
+    }
   }
   cell (mu_mystery_1) {
     area : 9.6768;

@@ -1,0 +1,200 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from string import Template
+
+import pytest
+
+from muxlet.cells import module
+from muxlet.characterise import corners, deck
+from muxlet.characterise.deck import DeckError
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "xnor2_levels.sp"
+EXTRACTED = ROOT / "build" / "extracted"
+CASES = Path(__file__).parent / "cases" / "xnor2_levels"
+CORNER = "slow_1p08V_125C"
+PORTS = ["A", "B", "Y", "VDD", "VSS"]
+TOLERANCE = 0.02  # share of the reference current
+
+
+# NETLIST WITH A SENSED OUTPUT PMOS
+def sensed(text):
+    """The extracted mu_xnor2_1 as mu_xnor2_1_sensed, whose output PMOS takes VDD on its
+    source and bulk from one more port, SENSE."""
+    lines = text.replace("\n+", " ").splitlines()
+    headers = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "mu_xnor2_1"]]
+    if len(headers) != 1:
+        raise DeckError(f"{len(headers)} subcircuits mu_xnor2_1 in the netlist, not one")
+    ports = lines[headers[0]].split()[2:]
+    if [port.upper() for port in ports] != PORTS:
+        raise DeckError(f"mu_xnor2_1 has the ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    lines[headers[0]] = ".subckt mu_xnor2_1_sensed " + " ".join(PORTS + ["SENSE"])
+    found = 0
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if [field.lower() for field in fields] == [".ends", "mu_xnor2_1"]:
+            lines[index] = ".ends mu_xnor2_1_sensed"
+        if not fields or fields[0][0] not in "xX":
+            continue
+        if len(fields) < 6:
+            raise DeckError(f"garbled device line {line!r}")
+        nodes = [node.upper() for node in fields[1:5]]
+        if fields[5] != "sg13_lv_pmos" or nodes[1] != "X":
+            continue
+        if sorted((nodes[0], nodes[2])) != ["VDD", "Y"]:
+            raise DeckError(f"{fields[0]}: a PMOS gated by X between {nodes[0]} and {nodes[2]}, not Y and VDD")
+        lines[index] = " ".join([fields[0], *("SENSE" if node == "VDD" else node for node in nodes), *fields[5:]])
+        found += 1
+    if not found:
+        raise DeckError("no PMOS gated by X in the netlist")
+    return "\n".join(lines) + "\n"
+
+
+def test_sensed_netlist():
+    before = (CASES / "mu_xnor2_1.spice").read_text().splitlines()
+    after = sensed((CASES / "mu_xnor2_1.spice").read_text()).splitlines()
+    changed = {old: new for old, new in zip(before, after) if old != new}
+    assert changed == {
+        ".subckt mu_xnor2_1 A B Y VDD VSS": ".subckt mu_xnor2_1_sensed A B Y VDD VSS SENSE",
+        "X7 VDD X Y VDD sg13_lv_pmos w=1.12u l=0.13u": "X7 SENSE X Y SENSE sg13_lv_pmos w=1.12u l=0.13u",
+        ".ends mu_xnor2_1": ".ends mu_xnor2_1_sensed",
+    }
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("X7 VDD X Y VDD", "X7 VDD B_N Y VDD", "no PMOS gated by X"),
+    ("X7 VDD X Y VDD", "X7 VSS X Y VDD", "between VSS and Y"),
+    ("X7 VDD X Y VDD sg13_lv_pmos w=1.12u l=0.13u", "X7 VDD X Y", "garbled device line"),
+    ("A B Y VDD VSS", "A B VDD VSS Y", "has the ports A B VDD VSS Y"),
+    (".subckt mu_xnor2_1", ".subckt mu_xnor2_2", "0 subcircuits"),
+])
+def test_bad_netlist_fails(old, new, message):
+    text = (CASES / "mu_xnor2_1.spice").read_text()
+    assert old in text
+    with pytest.raises(DeckError, match=message):
+        sensed(text.replace(old, new, 1))
+
+
+# PRINTED FIGURES
+def printed(log, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise DeckError(f"ngspice printed {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise DeckError(f"garbled {name}: {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise DeckError(f"{name} is {found[0]}")
+    return value
+
+
+def test_printed():
+    assert printed((CASES / "printed.log").read_text(), "static_a0b1_na") == 0.43590142406
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("static_a0b1_na = 4.3590142406e-01\n", "", "0 times"),
+    ("= 4.3590142406e-01", "= 4.35901e-01x", "garbled static_a0b1_na"),
+    ("= 4.3590142406e-01", "= nan", "static_a0b1_na is nan"),
+    ("static_a0b0_na", "static_a0b1_na", "2 times"),
+])
+def test_bad_printed_fails(old, new, message):
+    text = (CASES / "printed.log").read_text()
+    assert old in text
+    with pytest.raises(DeckError, match=message):
+        printed(text.replace(old, new, 1), "static_a0b1_na")
+
+
+# AGREEMENT
+def agree(ours, reference, other):
+    """Our figure within TOLERANCE of its reference, and the other sense's reference further off."""
+    assert abs(ours - reference) <= TOLERANCE * reference, f"{ours:.5g} against a reference of {reference:.5g}"
+    assert abs(other - ours) > TOLERANCE * reference, f"{ours:.5g} is not told from the other sense's {other:.5g}"
+
+
+@pytest.mark.parametrize("share", [1 - 0.99 * TOLERANCE, 1 + 0.99 * TOLERANCE])
+def test_agree_just_inside(share):
+    agree(share * 0.4, 0.4, 0.1)
+
+
+@pytest.mark.parametrize("ours, other, message", [
+    ((1 - 1.01 * TOLERANCE) * 0.4, 0.1, "against a reference"),
+    ((1 + 1.01 * TOLERANCE) * 0.4, 0.1, "against a reference"),
+    (0.4, (1 + 0.99 * TOLERANCE) * 0.4, "not told"),
+    (0.4, (1 - 0.99 * TOLERANCE) * 0.4, "not told"),
+])
+def test_agree_fails(ours, other, message):
+    with pytest.raises(AssertionError, match=message):
+        agree(ours, 0.4, other)
+
+
+# REPLICA
+def test_replica_has_the_output_inverter_sizes():
+    output = {device.name: device for device in module("mu_xnor2_1").DEVICES}
+    replica = {device.model: device for device in module("mu_inv_1").DEVICES}
+    for name in ("MN3", "MP3"):
+        theirs = replica[output[name].model]
+        assert (theirs.w, theirs.l) == (output[name].w, output[name].l), name
+
+
+# SIMULATION
+def simulate(folder, name, text):
+    """Run one deck with one ngspice thread in its own folder and return the log."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    try:
+        setup = deck.spiceinit()
+    except DeckError as error:
+        pytest.fail(f"no ngspice set-up from the kit: {error}")
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(setup)
+    (folder / name).write_text(text)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    deck.check_log(log, result.returncode, folder / name)
+    return log
+
+
+@pytest.fixture
+def netlists(tmp_path):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for name in ("mu_xnor2_1", "mu_inv_1"):
+        path = EXTRACTED / f"{name}.spice"
+        if not path.is_file():
+            pytest.fail(f"no build/extracted/{path.name}, which make builds")
+        shutil.copy(path, folder)
+    return folder
+
+
+# The bench reads the output inverter's current from a mu_inv_1 replica held at X, and the
+# reference reads the cell's own output PMOS through an ammeter on its VDD terminals, so the two
+# share neither the replica nor the VCVS. At this corner the NMOS leaks 0.12 nA (X low) and the
+# PMOS 0.44 nA (X high), so 2 % catches a factor of 2 and a swapped sense, while the levels of X
+# lie below ngspice's 1 uV node tolerance and cannot be compared this tightly.
+def test_static_current_against_output_pmos(netlists, tmp_path):
+    corner = corners()[CORNER]
+    header = [f".lib cornerMOSlv.lib {deck.SECTIONS[corner.process]}", f".temp {corner.temp:g}",
+              f".param vdd={corner.vdd:g}", f".include {netlists / 'mu_xnor2_1.spice'}",
+              f".include {netlists / 'mu_inv_1.spice'}"]
+    title, body = BENCH.read_text().split("\n", 1)
+    log = simulate(tmp_path / "bench", BENCH.name, "\n".join([title, *header, body]))
+    ours = {state: printed(log, f"static_{state}_na") for state in ("a0b0", "a0b1")}
+
+    (netlists / "mu_xnor2_1_sensed.spice").write_text(sensed((netlists / "mu_xnor2_1.spice").read_text()))
+    template = Template((CASES / "reference_output_pmos.sp").read_text())
+    log = simulate(tmp_path / "reference", "reference_output_pmos.sp", template.substitute(
+        section=deck.SECTIONS[corner.process], temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
+        netlist=netlists / "mu_xnor2_1_sensed.spice"))
+    reference = {state: printed(log, f"sensed_{state}_na") for state in ours}
+
+    print(f"static nA at {CORNER}, bench against output PMOS: a0b0 {ours['a0b0']:.5g} {reference['a0b0']:.5g}, "
+          f"a0b1 {ours['a0b1']:.5g} {reference['a0b1']:.5g}")
+    for state, other in (("a0b0", "a0b1"), ("a0b1", "a0b0")):
+        agree(ours[state], reference[state], reference[other])

@@ -27,7 +27,7 @@ The decks run on a pool of one worker per core. Each worker runs one single-thre
 
 An arc from an input to the output is sensitised by each state of the other inputs in which the output follows that input. For each output edge we simulate every such state at the probe point (slew 0.3294 ns, load 0.0648 pF) and at two check points (the first and the last grid point). The slowest state at the probe point is swept on the full grid. A state that is more than 0.5 % slower than it at a check point is swept too, and the arc without a `when` takes the slowest swept state point by point, with the slew and energy of that state. Pins that a cell lists in `WHEN_PINS` get one arc per state with its `when` beside the default arc, each swept on the full grid.
 
-A pin's capacitance is the largest over the states that sensitise it. For a pass input this is the state in which its gate conducts. Over a whole edge, charge is a function of the end states, so the rise and fall capacitances of a pin come out equal.
+A pin's capacitance is the largest over the states that sensitise it. For a pass input this is the state in which its gate conducts. For a gate input, the charge over a whole edge is a function of the end states, so the rise and fall capacitances come out equal. A pass input can differ between its edges, because another source may take over the internal node on one edge. In `mu_xnor2_1` with A low, a rising B charges X through the PMOS whose source is B, while on B's fall the transmission gate opens and X discharges into A.
 
 ## Failures
 
