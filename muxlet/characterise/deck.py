@@ -7,7 +7,7 @@ from pathlib import Path
 
 START = 0.1  # ns, input edges start here after the operating point
 SETTLE = 1.0  # ns after the input ramp, plus the load's share below
-SETTLE_PER_PF = 20.0  # ns per pF of load
+SETTLE_PER_PF = 30.0  # ns per pF of load; the kit's sg13g2_xnor2_1 needs more than 20 at the slow corner
 POINTS = 1000  # largest time step is the window over this
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 ERRORS = re.compile(r"error|fatal|abort|singular|too small|not found|could not|unknown", re.IGNORECASE)

@@ -17,4 +17,9 @@ MACRO sg13g2_inv_2
   SIZE 1.92 BY 3.78 ;
 END sg13g2_inv_2
 
+MACRO sg13g2_xnor2_1
+  CLASS CORE ;
+  SIZE 3.84 BY 3.78 ;
+END sg13g2_xnor2_1
+
 END LIBRARY

@@ -99,4 +99,248 @@ library (nokit_typ) {
       fall_capacitance : 0.0030;
     }
   }
+  cell (sg13g2_xnor2_1) {
+    area : 14.5152;
+    cell_leakage_power : 200;
+    leakage_power () {
+      value : 100;
+      when : "!A&!B&Y";
+    }
+    leakage_power () {
+      value : 210;
+      when : "!A&B&!Y";
+    }
+    leakage_power () {
+      value : 220;
+      when : "A&!B&!Y";
+    }
+    leakage_power () {
+      value : 270;
+      when : "A&B&Y";
+    }
+    pin (Y) {
+      direction : "output";
+      function : "!(A^B)";
+      timing () {
+        related_pin : "A";
+        when : "B";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ( \
+            "0.30000, 0.30100, 0.30200", \
+            "0.31000, 0.31100, 0.31200", \
+            "0.32000, 0.32100, 0.32200" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ( \
+            "0.35000, 0.35100, 0.35200", \
+            "0.36000, 0.36100, 0.36200", \
+            "0.37000, 0.37100, 0.37200" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ( \
+            "0.40000, 0.40100, 0.40200", \
+            "0.41000, 0.41100, 0.41200", \
+            "0.42000, 0.42100, 0.42200" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ( \
+            "0.45000, 0.45100, 0.45200", \
+            "0.46000, 0.46100, 0.46200", \
+            "0.47000, 0.47100, 0.47200" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        when : "!(B)";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ( \
+            "0.50000, 0.50100, 0.50200", \
+            "0.51000, 0.51100, 0.51200", \
+            "0.52000, 0.52100, 0.52200" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ( \
+            "0.55000, 0.55100, 0.55200", \
+            "0.56000, 0.56100, 0.56200", \
+            "0.57000, 0.57100, 0.57200" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        when : "A&1";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ( \
+            "0.60000, 0.60100, 0.60200", \
+            "0.61000, 0.61100, 0.61200", \
+            "0.62000, 0.62100, 0.62200" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ( \
+            "0.65000, 0.65100, 0.65200", \
+            "0.66000, 0.66100, 0.66200", \
+            "0.67000, 0.67100, 0.67200" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ( \
+            "0.70000, 0.70100, 0.70200", \
+            "0.71000, 0.71100, 0.71200", \
+            "0.72000, 0.72100, 0.72200" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ( \
+            "0.75000, 0.75100, 0.75200", \
+            "0.76000, 0.76100, 0.76200", \
+            "0.77000, 0.77100, 0.77200" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        when : "!A";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ( \
+            "0.80000, 0.80100, 0.80200", \
+            "0.81000, 0.81100, 0.81200", \
+            "0.82000, 0.82100, 0.82200" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ( \
+            "0.85000, 0.85100, 0.85200", \
+            "0.86000, 0.86100, 0.86200", \
+            "0.87000, 0.87100, 0.87200" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "B";
+        rise_power (POWER_3x3) {
+          values ( \
+            "0.00600, 0.00601, 0.00602", \
+            "0.00610, 0.00611, 0.00612", \
+            "0.00620, 0.00621, 0.00622" \
+          );
+        }
+        fall_power (POWER_3x3) {
+          values ( \
+            "0.00550, 0.00551, 0.00552", \
+            "0.00560, 0.00561, 0.00562", \
+            "0.00570, 0.00571, 0.00572" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        when : "!(B)";
+        rise_power (POWER_3x3) {
+          values ( \
+            "0.00400, 0.00401, 0.00402", \
+            "0.00410, 0.00411, 0.00412", \
+            "0.00420, 0.00421, 0.00422" \
+          );
+        }
+        fall_power (POWER_3x3) {
+          values ( \
+            "0.00350, 0.00351, 0.00352", \
+            "0.00360, 0.00361, 0.00362", \
+            "0.00370, 0.00371, 0.00372" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_3x3) {
+          values ( \
+            "0.00800, 0.00801, 0.00802", \
+            "0.00810, 0.00811, 0.00812", \
+            "0.00820, 0.00821, 0.00822" \
+          );
+        }
+        fall_power (POWER_3x3) {
+          values ( \
+            "0.00750, 0.00751, 0.00752", \
+            "0.00760, 0.00761, 0.00762", \
+            "0.00770, 0.00771, 0.00772" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "(A)";
+        rise_power (POWER_3x3) {
+          values ( \
+            "0.00700, 0.00701, 0.00702", \
+            "0.00710, 0.00711, 0.00712", \
+            "0.00720, 0.00721, 0.00722" \
+          );
+        }
+        fall_power (POWER_3x3) {
+          values ( \
+            "0.00650, 0.00651, 0.00652", \
+            "0.00660, 0.00661, 0.00662", \
+            "0.00670, 0.00671, 0.00672" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        when : "!A";
+        rise_power (POWER_3x3) {
+          values ( \
+            "0.00300, 0.00301, 0.00302", \
+            "0.00310, 0.00311, 0.00312", \
+            "0.00320, 0.00321, 0.00322" \
+          );
+        }
+        fall_power (POWER_3x3) {
+          values ( \
+            "0.00250, 0.00251, 0.00252", \
+            "0.00260, 0.00261, 0.00262", \
+            "0.00270, 0.00271, 0.00272" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (POWER_3x3) {
+          values ( \
+            "0.00900, 0.00901, 0.00902", \
+            "0.00910, 0.00911, 0.00912", \
+            "0.00920, 0.00921, 0.00922" \
+          );
+        }
+        fall_power (POWER_3x3) {
+          values ( \
+            "0.00850, 0.00851, 0.00852", \
+            "0.00860, 0.00861, 0.00862", \
+            "0.00870, 0.00871, 0.00872" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.0056;
+    }
+    pin (B) {
+      direction : "input";
+      capacitance : 0.0051;
+    }
+  }
 }
