@@ -37,7 +37,7 @@ A deck whose ngspice run exits with an error, prints an error or does not finish
 
 - signoff's `arcs` check simulates one grid point of each table again and holds it to 5 % or 2 ps, and compares capacitance, leakage and energy within a factor of 1.35.
 - `tests/test_characterise_reference.py` compares one delay of `mu_inv_1` with a hand calculation from the device currents, and one energy and output slew with a second simulation that has an explicit load capacitor and measures with ngspice's own `.meas`.
-  Run by pytest at commit 17d624c (`typ_1p20V_25C`, `mu_inv_1` with its 0.74 um NMOS and 1.12 um PMOS), the delays at slew 0.0186 ns and 0.3 pF were 673.4 ps against 666.6 ps by hand for the fall and 843.0 ps against 834.9 ps for the rise, both 1.0 % above the hand value, which leaves out the drain junctions. At slew 0.0966 ns and 1 fF the energies were 3.771 fJ against 3.770 fJ for the rise and -0.678 fJ against -0.678 fJ for the fall, and the output slews were 28.81 ps against 28.79 ps for the rise and 24.85 ps against 24.83 ps for the fall. The tolerances are 3 % on a delay, 0.1 fJ on an energy and 2 % on a slew. The test also fails if either energy, or the difference between them, lies within 0.1 fJ, and if the two slews lie within 2 % of each other or of the input slew, because a doubled or swapped figure could then still pass.
+  Run by pytest at commit f2cd50c (`typ_1p20V_25C`, `mu_inv_1` with its 0.74 um NMOS and 1.12 um PMOS), the delays at slew 0.0186 ns and 0.3 pF were 673.1 ps against 666.6 ps by hand for the fall and 842.7 ps against 834.9 ps for the rise, 1.0 % and 0.9 % above the hand value, which leaves out the drain junctions. At slew 0.0966 ns and 1 fF the energies were 3.771 fJ against 3.770 fJ for the rise and -0.678 fJ against -0.678 fJ for the fall, and the output slews were 28.81 ps against 28.79 ps for the rise and 24.85 ps against 24.83 ps for the fall. The tolerances are 3 % on a delay, 0.1 fJ on an energy and 2 % on a slew. The test also fails if either energy, or the difference between them, lies within 0.1 fJ, and if the two slews lie within 2 % of each other or of the input slew, because a doubled or swapped figure could then still pass.
 - The window and time step were checked once on `mu_inv_1` at commit 480f804 (2026-12-20) against a run with a 3 ns settling time and a largest step of 1/20000 of the window. Over both corners and all 98 points of each corner, delays moved by at most 0.36 ps, slews by at most 0.15 ps and internal energies by at most 0.003 fJ.
 - On the routed block, `python -m muxlet routed-timing` simulates one chain of eight `mu_inv_1` in ngspice, with the extracted cells, each net's total capacitance from the block's SPEF and the SDC's driving cell and load, and compares the arrivals with OpenSTA's on our Liberty. A chain's arrival must agree within 5 % of the ngspice figure, and its rise less fall within 1 ps, so that a swapped edge, which changes the sign of that difference, is caught. `tests/test_routed_timing.py` runs chain 0 at both corners.
   At commit 14b7e88, all eight chains were run at both corners. OpenSTA was 2.6 % to 4.3 % below ngspice at `typ_1p20V_25C` and 4.0 % to 5.0 % below at `slow_1p08V_125C` (chain 5, -4.99 %), and rise less fall agreed within 0.55 ps. A single stage agrees less well. At the first cell of a chain, OpenSTA's arrival was up to 10.8 % above ngspice at `typ_1p20V_25C` (chain 7, rise). The errors of single stages partly cancel along a chain, so the 5 % is held on whole chains only, and the first-stage figures are printed but not judged.
