@@ -55,6 +55,8 @@ Both sign-off runs ended in SIGNOFF OPEN, and pytest passed all 86 tests.
 
 ## Latest whole run
 
+At commit b67eceb (533 tests, both configurations, mu_xnor2_1 drawn and characterised with the kit comparison, its level bench and a compare stage in the block) the whole script took 366 s on 2 cores, started on 2026-12-21 at 03:42 UTC in a fresh clone in the same way, and both sign-off runs ended in SIGNOFF OPEN. pytest took 89 s of it, and the characterisation of four cells took 69 s at `typ_1p20V_25C` and 60 s at `slow_1p08V_125C` on the 2 workers.
+
 At commit 937d300 (434 tests, both configurations, the test cases added so that each measurement and comparison can fail) the whole script took 227 s on 2 cores, started on 2026-12-21 at 02:35 UTC in a fresh clone in the same way, and both sign-off runs ended in SIGNOFF OPEN. pytest took 76 s of it.
 
 At commit 14b7e88 (416 tests, both configurations, the first routed block built by `make`) the whole script took 208 s on 2 cores, started on 2026-12-21 at 00:31 UTC in a fresh clone in the same way as the run at 9fdbe94 below, and both sign-off runs ended in SIGNOFF OPEN. Compared with b84f2b4, pytest grew from about 8 s to 71 s, mostly from the tests that start KLayout once per case (`tests/test_def2gds.py`, about 30 s) and run `block/report.py` once per case (`tests/test_block_report.py`, about 34 s).
