@@ -11,8 +11,9 @@ xa1b0 high low y_a1b0 vdd vss mu_xnor2_1
 xa1b1 high high y_a1b1 vdd vss mu_xnor2_1
 
 * The extracted devices are renumbered, so the static current of the output inverter is read
-* from a replica. mu_inv_1 has the sizes of MN3 and MP3. Its gate is held at the measured X by a
-* unity VCVS, which draws nothing from X, and its own supply source is read.
+* from a replica of MN3 and MP3 with their sizes, taken as extracted devices (pre_layout=0). Its
+* gate is held at the measured X by a unity VCVS, which draws nothing from X, and its own supply
+* source is read.
 ea0b0 gate_a0b0 0 xa0b0.x 0 1
 ea0b1 gate_a0b1 0 xa0b1.x 0 1
 ea1b0 gate_a1b0 0 xa1b0.x 0 1
@@ -21,10 +22,14 @@ vrail_a0b0 rail_a0b0 0 {vdd}
 vrail_a0b1 rail_a0b1 0 {vdd}
 vrail_a1b0 rail_a1b0 0 {vdd}
 vrail_a1b1 rail_a1b1 0 {vdd}
-xreplica_a0b0 gate_a0b0 out_a0b0 rail_a0b0 vss mu_inv_1
-xreplica_a0b1 gate_a0b1 out_a0b1 rail_a0b1 vss mu_inv_1
-xreplica_a1b0 gate_a1b0 out_a1b0 rail_a1b0 vss mu_inv_1
-xreplica_a1b1 gate_a1b1 out_a1b1 rail_a1b1 vss mu_inv_1
+xreplica_n_a0b0 out_a0b0 gate_a0b0 vss vss sg13_lv_nmos w=0.99u l=0.13u pre_layout=0
+xreplica_p_a0b0 out_a0b0 gate_a0b0 rail_a0b0 rail_a0b0 sg13_lv_pmos w=1.14u l=0.13u pre_layout=0
+xreplica_n_a0b1 out_a0b1 gate_a0b1 vss vss sg13_lv_nmos w=0.99u l=0.13u pre_layout=0
+xreplica_p_a0b1 out_a0b1 gate_a0b1 rail_a0b1 rail_a0b1 sg13_lv_pmos w=1.14u l=0.13u pre_layout=0
+xreplica_n_a1b0 out_a1b0 gate_a1b0 vss vss sg13_lv_nmos w=0.99u l=0.13u pre_layout=0
+xreplica_p_a1b0 out_a1b0 gate_a1b0 rail_a1b0 rail_a1b0 sg13_lv_pmos w=1.14u l=0.13u pre_layout=0
+xreplica_n_a1b1 out_a1b1 gate_a1b1 vss vss sg13_lv_nmos w=0.99u l=0.13u pre_layout=0
+xreplica_p_a1b1 out_a1b1 gate_a1b1 rail_a1b1 rail_a1b1 sg13_lv_pmos w=1.14u l=0.13u pre_layout=0
 
 * distance of X from the rail that X = A^B expects, in % of VDD, and the replica's current in nA
 .control

@@ -8,6 +8,7 @@ from string import Template
 
 import pytest
 
+from muxlet import cdl
 from muxlet.cells import module
 from muxlet.characterise import corners, deck
 from muxlet.characterise.deck import DeckError
@@ -60,7 +61,7 @@ def test_sensed_netlist():
     changed = {old: new for old, new in zip(before, after) if old != new}
     assert changed == {
         ".subckt mu_xnor2_1 A B Y VDD VSS": ".subckt mu_xnor2_1_sensed A B Y VDD VSS SENSE",
-        "X7 VDD X Y VDD sg13_lv_pmos w=1.12u l=0.13u": "X7 SENSE X Y SENSE sg13_lv_pmos w=1.12u l=0.13u",
+        "X7 VDD X Y VDD sg13_lv_pmos w=1.14u l=0.13u": "X7 SENSE X Y SENSE sg13_lv_pmos w=1.14u l=0.13u",
         ".ends mu_xnor2_1": ".ends mu_xnor2_1_sensed",
     }
 
@@ -68,7 +69,7 @@ def test_sensed_netlist():
 @pytest.mark.parametrize("old, new, message", [
     ("X7 VDD X Y VDD", "X7 VDD B_N Y VDD", "no PMOS gated by X"),
     ("X7 VDD X Y VDD", "X7 VSS X Y VDD", "between VSS and Y"),
-    ("X7 VDD X Y VDD sg13_lv_pmos w=1.12u l=0.13u", "X7 VDD X Y", "garbled device line"),
+    ("X7 VDD X Y VDD sg13_lv_pmos w=1.14u l=0.13u", "X7 VDD X Y", "garbled device line"),
     ("A B Y VDD VSS", "A B VDD VSS Y", "has the ports A B VDD VSS Y"),
     (".subckt mu_xnor2_1", ".subckt mu_xnor2_2", "0 subcircuits"),
 ])
@@ -134,12 +135,45 @@ def test_agree_fails(ours, other, message):
 
 
 # REPLICA
+def replica(text):
+    """{model: (w, l)} of the replica devices in the bench's text, in um."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("xreplica"):
+            continue
+        sizes = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        try:
+            size = (cdl.size(sizes["w"], fields[0]), cdl.size(sizes["l"], fields[0]))
+        except (KeyError, cdl.CdlError) as error:
+            raise DeckError(f"{fields[0]}: no size ({error})") from None
+        if found.setdefault(fields[5], size) != size:
+            raise DeckError(f"{fields[0]}: {fields[5]} of another size than the other replicas")
+    if not found:
+        raise DeckError("no replica device in the bench")
+    return found
+
+
 def test_replica_has_the_output_inverter_sizes():
     output = {device.name: device for device in module("mu_xnor2_1").DEVICES}
-    replica = {device.model: device for device in module("mu_inv_1").DEVICES}
+    found = replica(BENCH.read_text())
+    assert sorted(found) == ["sg13_lv_nmos", "sg13_lv_pmos"]
     for name in ("MN3", "MP3"):
-        theirs = replica[output[name].model]
-        assert (theirs.w, theirs.l) == (output[name].w, output[name].l), name
+        assert found[output[name].model] == pytest.approx((output[name].w, output[name].l)), name
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xreplica_p_a1b1 out_a1b1 gate_a1b1 rail_a1b1 rail_a1b1 sg13_lv_pmos w=1.14u",
+     "xreplica_p_a1b1 out_a1b1 gate_a1b1 rail_a1b1 rail_a1b1 sg13_lv_pmos w=1.12u", "another size"),
+    ("sg13_lv_pmos w=1.14u l=0.13u pre_layout=0\nxreplica_n_a1b0",
+     "sg13_lv_pmos l=0.13u pre_layout=0\nxreplica_n_a1b0", "no size"),
+    ("xreplica", "xcopy", "no replica"),
+])
+def test_bad_replica_fails(old, new, message):
+    text = BENCH.read_text()
+    assert old in text
+    with pytest.raises(DeckError, match=message):
+        replica(text.replace(old, new))
 
 
 # SIMULATION
@@ -165,24 +199,22 @@ def simulate(folder, name, text):
 def netlists(tmp_path):
     folder = tmp_path / "extracted"
     folder.mkdir()
-    for name in ("mu_xnor2_1", "mu_inv_1"):
-        path = EXTRACTED / f"{name}.spice"
-        if not path.is_file():
-            pytest.fail(f"no build/extracted/{path.name}, which make builds")
-        shutil.copy(path, folder)
+    path = EXTRACTED / "mu_xnor2_1.spice"
+    if not path.is_file():
+        pytest.fail(f"no build/extracted/{path.name}, which make builds")
+    shutil.copy(path, folder)
     return folder
 
 
-# The bench reads the output inverter's current from a mu_inv_1 replica held at X, and the
+# The bench reads the output inverter's current from a replica of its devices held at X, and the
 # reference reads the cell's own output PMOS through an ammeter on its VDD terminals, so the two
-# share neither the replica nor the VCVS. At this corner the NMOS leaks 0.12 nA (X low) and the
+# share neither the replica nor the VCVS. At this corner the NMOS leaks 0.18 nA (X low) and the
 # PMOS 0.44 nA (X high), so 2 % catches a factor of 2 and a swapped sense, while the levels of X
 # lie below ngspice's 1 uV node tolerance and cannot be compared this tightly.
 def test_static_current_against_output_pmos(netlists, tmp_path):
     corner = corners()[CORNER]
     header = [f".lib cornerMOSlv.lib {deck.SECTIONS[corner.process]}", f".temp {corner.temp:g}",
-              f".param vdd={corner.vdd:g}", f".include {netlists / 'mu_xnor2_1.spice'}",
-              f".include {netlists / 'mu_inv_1.spice'}"]
+              f".param vdd={corner.vdd:g}", f".include {netlists / 'mu_xnor2_1.spice'}"]
     title, body = BENCH.read_text().split("\n", 1)
     log = simulate(tmp_path / "bench", BENCH.name, "\n".join([title, *header, body]))
     ours = {state: printed(log, f"static_{state}_na") for state in ("a0b0", "a0b1")}
