@@ -42,10 +42,10 @@ The committed block fills 48 % of its core with logic cells (56 % with taps), as
 | figure | committed block | probe at 14b7e88 |
 |---|---|---|
 | core (um) | 39.84 x 16.80, 5 rows | 30.72 x 13.44, 4 rows |
-| logic cells over the core | 48.2 % | 75.0 % |
-| logic cells and taps over the core | 56.4 % | 85.2 % |
-| signal wire (um) | 275.0 | 296.2 |
-| vias | 161 | 154 |
+| logic cells over the core | 48.0 % | 75.0 % |
+| logic cells and taps over the core | 56.1 % | 85.2 % |
+| signal wire (um) | 247.0 | 296.2 |
+| vias | 158 | 154 |
 | router violations | 0 | 0 |
 | signoff `routed` DRC and LVS | pass | pass |
 
