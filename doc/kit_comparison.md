@@ -7,7 +7,7 @@ Each input has a default arc, without a `when`. In a cell with more than one inp
 
 Delays run from 50 % of the input to 50 % of the output, and the input slew is taken from 20 to 80 %. A simulated figure at an index point of the 7x7 tables is the table entry. A load off the index (100 fF) is simulated as a transient of its own for each state of the other inputs in which the output follows the input, measured as the tables are; a `when` arc takes its own state and a default arc the slowest. The kit's Liberty figure there is interpolated linearly in load between the two index loads beside it, as a timing tool reads the table. Internal energy is the supply's energy over the transition, less VDD times the charge that the load took on an output rise; the kit's Liberty column gives its rise_power and fall_power entries. Our characteriser books the charge that the cell's own capacitances draw from VDD to the output rise, so a fall can come out below zero, while the kit's Liberty splits the energy more evenly between the edges. The split is a convention of the characteriser, so the per-edge Liberty figures are not comparable with the simulated ones; the sum of a rise and a fall does not depend on it and is compared in its own row, the only energy row of a `when` arc. A simulated input capacitance is the larger of the rise and fall values over the states of the other inputs in which the pin reaches the output, so a pass input is taken conducting, while the kit's Liberty column gives its `capacitance` attribute. Leakage is given as the mean over the input states and for each state. The ratio is that of our cell to the kit cell as both were simulated here.
 
-The figures were made at commit 9095e3b on 2026-12-21 at 03:41 UTC by `python -m muxlet.compare`.
+The figures were made at commit 2ef22cd on 2026-12-21 at 04:02 UTC by `python -m muxlet.compare`.
 
 ## mu_inv_1 against sg13g2_inv_1
 
@@ -65,126 +65,126 @@ The kit's Liberty delays of sg13g2_inv_1 differ from our simulation of the same 
 
 ## mu_xnor2_1 against sg13g2_xnor2_1
 
-The kit's Liberty delays of sg13g2_xnor2_1 differ from our simulation of the same cell by +1.2 to +14.5 % on the arcs of one state, and by -32.3 to +6.0 % on the default arcs. Our delays over the kit cell's, both simulated here, over both edges, every arc and both corners: at 1 fF 0.78 to 1.54; at 23.4 fF 0.61 to 1.09; at 100 fF 0.52 to 1.04.
+The kit's Liberty delays of sg13g2_xnor2_1 differ from our simulation of the same cell by +1.2 to +14.5 % on the arcs of one state, and by -32.3 to +6.0 % on the default arcs. Our delays over the kit cell's, both simulated here, over both edges, every arc and both corners: at 1 fF 0.75 to 1.57; at 23.4 fF 0.60 to 1.01; at 100 fF 0.47 to 1.00.
 
 ### typ_1p20V_25C
 
 | figure | mu_xnor2_1 (ours, simulated) | sg13g2_xnor2_1 (simulated) | sg13g2_xnor2_1 (kit Liberty) | ratio ours/kit simulated |
 |---|---|---|---|---|
-| area (um2) | 12.9024 | 14.5152 | 14.5152 | 0.89 |
-| input capacitance of A (fF) | 7.148 | 5.046 | 5.622 | 1.42 |
-| input capacitance of B (fF) | 10.595 | 4.941 | 5.088 | 2.14 |
-| A -> Y, rise delay, 96.6 ps slew, 1 fF (ps) | 95.7 | 97.7 | 81.9 | 0.98 |
-| A -> Y, fall delay, 96.6 ps slew, 1 fF (ps) | 88.7 | 99.9 | 77.2 | 0.89 |
-| A -> Y, rise delay, 96.6 ps slew, 23.4 fF (ps) | 163.7 | 206.1 | 218.6 | 0.79 |
-| A -> Y, fall delay, 96.6 ps slew, 23.4 fF (ps) | 144.1 | 195.1 | 180.5 | 0.74 |
-| A -> Y, rise delay, 96.6 ps slew, 100 fF (ps) | 375.4 | 646.4 | 660.5 | 0.58 |
-| A -> Y, fall delay, 96.6 ps slew, 100 fF (ps) | 312.7 | 507.0 | 498.2 | 0.62 |
-| A -> Y when !B, rise delay, 96.6 ps slew, 1 fF (ps) | 66.9 | 73.9 | 81.9 | 0.91 |
-| A -> Y when !B, fall delay, 96.6 ps slew, 1 fF (ps) | 67.5 | 68.8 | 77.2 | 0.98 |
-| A -> Y when !B, rise delay, 96.6 ps slew, 23.4 fF (ps) | 133.7 | 206.1 | 218.6 | 0.65 |
-| A -> Y when !B, fall delay, 96.6 ps slew, 23.4 fF (ps) | 125.9 | 164.0 | 180.5 | 0.77 |
-| A -> Y when !B, rise delay, 96.6 ps slew, 100 fF (ps) | 345.2 | 646.4 | 660.5 | 0.53 |
-| A -> Y when !B, fall delay, 96.6 ps slew, 100 fF (ps) | 294.6 | 475.8 | 498.2 | 0.62 |
-| A -> Y when B, rise delay, 96.6 ps slew, 1 fF (ps) | 95.7 | 97.7 | 103.9 | 0.98 |
-| A -> Y when B, fall delay, 96.6 ps slew, 1 fF (ps) | 88.7 | 99.9 | 106.7 | 0.89 |
-| A -> Y when B, rise delay, 96.6 ps slew, 23.4 fF (ps) | 163.7 | 164.8 | 172.9 | 0.99 |
-| A -> Y when B, fall delay, 96.6 ps slew, 23.4 fF (ps) | 144.1 | 195.1 | 203.7 | 0.74 |
-| A -> Y when B, rise delay, 96.6 ps slew, 100 fF (ps) | 375.4 | 376.0 | 385.3 | 1.00 |
-| A -> Y when B, fall delay, 96.6 ps slew, 100 fF (ps) | 312.7 | 507.0 | 518.6 | 0.62 |
-| B -> Y, rise delay, 96.6 ps slew, 1 fF (ps) | 106.9 | 96.8 | 75.4 | 1.11 |
-| B -> Y, fall delay, 96.6 ps slew, 1 fF (ps) | 97.2 | 99.7 | 67.5 | 0.97 |
-| B -> Y, rise delay, 96.6 ps slew, 23.4 fF (ps) | 174.9 | 204.4 | 216.2 | 0.86 |
-| B -> Y, fall delay, 96.6 ps slew, 23.4 fF (ps) | 152.3 | 192.1 | 173.6 | 0.79 |
-| B -> Y, rise delay, 96.6 ps slew, 100 fF (ps) | 386.6 | 645.0 | 658.2 | 0.60 |
-| B -> Y, fall delay, 96.6 ps slew, 100 fF (ps) | 320.9 | 501.9 | 488.9 | 0.64 |
-| B -> Y when !A, rise delay, 96.6 ps slew, 1 fF (ps) | 87.0 | 71.9 | 75.4 | 1.21 |
-| B -> Y when !A, fall delay, 96.6 ps slew, 1 fF (ps) | 97.2 | 63.2 | 67.5 | 1.54 |
-| B -> Y when !A, rise delay, 96.6 ps slew, 23.4 fF (ps) | 150.4 | 204.4 | 216.2 | 0.74 |
-| B -> Y when !A, fall delay, 96.6 ps slew, 23.4 fF (ps) | 152.3 | 160.0 | 173.6 | 0.95 |
-| B -> Y when !A, rise delay, 96.6 ps slew, 100 fF (ps) | 361.9 | 645.0 | 658.2 | 0.56 |
-| B -> Y when !A, fall delay, 96.6 ps slew, 100 fF (ps) | 320.9 | 472.1 | 488.9 | 0.68 |
-| B -> Y when A, rise delay, 96.6 ps slew, 1 fF (ps) | 106.9 | 96.8 | 100.3 | 1.11 |
-| B -> Y when A, fall delay, 96.6 ps slew, 1 fF (ps) | 80.2 | 99.7 | 104.0 | 0.80 |
-| B -> Y when A, rise delay, 96.6 ps slew, 23.4 fF (ps) | 174.9 | 163.3 | 168.7 | 1.07 |
-| B -> Y when A, fall delay, 96.6 ps slew, 23.4 fF (ps) | 135.5 | 192.1 | 197.6 | 0.71 |
-| B -> Y when A, rise delay, 96.6 ps slew, 100 fF (ps) | 386.6 | 374.0 | 380.2 | 1.03 |
-| B -> Y when A, fall delay, 96.6 ps slew, 100 fF (ps) | 304.0 | 501.9 | 512.1 | 0.61 |
-| A -> Y when !B, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 3.33 | 8.16 | 9.44 | 0.41 |
-| A -> Y when !B, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 3.63 | 8.44 | 9.73 | 0.43 |
-| A -> Y when !B, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 4.04 | 8.60 | 9.42 | 0.47 |
-| A -> Y when B, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 3.15 | 14.03 | 14.33 | 0.22 |
-| A -> Y when B, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 3.90 | 14.78 | 15.16 | 0.26 |
-| A -> Y when B, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 4.19 | 14.95 | 14.91 | 0.28 |
-| B -> Y when !A, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 8.87 | 6.78 | 6.85 | 1.31 |
-| B -> Y when !A, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 9.25 | 7.34 | 7.58 | 1.26 |
-| B -> Y when !A, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 9.57 | 7.64 | 7.45 | 1.25 |
-| B -> Y when A, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 7.79 | 14.09 | 14.47 | 0.55 |
-| B -> Y when A, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 8.59 | 14.15 | 14.34 | 0.61 |
-| B -> Y when A, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 8.84 | 13.74 | 13.28 | 0.64 |
-| leakage, mean of the states (pW) | 178.0 | 177.8 | 194.8 | 1.00 |
-| leakage, A = 0, B = 0 (pW) | 100.8 | 100.4 | 120.3 | 1.00 |
-| leakage, A = 0, B = 1 (pW) | 227.8 | 202.7 | 220.7 | 1.12 |
-| leakage, A = 1, B = 0 (pW) | 163.3 | 196.8 | 212.3 | 0.83 |
-| leakage, A = 1, B = 1 (pW) | 220.1 | 211.2 | 225.8 | 1.04 |
+| area (um2) | 11.2896 | 14.5152 | 14.5152 | 0.78 |
+| input capacitance of A (fF) | 8.213 | 5.046 | 5.622 | 1.63 |
+| input capacitance of B (fF) | 12.506 | 4.941 | 5.088 | 2.53 |
+| A -> Y, rise delay, 96.6 ps slew, 1 fF (ps) | 94.7 | 97.7 | 81.9 | 0.97 |
+| A -> Y, fall delay, 96.6 ps slew, 1 fF (ps) | 89.7 | 99.9 | 77.2 | 0.90 |
+| A -> Y, rise delay, 96.6 ps slew, 23.4 fF (ps) | 160.5 | 206.1 | 218.6 | 0.78 |
+| A -> Y, fall delay, 96.6 ps slew, 23.4 fF (ps) | 133.6 | 195.1 | 180.5 | 0.68 |
+| A -> Y, rise delay, 96.6 ps slew, 100 fF (ps) | 368.8 | 646.4 | 660.5 | 0.57 |
+| A -> Y, fall delay, 96.6 ps slew, 100 fF (ps) | 257.0 | 507.0 | 498.2 | 0.51 |
+| A -> Y when !B, rise delay, 96.6 ps slew, 1 fF (ps) | 71.7 | 73.9 | 81.9 | 0.97 |
+| A -> Y when !B, fall delay, 96.6 ps slew, 1 fF (ps) | 67.0 | 68.8 | 77.2 | 0.97 |
+| A -> Y when !B, rise delay, 96.6 ps slew, 23.4 fF (ps) | 136.7 | 206.1 | 218.6 | 0.66 |
+| A -> Y when !B, fall delay, 96.6 ps slew, 23.4 fF (ps) | 114.4 | 164.0 | 180.5 | 0.70 |
+| A -> Y when !B, rise delay, 96.6 ps slew, 100 fF (ps) | 344.8 | 646.4 | 660.5 | 0.53 |
+| A -> Y when !B, fall delay, 96.6 ps slew, 100 fF (ps) | 237.9 | 475.8 | 498.2 | 0.50 |
+| A -> Y when B, rise delay, 96.6 ps slew, 1 fF (ps) | 94.7 | 97.7 | 103.9 | 0.97 |
+| A -> Y when B, fall delay, 96.6 ps slew, 1 fF (ps) | 89.7 | 99.9 | 106.7 | 0.90 |
+| A -> Y when B, rise delay, 96.6 ps slew, 23.4 fF (ps) | 160.5 | 164.8 | 172.9 | 0.97 |
+| A -> Y when B, fall delay, 96.6 ps slew, 23.4 fF (ps) | 133.6 | 195.1 | 203.7 | 0.68 |
+| A -> Y when B, rise delay, 96.6 ps slew, 100 fF (ps) | 368.8 | 376.0 | 385.3 | 0.98 |
+| A -> Y when B, fall delay, 96.6 ps slew, 100 fF (ps) | 257.0 | 507.0 | 518.6 | 0.51 |
+| B -> Y, rise delay, 96.6 ps slew, 1 fF (ps) | 97.3 | 96.8 | 75.4 | 1.01 |
+| B -> Y, fall delay, 96.6 ps slew, 1 fF (ps) | 99.4 | 99.7 | 67.5 | 1.00 |
+| B -> Y, rise delay, 96.6 ps slew, 23.4 fF (ps) | 163.2 | 204.4 | 216.2 | 0.80 |
+| B -> Y, fall delay, 96.6 ps slew, 23.4 fF (ps) | 143.1 | 192.1 | 173.6 | 0.74 |
+| B -> Y, rise delay, 96.6 ps slew, 100 fF (ps) | 371.4 | 645.0 | 658.2 | 0.58 |
+| B -> Y, fall delay, 96.6 ps slew, 100 fF (ps) | 266.5 | 501.9 | 488.9 | 0.53 |
+| B -> Y when !A, rise delay, 96.6 ps slew, 1 fF (ps) | 91.4 | 71.9 | 75.4 | 1.27 |
+| B -> Y when !A, fall delay, 96.6 ps slew, 1 fF (ps) | 99.4 | 63.2 | 67.5 | 1.57 |
+| B -> Y when !A, rise delay, 96.6 ps slew, 23.4 fF (ps) | 154.3 | 204.4 | 216.2 | 0.75 |
+| B -> Y when !A, fall delay, 96.6 ps slew, 23.4 fF (ps) | 143.1 | 160.0 | 173.6 | 0.89 |
+| B -> Y when !A, rise delay, 96.6 ps slew, 100 fF (ps) | 362.4 | 645.0 | 658.2 | 0.56 |
+| B -> Y when !A, fall delay, 96.6 ps slew, 100 fF (ps) | 266.5 | 472.1 | 488.9 | 0.56 |
+| B -> Y when A, rise delay, 96.6 ps slew, 1 fF (ps) | 97.3 | 96.8 | 100.3 | 1.01 |
+| B -> Y when A, fall delay, 96.6 ps slew, 1 fF (ps) | 77.2 | 99.7 | 104.0 | 0.77 |
+| B -> Y when A, rise delay, 96.6 ps slew, 23.4 fF (ps) | 163.2 | 163.3 | 168.7 | 1.00 |
+| B -> Y when A, fall delay, 96.6 ps slew, 23.4 fF (ps) | 121.1 | 192.1 | 197.6 | 0.63 |
+| B -> Y when A, rise delay, 96.6 ps slew, 100 fF (ps) | 371.4 | 374.0 | 380.2 | 0.99 |
+| B -> Y when A, fall delay, 96.6 ps slew, 100 fF (ps) | 244.5 | 501.9 | 512.1 | 0.49 |
+| A -> Y when !B, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 3.69 | 8.16 | 9.44 | 0.45 |
+| A -> Y when !B, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 3.92 | 8.44 | 9.73 | 0.46 |
+| A -> Y when !B, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 4.40 | 8.60 | 9.42 | 0.51 |
+| A -> Y when B, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 3.42 | 14.03 | 14.33 | 0.24 |
+| A -> Y when B, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 4.22 | 14.78 | 15.16 | 0.29 |
+| A -> Y when B, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 4.58 | 14.95 | 14.91 | 0.31 |
+| B -> Y when !A, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 11.15 | 6.78 | 6.85 | 1.64 |
+| B -> Y when !A, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 11.58 | 7.34 | 7.58 | 1.58 |
+| B -> Y when !A, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 11.95 | 7.64 | 7.45 | 1.57 |
+| B -> Y when A, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 9.14 | 14.09 | 14.47 | 0.65 |
+| B -> Y when A, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 10.01 | 14.15 | 14.34 | 0.71 |
+| B -> Y when A, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 10.34 | 13.74 | 13.28 | 0.75 |
+| leakage, mean of the states (pW) | 210.0 | 177.8 | 194.8 | 1.18 |
+| leakage, A = 0, B = 0 (pW) | 127.3 | 100.4 | 120.3 | 1.27 |
+| leakage, A = 0, B = 1 (pW) | 265.4 | 202.7 | 220.7 | 1.31 |
+| leakage, A = 1, B = 0 (pW) | 191.8 | 196.8 | 212.3 | 0.97 |
+| leakage, A = 1, B = 1 (pW) | 255.7 | 211.2 | 225.8 | 1.21 |
 
 ### slow_1p08V_125C
 
 | figure | mu_xnor2_1 (ours, simulated) | sg13g2_xnor2_1 (simulated) | sg13g2_xnor2_1 (kit Liberty) | ratio ours/kit simulated |
 |---|---|---|---|---|
-| area (um2) | 12.9024 | 14.5152 | 14.5152 | 0.89 |
-| input capacitance of A (fF) | 7.084 | 4.841 | 5.196 | 1.46 |
-| input capacitance of B (fF) | 10.427 | 4.772 | 4.792 | 2.18 |
-| A -> Y, rise delay, 96.6 ps slew, 1 fF (ps) | 134.7 | 141.4 | 114.5 | 0.95 |
-| A -> Y, fall delay, 96.6 ps slew, 1 fF (ps) | 120.6 | 138.2 | 109.1 | 0.87 |
-| A -> Y, rise delay, 96.6 ps slew, 23.4 fF (ps) | 241.1 | 309.5 | 323.7 | 0.78 |
-| A -> Y, fall delay, 96.6 ps slew, 23.4 fF (ps) | 211.3 | 295.3 | 270.4 | 0.72 |
-| A -> Y, rise delay, 96.6 ps slew, 100 fF (ps) | 572.7 | 1002.7 | 1018.2 | 0.57 |
-| A -> Y, fall delay, 96.6 ps slew, 100 fF (ps) | 492.9 | 813.3 | 794.0 | 0.61 |
-| A -> Y when !B, rise delay, 96.6 ps slew, 1 fF (ps) | 89.8 | 102.3 | 114.5 | 0.88 |
-| A -> Y when !B, fall delay, 96.6 ps slew, 1 fF (ps) | 90.0 | 95.3 | 109.1 | 0.94 |
-| A -> Y when !B, rise delay, 96.6 ps slew, 23.4 fF (ps) | 190.3 | 309.5 | 323.7 | 0.61 |
-| A -> Y when !B, fall delay, 96.6 ps slew, 23.4 fF (ps) | 181.0 | 250.6 | 270.4 | 0.72 |
-| A -> Y when !B, rise delay, 96.6 ps slew, 100 fF (ps) | 521.7 | 1002.7 | 1018.2 | 0.52 |
-| A -> Y when !B, fall delay, 96.6 ps slew, 100 fF (ps) | 462.9 | 768.3 | 794.0 | 0.60 |
-| A -> Y when B, rise delay, 96.6 ps slew, 1 fF (ps) | 134.7 | 141.4 | 150.0 | 0.95 |
-| A -> Y when B, fall delay, 96.6 ps slew, 1 fF (ps) | 120.6 | 138.2 | 147.1 | 0.87 |
-| A -> Y when B, rise delay, 96.6 ps slew, 23.4 fF (ps) | 241.1 | 246.1 | 256.3 | 0.98 |
-| A -> Y when B, fall delay, 96.6 ps slew, 23.4 fF (ps) | 211.3 | 295.3 | 306.3 | 0.72 |
-| A -> Y when B, rise delay, 96.6 ps slew, 100 fF (ps) | 572.7 | 576.8 | 588.5 | 0.99 |
-| A -> Y when B, fall delay, 96.6 ps slew, 100 fF (ps) | 492.9 | 813.3 | 827.3 | 0.61 |
-| B -> Y, rise delay, 96.6 ps slew, 1 fF (ps) | 154.6 | 137.0 | 102.5 | 1.13 |
-| B -> Y, fall delay, 96.6 ps slew, 1 fF (ps) | 127.9 | 140.1 | 96.2 | 0.91 |
-| B -> Y, rise delay, 96.6 ps slew, 23.4 fF (ps) | 261.1 | 303.6 | 314.3 | 0.86 |
-| B -> Y, fall delay, 96.6 ps slew, 23.4 fF (ps) | 218.4 | 292.1 | 259.9 | 0.75 |
-| B -> Y, rise delay, 96.6 ps slew, 100 fF (ps) | 592.6 | 997.2 | 1009.5 | 0.59 |
-| B -> Y, fall delay, 96.6 ps slew, 100 fF (ps) | 500.1 | 806.6 | 780.9 | 0.62 |
-| B -> Y when !A, rise delay, 96.6 ps slew, 1 fF (ps) | 125.1 | 95.3 | 102.5 | 1.31 |
-| B -> Y when !A, fall delay, 96.6 ps slew, 1 fF (ps) | 127.9 | 87.8 | 96.2 | 1.46 |
-| B -> Y when !A, rise delay, 96.6 ps slew, 23.4 fF (ps) | 225.1 | 303.6 | 314.3 | 0.74 |
-| B -> Y when !A, fall delay, 96.6 ps slew, 23.4 fF (ps) | 218.4 | 244.2 | 259.9 | 0.89 |
-| B -> Y when !A, rise delay, 96.6 ps slew, 100 fF (ps) | 556.7 | 997.2 | 1009.5 | 0.56 |
-| B -> Y when !A, fall delay, 96.6 ps slew, 100 fF (ps) | 500.1 | 762.2 | 780.9 | 0.66 |
-| B -> Y when A, rise delay, 96.6 ps slew, 1 fF (ps) | 154.6 | 137.0 | 142.6 | 1.13 |
-| B -> Y when A, fall delay, 96.6 ps slew, 1 fF (ps) | 109.7 | 140.1 | 146.0 | 0.78 |
-| B -> Y when A, rise delay, 96.6 ps slew, 23.4 fF (ps) | 261.1 | 240.6 | 247.8 | 1.09 |
-| B -> Y when A, fall delay, 96.6 ps slew, 23.4 fF (ps) | 200.1 | 292.1 | 299.1 | 0.68 |
-| B -> Y when A, rise delay, 96.6 ps slew, 100 fF (ps) | 592.6 | 570.4 | 578.5 | 1.04 |
-| B -> Y when A, fall delay, 96.6 ps slew, 100 fF (ps) | 481.7 | 806.6 | 818.7 | 0.60 |
-| A -> Y when !B, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 2.60 | 6.66 | 7.73 | 0.39 |
-| A -> Y when !B, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 3.07 | 6.86 | 7.94 | 0.45 |
-| A -> Y when !B, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 3.36 | 6.97 | 7.64 | 0.48 |
-| A -> Y when B, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 2.68 | 11.41 | 11.49 | 0.23 |
-| A -> Y when B, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 3.30 | 11.97 | 12.15 | 0.28 |
-| A -> Y when B, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 3.46 | 12.04 | 11.87 | 0.29 |
-| B -> Y when !A, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 7.16 | 5.57 | 5.68 | 1.29 |
-| B -> Y when !A, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 7.60 | 6.03 | 6.26 | 1.26 |
-| B -> Y when !A, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 7.84 | 6.22 | 6.09 | 1.26 |
-| B -> Y when A, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 6.40 | 11.60 | 11.71 | 0.55 |
-| B -> Y when A, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 7.03 | 11.51 | 11.48 | 0.61 |
-| B -> Y when A, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 7.19 | 11.11 | 10.62 | 0.65 |
-| leakage, mean of the states (pW) | 1072.5 | 846.9 | 857.2 | 1.27 |
-| leakage, A = 0, B = 0 (pW) | 694.6 | 268.2 | 279.2 | 2.59 |
-| leakage, A = 0, B = 1 (pW) | 1379.8 | 1052.8 | 1063.9 | 1.31 |
-| leakage, A = 1, B = 0 (pW) | 933.2 | 1212.4 | 1222.6 | 0.77 |
-| leakage, A = 1, B = 1 (pW) | 1282.3 | 854.3 | 863.2 | 1.50 |
+| area (um2) | 11.2896 | 14.5152 | 14.5152 | 0.78 |
+| input capacitance of A (fF) | 8.128 | 4.841 | 5.196 | 1.68 |
+| input capacitance of B (fF) | 12.303 | 4.772 | 4.792 | 2.58 |
+| A -> Y, rise delay, 96.6 ps slew, 1 fF (ps) | 131.4 | 141.4 | 114.5 | 0.93 |
+| A -> Y, fall delay, 96.6 ps slew, 1 fF (ps) | 121.3 | 138.2 | 109.1 | 0.88 |
+| A -> Y, rise delay, 96.6 ps slew, 23.4 fF (ps) | 234.5 | 309.5 | 323.7 | 0.76 |
+| A -> Y, fall delay, 96.6 ps slew, 23.4 fF (ps) | 192.2 | 295.3 | 270.4 | 0.65 |
+| A -> Y, rise delay, 96.6 ps slew, 100 fF (ps) | 560.6 | 1002.7 | 1018.2 | 0.56 |
+| A -> Y, fall delay, 96.6 ps slew, 100 fF (ps) | 397.2 | 813.3 | 794.0 | 0.49 |
+| A -> Y when !B, rise delay, 96.6 ps slew, 1 fF (ps) | 95.9 | 102.3 | 114.5 | 0.94 |
+| A -> Y when !B, fall delay, 96.6 ps slew, 1 fF (ps) | 89.7 | 95.3 | 109.1 | 0.94 |
+| A -> Y when !B, rise delay, 96.6 ps slew, 23.4 fF (ps) | 195.4 | 309.5 | 323.7 | 0.63 |
+| A -> Y when !B, fall delay, 96.6 ps slew, 23.4 fF (ps) | 161.2 | 250.6 | 270.4 | 0.64 |
+| A -> Y when !B, rise delay, 96.6 ps slew, 100 fF (ps) | 521.6 | 1002.7 | 1018.2 | 0.52 |
+| A -> Y when !B, fall delay, 96.6 ps slew, 100 fF (ps) | 366.4 | 768.3 | 794.0 | 0.48 |
+| A -> Y when B, rise delay, 96.6 ps slew, 1 fF (ps) | 131.4 | 141.4 | 150.0 | 0.93 |
+| A -> Y when B, fall delay, 96.6 ps slew, 1 fF (ps) | 121.3 | 138.2 | 147.1 | 0.88 |
+| A -> Y when B, rise delay, 96.6 ps slew, 23.4 fF (ps) | 234.5 | 246.1 | 256.3 | 0.95 |
+| A -> Y when B, fall delay, 96.6 ps slew, 23.4 fF (ps) | 192.2 | 295.3 | 306.3 | 0.65 |
+| A -> Y when B, rise delay, 96.6 ps slew, 100 fF (ps) | 560.6 | 576.8 | 588.5 | 0.97 |
+| A -> Y when B, fall delay, 96.6 ps slew, 100 fF (ps) | 397.2 | 813.3 | 827.3 | 0.49 |
+| B -> Y, rise delay, 96.6 ps slew, 1 fF (ps) | 141.0 | 137.0 | 102.5 | 1.03 |
+| B -> Y, fall delay, 96.6 ps slew, 1 fF (ps) | 131.4 | 140.1 | 96.2 | 0.94 |
+| B -> Y, rise delay, 96.6 ps slew, 23.4 fF (ps) | 244.2 | 303.6 | 314.3 | 0.80 |
+| B -> Y, fall delay, 96.6 ps slew, 23.4 fF (ps) | 202.2 | 292.1 | 259.9 | 0.69 |
+| B -> Y, rise delay, 96.6 ps slew, 100 fF (ps) | 570.2 | 997.2 | 1009.5 | 0.57 |
+| B -> Y, fall delay, 96.6 ps slew, 100 fF (ps) | 407.2 | 806.6 | 780.9 | 0.50 |
+| B -> Y when !A, rise delay, 96.6 ps slew, 1 fF (ps) | 132.1 | 95.3 | 102.5 | 1.39 |
+| B -> Y when !A, fall delay, 96.6 ps slew, 1 fF (ps) | 131.4 | 87.8 | 96.2 | 1.50 |
+| B -> Y when !A, rise delay, 96.6 ps slew, 23.4 fF (ps) | 231.1 | 303.6 | 314.3 | 0.76 |
+| B -> Y when !A, fall delay, 96.6 ps slew, 23.4 fF (ps) | 202.2 | 244.2 | 259.9 | 0.83 |
+| B -> Y when !A, rise delay, 96.6 ps slew, 100 fF (ps) | 557.4 | 997.2 | 1009.5 | 0.56 |
+| B -> Y when !A, fall delay, 96.6 ps slew, 100 fF (ps) | 407.2 | 762.2 | 780.9 | 0.53 |
+| B -> Y when A, rise delay, 96.6 ps slew, 1 fF (ps) | 141.0 | 137.0 | 142.6 | 1.03 |
+| B -> Y when A, fall delay, 96.6 ps slew, 1 fF (ps) | 105.5 | 140.1 | 146.0 | 0.75 |
+| B -> Y when A, rise delay, 96.6 ps slew, 23.4 fF (ps) | 244.2 | 240.6 | 247.8 | 1.01 |
+| B -> Y when A, fall delay, 96.6 ps slew, 23.4 fF (ps) | 175.6 | 292.1 | 299.1 | 0.60 |
+| B -> Y when A, rise delay, 96.6 ps slew, 100 fF (ps) | 570.2 | 570.4 | 578.5 | 1.00 |
+| B -> Y when A, fall delay, 96.6 ps slew, 100 fF (ps) | 380.6 | 806.6 | 818.7 | 0.47 |
+| A -> Y when !B, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 2.84 | 6.66 | 7.73 | 0.43 |
+| A -> Y when !B, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 3.31 | 6.86 | 7.94 | 0.48 |
+| A -> Y when !B, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 3.67 | 6.97 | 7.64 | 0.53 |
+| A -> Y when B, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 2.89 | 11.41 | 11.49 | 0.25 |
+| A -> Y when B, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 3.57 | 11.97 | 12.15 | 0.30 |
+| A -> Y when B, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 3.80 | 12.04 | 11.87 | 0.32 |
+| B -> Y when !A, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 9.04 | 5.57 | 5.68 | 1.62 |
+| B -> Y when !A, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 9.49 | 6.03 | 6.26 | 1.57 |
+| B -> Y when !A, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 9.79 | 6.22 | 6.09 | 1.57 |
+| B -> Y when A, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ) | 7.45 | 11.60 | 11.71 | 0.64 |
+| B -> Y when A, internal energy, rise plus fall, 96.6 ps slew, 23.4 fF (fJ) | 8.15 | 11.51 | 11.48 | 0.71 |
+| B -> Y when A, internal energy, rise plus fall, 96.6 ps slew, 100 fF (fJ) | 8.36 | 11.11 | 10.62 | 0.75 |
+| leakage, mean of the states (pW) | 1214.9 | 846.9 | 857.2 | 1.43 |
+| leakage, A = 0, B = 0 (pW) | 841.5 | 268.2 | 279.2 | 3.14 |
+| leakage, A = 0, B = 1 (pW) | 1517.7 | 1052.8 | 1063.9 | 1.44 |
+| leakage, A = 1, B = 0 (pW) | 1028.9 | 1212.4 | 1222.6 | 0.85 |
+| leakage, A = 1, B = 1 (pW) | 1471.5 | 854.3 | 863.2 | 1.72 |
