@@ -55,6 +55,8 @@ Both sign-off runs ended in SIGNOFF OPEN, and pytest passed all 86 tests.
 
 ## Latest whole run
 
+At commit 03f578b (536 tests, both configurations, mu_xnor2_1 on 7 sites with the kit comparison, its level bench and the compare stage in the block) the whole script took 302 s on 2 cores, started on 2026-12-21 at 04:02 UTC in a fresh clone in the same way, and both sign-off runs ended in SIGNOFF OPEN. pytest took 71 s of it, and the characterisation of four cells took 47 s at `typ_1p20V_25C` and 60 s at `slow_1p08V_125C` on the 2 workers.
+
 At commit b67eceb (533 tests, both configurations, mu_xnor2_1 drawn and characterised with the kit comparison, its level bench and a compare stage in the block) the whole script took 366 s on 2 cores, started on 2026-12-21 at 03:42 UTC in a fresh clone in the same way, and both sign-off runs ended in SIGNOFF OPEN. pytest took 89 s of it, and the characterisation of four cells took 69 s at `typ_1p20V_25C` and 60 s at `slow_1p08V_125C` on the 2 workers.
 
 At commit 937d300 (434 tests, both configurations, the test cases added so that each measurement and comparison can fail) the whole script took 227 s on 2 cores, started on 2026-12-21 at 02:35 UTC in a fresh clone in the same way, and both sign-off runs ended in SIGNOFF OPEN. pytest took 76 s of it.
