@@ -1,8 +1,6 @@
 import math
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 from string import Template
 
@@ -177,24 +175,6 @@ def test_bad_replica_fails(old, new, message):
 
 
 # SIMULATION
-def simulate(folder, name, text):
-    """Run one deck with one ngspice thread in its own folder and return the log."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    try:
-        setup = deck.spiceinit()
-    except DeckError as error:
-        pytest.fail(f"no ngspice set-up from the kit: {error}")
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(setup)
-    (folder / name).write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    deck.check_log(log, result.returncode, folder / name)
-    return log
-
-
 @pytest.fixture
 def netlists(tmp_path):
     folder = tmp_path / "extracted"
@@ -216,12 +196,12 @@ def test_static_current_against_output_pmos(netlists, tmp_path):
     header = [f".lib cornerMOSlv.lib {deck.SECTIONS[corner.process]}", f".temp {corner.temp:g}",
               f".param vdd={corner.vdd:g}", f".include {netlists / 'mu_xnor2_1.spice'}"]
     title, body = BENCH.read_text().split("\n", 1)
-    log = simulate(tmp_path / "bench", BENCH.name, "\n".join([title, *header, body]))
+    log = deck.simulate(tmp_path / "bench" / BENCH.name, "\n".join([title, *header, body]))
     ours = {state: printed(log, f"static_{state}_na") for state in ("a0b0", "a0b1")}
 
     (netlists / "mu_xnor2_1_sensed.spice").write_text(sensed((netlists / "mu_xnor2_1.spice").read_text()))
     template = Template((CASES / "reference_output_pmos.sp").read_text())
-    log = simulate(tmp_path / "reference", "reference_output_pmos.sp", template.substitute(
+    log = deck.simulate(tmp_path / "reference" / "reference_output_pmos.sp", template.substitute(
         section=deck.SECTIONS[corner.process], temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
         netlist=netlists / "mu_xnor2_1_sensed.spice"))
     reference = {state: printed(log, f"sensed_{state}_na") for state in ours}

@@ -128,19 +128,27 @@ def spiceinit():
 def run(deck):
     """Write the deck into its own folder and simulate it with one ngspice thread.
     Any sign of an error stops here, naming the deck."""
+    simulate(deck.path, deck.text())
+
+
+def simulate(path, text):
+    """Write a deck's text to path in a folder of its own, emptied first, run it with one
+    ngspice thread and return the log, which is kept beside it as ngspice.out."""
     if shutil.which("ngspice") is None:
         raise DeckError("ngspice is not on PATH")
-    if deck.folder.exists():
-        shutil.rmtree(deck.folder)
-    deck.folder.mkdir(parents=True)
-    (deck.folder / ".spiceinit").write_text(spiceinit())
-    deck.path.write_text(deck.text())
+    folder = path.parent
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    path.write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck.path.name], cwd=deck.folder, env=environment,
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (deck.folder / "ngspice.out").write_text(log)
-    check_log(log, result.returncode, deck.path)
+    (folder / "ngspice.out").write_text(log)
+    check_log(log, result.returncode, path)
+    return log
 
 
 def check_log(log, returncode, path):
