@@ -8,7 +8,7 @@ from pathlib import Path
 # The script runs from its path, so the muxlet package one folder up and the generator beside it are put on the path.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gen_chains import COMPARE, COMPARE_INPUTS, COMPARE_OUTPUT  # noqa: E402
+from gen_chains import COMPARE, COMPARE_INPUTS, COMPARE_OUTPUT, LATCH, LATCH_PORTS, LATCH_OUTPUT  # noqa: E402
 from muxlet.routed import RoutedError, read_arrivals  # noqa: E402
 
 GENERATOR = "block/report.py"
@@ -452,12 +452,13 @@ def arrivals(path):
 
 def timing(found, path):
     """Worst arrival of each output, the worst output, and the spread of the chain outputs' worst arrivals
-    in percent. The compare stage's output counts for the worst output and not for the spread."""
-    if COMPARE_OUTPUT not in found:
-        raise ReportError(f"{path}: no arrival at {COMPARE_OUTPUT}, the output of the compare stage")
+    in percent. The outputs of the compare and latch stages count for the worst output and not for the spread."""
+    for port, stage in ((COMPARE_OUTPUT, "compare"), (LATCH_OUTPUT, "latch")):
+        if port not in found:
+            raise ReportError(f"{path}: no arrival at {port}, the output of the {stage} stage")
     worst = {port: max(edges[edge][1] for edge in EDGES) for port, edges in found.items()}
     latest = max(sorted(worst, key=natural), key=lambda port: worst[port])
-    chains = [arrival for port, arrival in worst.items() if port != COMPARE_OUTPUT]
+    chains = [arrival for port, arrival in worst.items() if port not in (COMPARE_OUTPUT, LATCH_OUTPUT)]
     if not chains:
         raise ReportError(f"{path}: no arrival at a chain output")
     mean = sum(chains) / len(chains)
@@ -604,6 +605,11 @@ def note(figures, name, command):
               f"Output {COMPARE_OUTPUT} is not a chain. It is the output of the compare stage, one {COMPARE} "
               f"between inputs {' and '.join(COMPARE_INPUTS)}, and it is listed with the chain outputs but left "
               "out of the spread.", "",
+              f"Output {LATCH_OUTPUT} is the output of the latch stage, one {LATCH} with data input "
+              f"{LATCH_PORTS['D']} and enable {LATCH_PORTS['G']}, and it is listed and left out of the spread "
+              f"in the same way. Port {LATCH_PORTS['G']} is a clock of its own, so OpenSTA starts every path to "
+              f"{LATCH_OUTPUT} at the latch, from the rising edge of G (G to Q) or from D while G is high "
+              "(D to Q), and the latest of them is listed.", "",
               table(["corner", "worst output", "worst arrival (ps)", "spread (%)", "unannotated nets"], summary), ""]
     for corner, (found, (worst, _, _), _) in figures["corners"].items():
         outputs = []

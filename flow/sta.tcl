@@ -25,6 +25,10 @@ report_checks -path_delay min -group_path_count 100 -format end >> $report
 report_check_types -max_slew -max_capacitance -max_fanout -violators >> $report
 check_setup -verbose >> $report
 
+# LATCHES
+# Setup and hold of every latch in full, with the time each setup borrows.
+report_checks -to [all_registers -data_pins] -path_delay min_max -fields {slew cap} -digits 4 >> $report
+
 # ARRIVALS
 # One line for each output and edge, in seconds, and the path of each with its
 # stages, for block/report.py and python -m muxlet routed-timing.
@@ -33,13 +37,27 @@ set paths $run_dir/reports/paths_$corner.rpt
 file delete $paths
 foreach port [get_ports -filter "direction == output"] {
     foreach edge {rise fall} {
-        set path [find_timing_paths -${edge}_to $port -path_delay max]
-        if {[llength $path] != 1} {
+        # one worst path for each path group, of which the latest counts
+        set latest {}
+        foreach path [find_timing_paths -${edge}_to $port -path_delay max] {
+            if {$latest eq {} || [$path data_arrival_time] > [$latest data_arrival_time]} {
+                set latest $path
+            }
+        }
+        if {$latest eq {}} {
             puts stderr "sta: no $edge path to [get_full_name $port]"
             exit 1
         }
-        puts $arrivals "[get_full_name $port] $edge [get_full_name [get_property $path startpoint]] [$path data_arrival_time]"
-        report_checks -${edge}_to $port -path_delay max -fields {slew cap} -digits 4 >> $paths
+        set start [get_full_name [get_property $latest startpoint]]
+        puts $arrivals "[get_full_name $port] $edge $start [$latest data_arrival_time]"
+
+        # A path launched at a latch is headed by the latch's name and begins at its G or D pin,
+        # which the path file's reader does not take, so it goes to the corner's report instead.
+        if {[llength [get_ports -quiet $start]] == 1} {
+            report_checks -${edge}_to $port -path_delay max -fields {slew cap} -digits 4 >> $paths
+        } else {
+            report_checks -${edge}_to $port -path_delay max -fields {slew cap} -digits 4 >> $report
+        }
     }
 }
 close $arrivals

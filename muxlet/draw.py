@@ -13,6 +13,8 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 PR_BOUNDARY = (189, 4)
@@ -124,6 +126,7 @@ class Drawing:
         self.height = nm(tp.ROW_HEIGHT)
         self.shapes = []  # (layer, Rect)
         self.metal = []  # (net, Rect) on Metal1
+        self.metal2 = []  # (net, Rect) on Metal2, inside the cell only
         self.labels = []  # (net, x, y)
         self.pins = {}
 
@@ -136,6 +139,27 @@ class Drawing:
         self.rect(METAL1, rect)
         self.metal.append((net, rect))
         return rect
+
+    def jumper(self, net, x_centre, y_low, y_high, upright=(False, False)):
+        """A Metal2 strip between two Via1 centred at (x_centre, y_low) and (x_centre, y_high),
+        each on a Metal1 landing of its own, long along x unless upright; returns the landings."""
+        via = nm(rule("via1_size"))
+        side = nm(rule("metal1_enclose_via1"))
+        end = nm(rule("metal1_enclose_via1_end"))
+        metal2_end = nm(rule("metal2_enclose_via1_end"))
+        half = via // 2
+        landings = []
+        for y, tall in zip((y_low, y_high), upright):
+            self.rect(VIA1, Rect(x_centre - half, y - half, x_centre + half, y + half))
+            dx, dy = (side, end) if tall else (end, side)
+            landings.append(self.wire(net, Rect(x_centre - half - dx, y - half - dy, x_centre + half + dx,
+                                                y + half + dy)))
+        width = max(nm(rule("metal2_width")), via + 2 * nm(rule("metal2_enclose_via1")))
+        strip = Rect(x_centre - width // 2, y_low - half - metal2_end, x_centre + width // 2,
+                     y_high + half + metal2_end)
+        self.rect(METAL2, strip)
+        self.metal2.append((net, strip))
+        return landings
 
     def pin(self, net, rect, direction, use="SIGNAL"):
         self.wire(net, rect)

@@ -46,9 +46,13 @@ def macro(drawing, cell_class, order):
         lines += [rect_line(rect, "        ") for rect in shapes]
         lines += ["    END", f"  END {name}"]
     hidden = outer([rect for net, rect in drawing.metal if net not in drawing.pins])
-    if hidden:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [rect_line(rect, "      ") for rect in hidden]
+    jumpers = outer([rect for _, rect in drawing.metal2])
+    if hidden or jumpers:
+        lines.append("  OBS")
+        for layer, rects in (("Metal1", hidden), ("Metal2", jumpers)):
+            if rects:
+                lines.append(f"    LAYER {layer} ;")
+                lines += [rect_line(rect, "      ") for rect in rects]
         lines.append("  END")
     lines.append(f"END {drawing.name}")
     return "\n".join(lines) + "\n"

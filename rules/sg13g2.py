@@ -57,6 +57,12 @@ RULES = {
     "via1_space": (0.22, "V1.b"),
     "metal1_enclose_via1": (0.01, "V1.c"),
     "metal1_enclose_via1_end": (0.05, "V1.c1"),
+
+    # METAL2
+    "metal2_width": (0.20, "Mn.a"),
+    "metal2_space": (0.21, "Mn.b"),
+    "metal2_enclose_via1": (0.005, "Mn.c"),
+    "metal2_enclose_via1_end": (0.05, "V1.c1"),  # the deck table has no Metal2 endcap of Via1, so Metal2 ends take the Metal1 one
 }
 
 # Bounds that a drawn value must stay at or under.

@@ -6,11 +6,12 @@ from types import SimpleNamespace
 import pytest
 
 from muxlet.cells import module
-from muxlet.characterise import corners, deck, logic, simulate, waveform
+from muxlet.characterise import corners, deck, logic, waveform
 from muxlet.characterise.cell import (SETTLED, SLOWER_MARGIN, Cell, CharacterisationError, Point, largest,
                                       measure, slowest, to_sweep)
 from muxlet.characterise.deck import Deck, DeckError, Run
 from muxlet.characterise.model import LOADS, SLEWS, Corner
+from muxlet.characterise.pool import run_tasks
 from muxlet.characterise.waveform import MeasurementError
 
 CASES = Path(__file__).parent / "cases" / "characterise"
@@ -63,6 +64,21 @@ def test_charge_of_wrong_sign_fails():
 def test_supply_energy_less_static():
     data = wave("inverter_fall.txt")
     assert waveform.supply_energy(data["time"], data["i(vdd)"], VDD, 100e-12) == pytest.approx(1.2e-15, rel=1e-9)
+
+
+def test_supply_energy_with_a_later_quiet_window():
+    data = wave("inverter_fall.txt")
+    assert waveform.supply_energy(data["time"], data["i(vdd)"], VDD, 100e-12, quiet=50e-12) == \
+        pytest.approx(1.2e-15, rel=1e-9)
+    with pytest.raises(MeasurementError, match="quiet window"):
+        waveform.supply_energy(data["time"], data["i(vdd)"], VDD, 100e-12, quiet=100e-12)
+
+
+def test_charge_from_a_later_start():
+    data = wave("inverter_fall.txt")
+    assert waveform.capacitance(data["time"], data["i(va)"], "rise", VDD, start=100e-12) == pytest.approx(3e-15, rel=1e-9)
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        waveform.capacitance(data["time"], data["i(va)"], "rise", VDD, start=250e-12)
 
 
 # inverter_fall_distinct.txt: A rises from 100 to 200 ps (60 ps slew), Y falls from 160 to 307.5 ps
@@ -341,7 +357,7 @@ def test_failed_deck_stops_the_pool(tmp_path, monkeypatch):
     decks = [Deck(title, tmp_path / title, "mu_inv_1", CASES / "mu_inv_1.spice", [], [], None, TYPICAL)
              for title in ("first", "second", "third")]
     with pytest.raises(DeckError, match="first/deck.sp"):
-        simulate(decks, 1)
+        run_tasks([(1, iter([decks]))], 1)
     assert started == ["first"]
 
 

@@ -5,14 +5,17 @@ from types import SimpleNamespace
 import pytest
 
 from muxlet import compare
+from muxlet.cells import module
 from muxlet.characterise.cell import Point
-from muxlet.characterise.model import Arc, CellResult, Leakage, Pin, Table
+from muxlet.characterise.latch import LatchCell
+from muxlet.characterise.model import Arc, CellResult, Constraint, ConstraintTable, Corner, Leakage, Pin, Table
 
 CASES = Path(__file__).parent / "cases" / "compare"
 LIBERTY = CASES / "kit.lib"
 LEF = CASES / "kit.lef"
 INVERTER = "sg13g2_inv_1"
 XNOR = "sg13g2_xnor2_1"
+LATCH = "sg13g2_dlhq_1"
 
 
 def garbled(tmp_path, path, old, new):
@@ -596,3 +599,260 @@ def test_document_has_a_section_per_pair_in_order():
     assert "at 1 fF 1.00 to 1.10; at 23.4 fF 1.10 to 1.10" in xnor
     with pytest.raises(KeyError):
         compare.document({"typ": {pairs[0]: pair_rows(0.9)}}, "abc1234", "today", pairs)
+
+
+# LATCHES
+# The case's sg13g2_dlhq_1 has the kit's 4x4 constraint index. 96.6 ps lies t = 0.078 / 0.49776
+# = 0.1567 of the way from 18.6 to 516.36 ps, so on both axes the value is (1 - t)^2 v00
+# + t (1 - t) (v01 + v10) + t^2 v11: setup rise 0.7112 * 0.1 + 0.1321 * 0.5 + 0.02456 * 0.6
+# = 0.15192 ns, hold rise 0.7112 * -0.09 + 0.1321 * -0.26 + 0.02456 * -0.17 = -0.10254 ns.
+SLEW = 0.0966
+LATCH_POINT = (SLEW, 0.0234)
+
+
+@pytest.fixture(scope="module")
+def latch():
+    return compare.kit_cell(LIBERTY, LATCH)
+
+
+def setup_group(cell):
+    return compare.constraint_group(cell, "D", "GATE", "setup_falling")
+
+
+def test_interpolated_by_hand(latch):
+    library, cell = latch
+    assert compare.interpolated(library, setup_group(cell), "rise_constraint", SLEW, SLEW) == \
+        pytest.approx(0.15192, abs=1e-5)
+
+
+@pytest.mark.parametrize("constrained, related, value", [(0.51636, 1.263, 0.7), (0.0186, 0.0186, 0.1),
+                                                          (2.5074, 2.5074, 1.2), (1.263, 0.0186, 0.5)])
+def test_interpolated_at_an_index_point(latch, constrained, related, value):
+    library, cell = latch
+    assert compare.interpolated(library, setup_group(cell), "rise_constraint", constrained, related) == \
+        pytest.approx(value, abs=1e-12)
+
+
+@pytest.mark.parametrize("constrained, related, message", [
+    (0.0185, SLEW, "constrained pin slew 0.0185 ns is outside the index"),
+    (2.5075, SLEW, "constrained pin slew 2.5075 ns is outside the index"),
+    (SLEW, 0.0185, "related pin slew 0.0185 ns is outside the index"),
+    (SLEW, 2.5075, "related pin slew 2.5075 ns is outside the index"),
+])
+def test_interpolated_outside_the_table_fails(latch, constrained, related, message):
+    library, cell = latch
+    with pytest.raises(compare.ComparisonError, match=message):
+        compare.interpolated(library, setup_group(cell), "rise_constraint", constrained, related)
+
+
+def test_kit_latch_figures(latch):
+    library, cell = latch
+    kit = compare.kit_module(cell, compare.lef_size(LEF, LATCH))
+    assert kit.LATCH == {"data_in": "D", "enable": "GATE"} and kit.WHEN_PINS == ()
+    assert kit.AREA == pytest.approx(30.8448)
+    found = {figure.name: figure.kit(cell, library) * figure.scale
+             for figure in compare.latch_figures(module("mu_dlhq_1"))}
+    assert found == pytest.approx({
+        "area (um2)": 30.8448,
+        "input capacitance of D (fF)": 2.3,
+        "input capacitance of G (fF)": 2.5,  # the kit's GATE
+        "D -> Q, rise delay, 96.6 ps slew, 23.4 fF (ps)": 161.0,
+        "D -> Q, fall delay, 96.6 ps slew, 23.4 fF (ps)": 191.0,
+        "G -> Q, rise delay, 96.6 ps slew, 23.4 fF (ps)": 261.0,
+        "G -> Q, fall delay, 96.6 ps slew, 23.4 fF (ps)": 291.0,
+        "setup, D rise against G fall, 96.6 ps D slew, 96.6 ps G slew (ps)": 151.92,
+        "setup, D fall against G fall, 96.6 ps D slew, 96.6 ps G slew (ps)": 39.75,
+        "hold, D rise against G fall, 96.6 ps D slew, 96.6 ps G slew (ps)": -102.54,
+        "hold, D fall against G fall, 96.6 ps D slew, 96.6 ps G slew (ps)": -29.75,
+        "leakage, mean of the states (pW)": 370.0,
+    }, abs=0.01)
+
+
+def test_missing_latch_cell():
+    with pytest.raises(compare.FAILURES, match="0 cells sg13g2_dlhq_2"):
+        compare.kit_cell(LIBERTY, "sg13g2_dlhq_2")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("timing_type : setup_falling;", "timing_type : setup_rising;", "0 setup_falling groups D against GATE"),
+    ("timing_type : hold_falling;", "timing_type : setup_falling;", "2 setup_falling groups D against GATE"),
+    ("fall_constraint (CONSTRAINT_4x4) {", "fall_constrain (CONSTRAINT_4x4) {", "0 groups fall_constraint"),
+    ("latch (IQ,IQN) {", "latches (IQ,IQN) {", "0 groups latch"),
+    ('enable : "GATE";', "", "the latch group names no data_in and enable"),
+    ('"0.100, 0.200, 0.300, 0.400"', '"0.100, 0.200, 0.300"', "values are not 4 x 4"),
+    ('"0.300, 0.600, 0.700, 0.800"', '"0.300, 0.6x0, 0.700, 0.800"', "rise_constraint values"),
+    ("variable_2 : related_pin_transition;", "variable_2 : constrained_pin_transition;", "axes"),
+    ("lu_table_template (CONSTRAINT_4x4)", "lu_table_template (CONSTRAINT_4x5)", "0 table templates CONSTRAINT_4x4"),
+])
+def test_garbled_latch_liberty(tmp_path, old, new, message):
+    library, cell = compare.kit_cell(garbled(tmp_path, LIBERTY, old, new), LATCH)
+    with pytest.raises(compare.FAILURES, match=message):
+        for figure in compare.latch_figures(module("mu_dlhq_1")):
+            figure.kit(cell, library)
+
+
+def our_latch(name="mu_dlhq_1", enable="G", capacitance=(0.0027, 0.0029), setup=(0.015, 0.085),
+              hold=(0.0, -0.046)):
+    """Our characterisation of a latch at one point; delays from base 0.17 ns for D and 0.25 ns for
+    the enable, fall 0.02 ns later."""
+    constraints = [Constraint("D", enable, f"{kind}_falling", ConstraintTable([[rise]], (SLEW,), (SLEW,)),
+                              ConstraintTable([[fall]], (SLEW,), (SLEW,)))
+                   for kind, (rise, fall) in (("setup", setup), ("hold", hold))]
+    result = CellResult(name, 22.5792, "logic",
+                        pins=[Pin("D", "input", rise_capacitance=0.0036, fall_capacitance=0.0035),
+                              Pin(enable, "input", rise_capacitance=capacitance[0],
+                                  fall_capacitance=capacitance[1], clock=True),
+                              Pin("Q", "output", function="IQ")],
+                        leakage=[Leakage("!D&!G&!Q", 400.0), Leakage("D&G&Q", 440.0)],
+                        constraints=constraints, latch={"enable": enable, "data_in": "D"})
+    points = {(pin, "Q", (), edge, *LATCH_POINT): Point(base + offset, 0.1, 0.002)
+              for pin, base in (("D", 0.17), (enable, 0.25)) for edge, offset in (("rise", 0.0), ("fall", 0.02))}
+    return compare.Simulated(result, points)
+
+
+def latch_values(simulated):
+    return {figure.name: figure.simulated(simulated) * figure.scale
+            for figure in compare.latch_figures(module("mu_dlhq_1"))}
+
+
+@pytest.mark.parametrize("enable", ["G", "GATE"])
+def test_our_latch_figures_by_part(enable):
+    assert latch_values(our_latch(LATCH if enable == "GATE" else "mu_dlhq_1", enable)) == pytest.approx({
+        "area (um2)": 22.5792,
+        "input capacitance of D (fF)": 3.6,
+        "input capacitance of G (fF)": 2.9,
+        "D -> Q, rise delay, 96.6 ps slew, 23.4 fF (ps)": 170.0,
+        "D -> Q, fall delay, 96.6 ps slew, 23.4 fF (ps)": 190.0,
+        "G -> Q, rise delay, 96.6 ps slew, 23.4 fF (ps)": 250.0,
+        "G -> Q, fall delay, 96.6 ps slew, 23.4 fF (ps)": 270.0,
+        "setup, D rise against G fall, 96.6 ps D slew, 96.6 ps G slew (ps)": 15.0,
+        "setup, D fall against G fall, 96.6 ps D slew, 96.6 ps G slew (ps)": 85.0,
+        "hold, D rise against G fall, 96.6 ps D slew, 96.6 ps G slew (ps)": 0.0,
+        "hold, D fall against G fall, 96.6 ps D slew, 96.6 ps G slew (ps)": -46.0,
+        "leakage, mean of the states (pW)": 420.0,
+    })
+
+
+@pytest.mark.parametrize("capacitance", [(0.0027, 0.0029), (0.0029, 0.0027)])
+def test_our_latch_capacitance_is_the_larger_edge_in_both_orders(capacitance):
+    assert latch_values(our_latch(capacitance=capacitance))["input capacitance of G (fF)"] == pytest.approx(2.9)
+
+
+def test_our_latch_figures_fail():
+    missing = our_latch()
+    del missing.points[("G", "Q", (), "fall", *LATCH_POINT)]
+    with pytest.raises(compare.ComparisonError, match="G -> Q fall was not simulated at"):
+        latch_values(missing)
+    elsewhere = our_latch()
+    elsewhere.result.constraints[1].rise.related = (0.174,)
+    with pytest.raises(compare.ComparisonError, match="hold_falling rise was not searched at slews 0.0966"):
+        latch_values(elsewhere)
+    twice = our_latch()
+    twice.result.constraints.append(twice.result.constraints[0])
+    with pytest.raises(compare.ComparisonError, match="2 setup_falling constraints"):
+        latch_values(twice)
+    combinational = our_latch()
+    combinational.result.latch = None
+    with pytest.raises(compare.ComparisonError, match="not characterised as a latch"):
+        latch_values(combinational)
+
+
+# The first batch of a latch's table task on an empty netlist, cut down before any deck runs.
+# Away from the capacitance point (96.6 ps, 23.4 fF) a table deck keeps that run too.
+@pytest.mark.parametrize("point, table", [(LATCH_POINT, [LATCH_POINT]),
+                                          ((0.174, 0.039), [LATCH_POINT, (0.174, 0.039)])])
+def test_point_task_keeps_the_runs_it_reads(tmp_path, point, table):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "mu_dlhq_1.spice").write_text(".subckt mu_dlhq_1 D G Q VDD VSS\n.ends\n")
+    cell = LatchCell(module("mu_dlhq_1"), Corner("typ_1p20V_25C", "tt", 1.2, 25), tmp_path)
+    decks = {deck.folder.name: deck for deck in next(compare.point_task(cell, *point))}
+    for pin in ("D", "G"):
+        for edge in ("rise", "fall"):
+            assert [(run.edges[pin][-1].slew, run.load) for run in decks[f"{pin}_{edge}"].runs] == table
+    assert [run.edges["D"][-1].slew for run in decks["D_passive"].runs] == [SLEW] * 2
+    assert [run.edges["G"][-1].slew for run in decks["G_passive"].runs] == [SLEW] * 4
+    assert len(decks["leakage_states"].runs) == 6
+    with pytest.raises(compare.ComparisonError, match=r"0 runs at \(0.0186 ns, 0.001 pF\), expected 1"):
+        compare.latch_point(cell, "D", "rise", 0.0186, 0.001)
+
+
+def test_compare_corner_with_a_latch(monkeypatch, kit):
+    """The latch pair is simulated at its point and never by the characteriser's whole run;
+    setup and hold are compared by their difference."""
+    characterised, simulated = [], []
+
+    def characterise(corner_name, build, jobs, modules):
+        characterised.append([module.NAME for module in modules])
+        return SimpleNamespace(cells=[our_inverter(), CellResult(INVERTER, 5.4432, "logic", pins=our_inverter().pins,
+                                                                 arcs=our_inverter().arcs,
+                                                                 leakage=our_inverter().leakage)])
+
+    def simulate_latches(modules, corner, build, jobs):
+        simulated.append([module.NAME for module in modules])
+        return {"mu_dlhq_1": our_latch(), LATCH: our_latch(LATCH, "GATE", setup=(0.1, 0.04), hold=(-0.1, -0.03))}
+
+    monkeypatch.setattr(compare, "characterise", characterise)
+    monkeypatch.setattr(compare, "simulate_latches", simulate_latches)
+    monkeypatch.setattr(compare, "simulate_points", lambda module, corner, build, at: {})
+    monkeypatch.setattr(compare, "corners", lambda: {"typ": None})
+    monkeypatch.setattr(compare, "kit_liberty", lambda corner_name: LIBERTY)
+    monkeypatch.setattr(compare, "kit_lef", lambda: LEF)
+    points = ((SLEW, 0.001), (SLEW, 0.0234))
+    pairs = [(SimpleNamespace(NAME="mu_inv_1"), INVERTER), (module("mu_dlhq_1"), LATCH)]
+    found = compare.compare_corner("typ", pairs, points=points)
+    assert characterised == [["mu_inv_1", INVERTER]] and simulated == [["mu_dlhq_1", LATCH]]
+    rows = {row[0].name: row[1:] for row in found[("mu_dlhq_1", LATCH)]}
+    assert rows["setup, D rise against G fall, 96.6 ps D slew, 96.6 ps G slew (ps)"] == pytest.approx(
+        (15.0, 100.0, 151.92, -85.0), abs=0.01)
+    assert rows["hold, D rise against G fall, 96.6 ps D slew, 96.6 ps G slew (ps)"] == pytest.approx(
+        (0.0, -100.0, -102.54, 100.0), abs=0.01)
+    assert rows["G -> Q, rise delay, 96.6 ps slew, 23.4 fF (ps)"] == pytest.approx((250.0, 250.0, 261.0, 1.0))
+    with pytest.raises(compare.ComparisonError, match="a latch is compared only with a latch"):
+        compare.compare_corner("typ", [(module("mu_dlhq_1"), INVERTER)], points=points)
+
+
+def latch_rows(limit, ratio):
+    """Two delay rows and a setup row whose kit Liberty lies `limit` ps from the simulated kit cell."""
+    def row(name, difference=False):
+        return compare.Figure(name, None, None, 1000, 1, difference=difference)
+
+    return [(row("D -> Q, rise delay, 96.6 ps slew, 23.4 fF (ps)"), 100.0 * ratio, 100.0, 104.0, ratio),
+            (row("G -> Q, fall delay, 96.6 ps slew, 23.4 fF (ps)"), 200.0, 200.0, 210.0, 1.0),
+            (row("setup, D rise against G fall, 96.6 ps D slew, 96.6 ps G slew (ps)", True), 15.0, 100.0,
+             100.0 + limit, -85.0)]
+
+
+@pytest.mark.parametrize("order", [(-3.0, 7.5), (7.5, -3.0)])
+def test_limit_spread_in_both_orders(order):
+    tables = {"typ": latch_rows(order[0], 1.0), "slow": latch_rows(order[1], 1.0)}
+    assert compare.limit_spread(tables) == pytest.approx((-3.0, 7.5))
+    with pytest.raises(compare.ComparisonError, match="no setup or hold"):
+        compare.limit_spread({"typ": latch_rows(1.0, 1.0)[:2]})
+
+
+def test_document_with_a_latch():
+    inverter, latch_pair = ("mu_inv_1", INVERTER), ("mu_dlhq_1", LATCH)
+    tables = {corner: {inverter: pair_rows(0.9), latch_pair: latch_rows(-3.0 if corner == "typ" else 7.5, ratio)}
+              for corner, ratio in (("typ", 0.8), ("slow", 0.7))}
+    text = compare.document(tables, "abc1234", "today", (inverter, latch_pair))
+    alone = compare.document({corner: {inverter: found[inverter]} for corner, found in tables.items()},
+                             "abc1234", "today", (inverter,))
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith("#")] == [
+        "# Our cells against the kit's", "## mu_inv_1 against sg13g2_inv_1", "### typ", "### slow",
+        "## mu_dlhq_1 against sg13g2_dlhq_1", "### typ", "### slow"]
+    start, end = lines.index("## mu_inv_1 against sg13g2_inv_1"), lines.index("## mu_dlhq_1 against sg13g2_dlhq_1")
+    assert "\n".join(lines[start:end - 1]) in alone  # the inverter's section as without the latch
+    assert ("by +4.0 to +5.0 %, and its interpolated setup and hold by -3.0 to +7.5 ps. Our delays over the "
+            "kit cell's, both simulated here, over both edges, both arcs and both corners: at 23.4 fF 0.70 to 1.00."
+            ) in text
+    assert "end within 0.9 ps of the limit" in text
+    assert ("| setup, D rise against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | 15.0 | 100.0 | 97.0 "
+            "| -85.0 ps |") in text
+    assert "| D -> Q, rise delay, 96.6 ps slew, 23.4 fF (ps) | 80.0 | 100.0 | 104.0 | 0.80 |" in text
+
+
+@pytest.mark.parametrize("items, text", [
+    (["a"], "a"), (["a", "b"], "a and b"), (["a", "b", "c"], "a, b and c")])
+def test_listed(items, text):
+    assert compare.listed(items) == text

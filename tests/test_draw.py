@@ -1,7 +1,7 @@
 import pytest
 
 from muxlet import template as tp
-from muxlet.draw import CONT, Drawing, Rect, nm, on_grid, row_length
+from muxlet.draw import CONT, METAL2, VIA1, Drawing, Rect, nm, on_grid, row_length
 
 
 def full_nmos_row():
@@ -64,3 +64,26 @@ def test_empty_rectangle():
 def test_contact_range_off_grid():
     with pytest.raises(ValueError):
         Drawing("test", 4).contact_column(0, 302, 900)
+
+
+# METAL2 JUMPERS
+def enclosure(inner, outer):
+    """Enclosure of inner by outer along x and along y."""
+    return min(inner.x0 - outer.x0, outer.x1 - inner.x1), min(inner.y0 - outer.y0, outer.y1 - inner.y1)
+
+
+@pytest.mark.parametrize("upright", [(False, False), (True, False), (False, True)])
+def test_jumper_encloses_its_vias(upright):
+    cell = Drawing("test", 4)
+    landings = cell.jumper("n1", 1000, 500, 2500, upright)
+    vias = [rect for layer, rect in cell.shapes if layer == VIA1]
+    (strip,) = [rect for layer, rect in cell.shapes if layer == METAL2]
+    assert [(via.width, via.height) for via in vias] == [(190, 190)] * 2
+    assert [((via.x0 + via.x1) // 2, (via.y0 + via.y1) // 2) for via in vias] == [(1000, 500), (1000, 2500)]
+    for via, landing, tall in zip(vias, landings, upright):
+        assert enclosure(via, landing) == ((10, 50) if tall else (50, 10))
+        side, end = enclosure(via, strip)
+        assert side >= 5 and end >= 50
+    assert strip.width >= 200
+    assert cell.metal2 == [("n1", strip)]
+    assert [net for net, rect in cell.metal if rect in landings] == ["n1", "n1"]

@@ -112,8 +112,8 @@ def test_command_in_note_remakes_file(tmp_path, chains, stages):
 @pytest.mark.parametrize("chains, stages", SIZES)
 def test_ports(tmp_path, chains, stages):
     text = generate(tmp_path / "chains.v", chains, stages)
-    inputs = [f"a{i}" for i in range(chains)] + ["ca", "cb"]
-    outputs = [f"y{i}" for i in range(chains)] + ["cy"]
+    inputs = [f"a{i}" for i in range(chains)] + ["ca", "cb", "ld", "lg"]
+    outputs = [f"y{i}" for i in range(chains)] + ["cy", "lq"]
     assert re.search(r"^module (\w+) \((.*)\);$", text, re.M).groups() == ("chains", ", ".join(inputs + outputs))
     assert declared(text, "input") == inputs
     assert declared(text, "output") == outputs
@@ -123,9 +123,10 @@ def test_ports(tmp_path, chains, stages):
 @pytest.mark.parametrize("chains, stages", SIZES)
 def test_instance_count(tmp_path, chains, stages):
     found = instances(generate(tmp_path / "chains.v", chains, stages))
-    assert len(found) == chains * stages + 1
+    assert len(found) == chains * stages + 2
     assert [cell for cell, _ in found.values()].count(generator.CELL) == chains * stages
-    assert set(found) == {f"chain{i}_inv{j}" for i in range(chains) for j in range(stages)} | {"compare_xnor"}
+    assert set(found) == ({f"chain{i}_inv{j}" for i in range(chains) for j in range(stages)}
+                          | {"compare_xnor", "latch_dlhq"})
 
 
 @pytest.mark.parametrize("chains, stages", SIZES)
@@ -137,6 +138,17 @@ def test_compare_stage_apart_from_chains(tmp_path, chains, stages):
     chain_nets = {net for name, (_, chain_pins) in found.items() if name != "compare_xnor"
                   for net in chain_pins.values()}
     assert not chain_nets & set(pins.values())
+
+
+@pytest.mark.parametrize("chains, stages", SIZES)
+def test_latch_stage_apart_from_chains(tmp_path, chains, stages):
+    found = instances(generate(tmp_path / "chains.v", chains, stages))
+    cell, pins = found["latch_dlhq"]
+    assert cell == "mu_dlhq_1"
+    assert pins == {"D": "ld", "G": "lg", "Q": "lq"}
+    other_nets = {net for name, (_, other_pins) in found.items() if name != "latch_dlhq"
+                  for net in other_pins.values()}
+    assert not other_nets & set(pins.values())
 
 
 @pytest.mark.parametrize("chains, stages", SIZES)
@@ -157,7 +169,7 @@ def test_chains_in_order(tmp_path, chains, stages):
 
 def test_default_size_is_8_by_8(tmp_path):
     found = instances(generate(tmp_path / "chains.v"))
-    assert len(found) == 65
+    assert len(found) == 66
     assert "chain7_inv7" in found and "chain8_inv0" not in found and "chain0_inv8" not in found
 
 
@@ -193,13 +205,13 @@ def test_unwritable_out_fails(tmp_path):
 
 def test_output_folder_created(tmp_path):
     out = tmp_path / "build" / "block" / "chains.v"
-    assert len(instances(generate(out, 2, 2))) == 5
+    assert len(instances(generate(out, 2, 2))) == 6
 
 
 def test_runs_from_another_folder(tmp_path):
     result = run("--out", "chains.v", "--chains", "2", "--stages", "3", cwd=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert len(instances((tmp_path / "chains.v").read_text())) == 7
+    assert len(instances((tmp_path / "chains.v").read_text())) == 8
 
 
 # GENERATOR SOURCE
@@ -217,7 +229,8 @@ def test_imports_standard_library_only():
 
 @pytest.mark.parametrize("chains, stages", SIZES)
 def test_block_uses_every_logic_cell(tmp_path, chains, stages):
-    assert {cell.NAME for cell in all_modules() if "OUTPUT" in cell.PINS.values()} >= {"mu_inv_1", "mu_xnor2_1"}
+    logic = {cell.NAME for cell in all_modules() if "OUTPUT" in cell.PINS.values()}
+    assert logic >= {"mu_inv_1", "mu_xnor2_1", "mu_dlhq_1"}
     assert unplaced(generate(tmp_path / "chains.v", chains, stages)) == []
 
 
@@ -227,6 +240,10 @@ def test_block_uses_every_logic_cell(tmp_path, chains, stages):
     (".A(ca), .B(cb), .Y(cy)", ".A(ca), .B(cb), .Y(nowhere)", ["mu_xnor2_1.Y"]),
     (".A(ca), .B(cb), .Y(cy)", ".A(ca), .B(cb), .Y(cy), .C(cb)", ["mu_xnor2_1.C"]),
     (".A(a1), .Y(chain1_n0)", ".Y(chain1_n0)", ["mu_inv_1.A"]),
+    ("  mu_dlhq_1 latch_dlhq (.D(ld), .G(lg), .Q(lq));\n", "", ["mu_dlhq_1"]),
+    (".D(ld), .G(lg), .Q(lq)", ".D(ld), .Q(lq)", ["mu_dlhq_1.G"]),
+    (".D(ld), .G(lg), .Q(lq)", ".D(ld), .E(lg), .Q(lq)", ["mu_dlhq_1.G", "mu_dlhq_1.E"]),
+    (".D(ld), .G(lg), .Q(lq)", ".D(ld), .G(lg), .Q(nowhere)", ["mu_dlhq_1.Q"]),
 ])
 def test_unplaced_cell_or_pin_found(tmp_path, old, new, missing):
     text = generate(tmp_path / "chains.v", 2, 2)
@@ -265,13 +282,18 @@ def test_sdc_ports_exist_in_netlist(tmp_path):
             if selection[0] == "get_ports":
                 for pattern in selection[1:]:
                     assert any(fnmatchcase(port, pattern) for port in ports), pattern
-    assert selections and {selection[0] for selection in selections} <= {"all_inputs", "all_outputs", "get_ports"}
+    assert selections
+    assert {selection[0] for selection in selections} <= {"all_inputs", "all_outputs", "get_ports", "get_clocks"}
 
 
-def test_sdc_clock_is_virtual():
+def test_sdc_clocks():
     clocks = [words for words in commands() if words[0] == "create_clock"]
-    assert len(clocks) == 1
+    assert len(clocks) == 2
     assert clocks[0][1:] == ["-name", "vclk", "-period", "2.0"]
+    assert clocks[1][1:] == ["-name", "latch_clk", "-period", "2.0", "[", "get_ports",
+                             generator.LATCH_PORTS["G"], "]"]
+    propagated = [words for words in commands() if words[0] == "set_propagated_clock"]
+    assert propagated == [["set_propagated_clock", "[", "get_clocks", "latch_clk", "]"]]
     for words in commands():
         if words[0] in ("set_input_delay", "set_output_delay"):
             assert option(words, "-clock") == "vclk"
@@ -297,12 +319,41 @@ def test_opensta_times_every_chain(tmp_path):
     assert "Warning" not in output and "Error" not in output, output
     assert output.startswith("CHECKED\n"), output
     ends = re.findall(r"^(\w+) \(output\)\s+2\.00\s+\d+\.\d+\s+\d+\.\d+ \(MET\)$", output, re.M)
-    assert sorted(ends) == ["cy", "y0", "y1", "y2"], output
+    assert sorted(ends) == ["cy", "lq", "y0", "y1", "y2"], output
     path = re.findall(r"[v^] (a1 \(in\)|chain1_inv\d/Y \(mu_inv_1\)|y1 \(out\))", output)
     assert path == ["a1 (in)"] + [f"chain1_inv{j}/Y (mu_inv_1)" for j in range(5)] + ["y1 (out)"], output
     assert "Startpoint: a1 (input port clocked by vclk)" in output
     compare = re.findall(r"[v^] (\w+(?:/Y)? \((?:in|out|mu_\w+)\))", output.split("Startpoint: ca ")[-1])
     assert compare == ["ca (in)", "compare_xnor/Y (mu_xnor2_1)", "cy (out)"], output
+
+
+def test_opensta_times_the_latch(tmp_path):
+    netlist = tmp_path / "chains.v"
+    generate(netlist, 2, 2)
+    output = opensta(tmp_path, netlist, SDC, "report_checks -to latch_dlhq/D -path_delay min_max\n"
+                     "report_checks -to lq -format full_clock")
+    assert "Warning" not in output and "Error" not in output, output
+    checks = output.split("Startpoint: ")[1:]
+    assert len(checks) == 3, output
+    hold, setup, path = checks
+    for check in (hold, setup):
+        assert check.startswith("ld (input port clocked by vclk)"), check
+        assert "Endpoint: latch_dlhq (positive level-sensitive latch clocked by latch_clk)" in check, check
+    assert "Path Type: min" in hold and re.search(r"clock latch_clk \(fall edge\).*library hold time", hold, re.S)
+    assert "Path Type: max" in setup and "max time borrow" in setup, setup
+    assert path.startswith("latch_dlhq (positive level-sensitive latch clocked by latch_clk)"), path
+    assert "Endpoint: lq (output port clocked by vclk)" in path
+    assert re.search(r"clock latch_clk \(rise edge\).*\^ latch_dlhq/G .*latch_dlhq/Q .*lq \(out\)", path, re.S), path
+
+
+def test_opensta_finds_latch_unclocked_without_its_clock(tmp_path):
+    unclocked = tmp_path / "unclocked.sdc"
+    lines = [line for line in SDC.read_text().splitlines(keepends=True) if "latch_clk" not in line]
+    unclocked.write_text("".join(lines))
+    netlist = tmp_path / "chains.v"
+    generate(netlist, 2, 2)
+    output = opensta(tmp_path, netlist, unclocked, "check_setup -verbose")
+    assert re.search(r"Warning: There is 1 unclocked register/latch pin\.\n\s+latch_dlhq/G\n", output), output
 
 
 def test_opensta_rejects_unknown_driving_cell(tmp_path):
@@ -323,3 +374,4 @@ def test_yosys_hierarchy(tmp_path):
     assert "Warning" not in run.stdout, run.stdout
     assert re.search(r"^\s+15\s+mu_inv_1$", run.stdout, re.M), run.stdout
     assert re.search(r"^\s+1\s+mu_xnor2_1$", run.stdout, re.M), run.stdout
+    assert re.search(r"^\s+1\s+mu_dlhq_1$", run.stdout, re.M), run.stdout

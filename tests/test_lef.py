@@ -18,9 +18,12 @@ def pins(text):
     return re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.M | re.S)
 
 
-def obstructions(text):
+def obstructions(text, layer="Metal1"):
     found = re.search(r"^  OBS\n(.*?)^  END$", text, re.M | re.S)
-    return rects(found.group(1)) if found else []
+    if not found:
+        return []
+    layers = re.findall(r"^    LAYER (\S+) ;\n((?:      RECT .*\n)*)", found.group(1), re.M)
+    return [rect for name, body in layers if name == layer for rect in rects(body)]
 
 
 def inside(rect, other):
@@ -78,7 +81,24 @@ def test_obstruction_only_over_internal_nets(cell):
     assert ("OBS" in text) == bool(internal)
 
 
+def test_every_jumper_is_a_metal2_obstruction(cell):
+    declared, drawing, text = cell
+    hidden = obstructions(text, "Metal2")
+    for net, rect in drawing.metal2:
+        assert any(inside(rect, other) for other in hidden), (net, rect)
+    assert ("LAYER Metal2 ;" in text) == bool(drawing.metal2)
+
+
 # HAND-DRAWN CELL
+def test_jumper_is_metal2_obstruction():
+    drawing = small_drawing()
+    drawing.jumper("A", 1000, 500, 2500)
+    text = lef.library(drawing, "CORE", ["A", "VDD", "VSS"])
+    assert obstructions(text, "Metal2") == [Rect(900, 500 - 95 - 50, 1100, 2500 + 95 + 50)]
+    assert obstructions(text) == [Rect(500, 1000, 700, 1400)]
+    assert len(rects(dict(pins(text))["A"])) == 3  # the pin and both landings
+
+
 def test_internal_net_is_obstruction():
     text = lef.library(small_drawing(), "CORE", ["A", "VDD", "VSS"])
     assert obstructions(text) == [Rect(500, 1000, 700, 1400)]

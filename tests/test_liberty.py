@@ -9,7 +9,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from muxlet import liberty
-from muxlet.characterise.model import LOADS, SLEWS, Arc, CellResult, Corner, Leakage, Library, Pin, Table
+from muxlet.characterise.model import (CONSTRAINT_SLEWS, LOADS, SLEWS, Arc, CellResult, Constraint, ConstraintTable,
+                                       Corner, Leakage, Library, PassivePower, Pin, Table)
 
 TESTS = Path(__file__).resolve().parent
 HASH_SEEDS = ("1", "2")  # string hashing of the two other interpreters
@@ -152,6 +153,120 @@ def test_rejects_bad_input():
         liberty.write(library)
 
 
+# LATCHES
+def constraint_table(base):
+    return ConstraintTable([[base + 0.01 * i + 0.001 * j + 1.234567e-7 for j in range(4)] for i in range(4)])
+
+
+def latch_library():
+    latch = CellResult(
+        "mu_dlhq_1", 17.7408, "logic",
+        pins=[Pin("D", "input", rise_capacitance=0.0022, fall_capacitance=0.0021),
+              Pin("G", "input", rise_capacitance=0.0023, fall_capacitance=0.0024, clock=True),
+              Pin("Q", "output", function="IQ")],
+        arcs=[Arc("D", "Q", "positive_unate", None, *(table(0.04 + 0.1 * k) for k in range(6))),
+              Arc("G", "Q", "non_unate", None, *(table(0.05 + 0.1 * k) for k in range(6)), timing_type="rising_edge")],
+        leakage=[Leakage("!D&!G&!Q", 1.0), Leakage("!D&!G&Q", 2.0), Leakage("!D&G&!Q", 3.0),
+                 Leakage("D&!G&!Q", 4.0), Leakage("D&!G&Q", 5.0), Leakage("D&G&Q", 6.0)],
+        constraints=[Constraint("D", "G", "setup_falling", constraint_table(0.1), constraint_table(0.2)),
+                     Constraint("D", "G", "hold_falling", constraint_table(-0.3), constraint_table(-0.4)),
+                     Constraint("G", "G", "min_pulse_width", ConstraintTable([0.08, 0.86, 2.1, 4.18], related=None))],
+        passive=[PassivePower("D", "!G", [0.001 + 0.0001 * i for i in range(7)], [0.003 + 0.0001 * i for i in range(7)]),
+                 PassivePower("G", "!D&!Q", [0.004] * 7, [0.006] * 7), PassivePower("G", "D&Q", [0.005] * 7, [0.007] * 7)],
+        latch={"enable": "G", "data_in": "D"})
+    library = inverter_library()
+    library.cells.insert(1, latch)
+    return library
+
+
+@pytest.fixture(scope="module")
+def latch_written(tmp_path_factory):
+    path = tmp_path_factory.mktemp("latch") / "muxlet_typ.lib"
+    path.write_text(liberty.write(latch_library()))
+    return path
+
+
+def test_gates_alone_have_no_sequential_templates(written):
+    text = written.read_text()
+    for name in ("CONSTRAINT_4x4", "mpw_CONSTRAINT_4x4", "passive_POWER_7x1ds1"):
+        assert name not in text
+
+
+def test_latch_header_read_back(latch_written):
+    library = parse_liberty(latch_written.read_text())
+    constraint = library.get_group("lu_table_template", "CONSTRAINT_4x4")
+    assert (constraint["variable_1"], constraint["variable_2"]) == ("constrained_pin_transition", "related_pin_transition")
+    assert floats(constraint["index_1"][0]) == floats(constraint["index_2"][0]) == list(CONSTRAINT_SLEWS)
+    pulse = library.get_group("lu_table_template", "mpw_CONSTRAINT_4x4")
+    assert pulse["variable_1"] == "constrained_pin_transition" and "variable_2" not in pulse
+    passive = library.get_group("power_lut_template", "passive_POWER_7x1ds1")
+    assert passive["variable_1"] == "input_transition_time" and floats(passive["index_1"][0]) == list(SLEWS)
+
+
+def test_latch_read_back(latch_written):
+    cell = parse_liberty(latch_written.read_text()).get_group("cell", "mu_dlhq_1")
+    written = latch_library().cells[1]
+    (latch,) = [group for group in cell.get_groups("latch") if group.args == ["IQ", "IQN"]]
+    assert (latch["data_in"].value, latch["enable"].value) == ("D", "G")
+    enable = cell.get_group("pin", "G")
+    assert enable["clock"] == "true" and "clock" not in cell.get_group("pin", "D")
+    timings = {str(timing["timing_type"]): timing for pin in ("D", "G")
+               for timing in cell.get_group("pin", pin).get_groups("timing")}
+    assert sorted(timings) == ["hold_falling", "min_pulse_width", "setup_falling"]
+    for constraint in written.constraints:
+        timing = timings[constraint.timing_type]
+        assert timing["related_pin"].value == constraint.related
+        for edge in ("rise", "fall"):
+            wanted = getattr(constraint, edge)
+            if wanted is None:
+                assert not timing.get_groups(f"{edge}_constraint")
+                continue
+            found = timing.get_group(f"{edge}_constraint")
+            rows = [floats(row) for row in found["values"]]
+            assert floats(found["index_1"][0]) == list(CONSTRAINT_SLEWS)
+            if wanted.related is None:
+                assert "index_2" not in found and rows == [pytest.approx(wanted.values, rel=1e-5)]
+            else:
+                assert floats(found["index_2"][0]) == list(CONSTRAINT_SLEWS)
+                assert all(close(a, b) for row, other in zip(rows, wanted.values) for a, b in zip(row, other))
+    kinds = [(timing["related_pin"].value, str(timing["timing_type"]), str(timing["timing_sense"]))
+             for timing in cell.get_group("pin", "Q").get_groups("timing")]
+    assert kinds == [("D", "combinational", "positive_unate"), ("G", "rising_edge", "non_unate")]
+    powers = [(pin, power["when"].value, floats(power.get_group("rise_power")["values"][0]),
+               floats(power.get_group("fall_power")["values"][0]))
+              for pin in ("D", "G") for power in cell.get_group("pin", pin).get_groups("internal_power")]
+    assert [(pin, when) for pin, when, _, _ in powers] == [("D", "!G"), ("G", "!D&!Q"), ("G", "D&Q")]
+    for (_, _, rise, fall), wanted in zip(powers, written.passive):
+        assert rise == pytest.approx(wanted.rise) and fall == pytest.approx(wanted.fall)
+
+
+def broken_latch(change):
+    library = latch_library()
+    change(library.cells[1])
+    return library
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda cell: cell.constraints[0].rise.values.__setitem__(2, [0.1, float("nan"), 0.1, 0.1]), "finite"),
+    (lambda cell: cell.constraints[1].fall.values.pop(), "4 x 4"),
+    (lambda cell: setattr(cell.constraints[0].rise, "related", SLEWS[:4]), "4 x 4"),
+    (lambda cell: cell.constraints[2].rise.values.pop(), "pulse width table"),
+    (lambda cell: setattr(cell.constraints[2], "fall", cell.constraints[2].rise), "wrong pins or tables"),
+    (lambda cell: setattr(cell.constraints[0], "related", "D"), "wrong pins or tables"),
+    (lambda cell: setattr(cell.constraints[0], "fall", None), "wrong pins or tables"),
+    (lambda cell: setattr(cell.constraints[1], "timing_type", "hold_sideways"), "timing_type"),
+    (lambda cell: setattr(cell.constraints[0], "pin", "Q"), "not between inputs"),
+    (lambda cell: setattr(cell.arcs[1], "timing_type", "setup_falling"), "timing_type"),
+    (lambda cell: cell.passive[0].rise.pop(), "passive energy"),
+    (lambda cell: setattr(cell.passive[1], "pin", "Q"), "no input"),
+    (lambda cell: cell.latch.__setitem__("enable", "Q"), "does not name"),
+    (lambda cell: setattr(cell.pins[1], "clock", False), "not a clock pin"),
+])
+def test_latch_rejects_bad_input(change, message):
+    with pytest.raises(ValueError, match=message):
+        liberty.write(broken_latch(change))
+
+
 # TOOLS
 def tool(name):
     if shutil.which(name) is None:
@@ -170,8 +285,26 @@ def test_opensta_reads_without_warning(written, tmp_path):
     assert "Cell mu_inv_1" in output and "A -> Y" in output
 
 
+def test_opensta_reads_latch_without_warning(latch_written, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {latch_written}\nreport_lib_cell muxlet_typ/mu_dlhq_1\nexit\n")
+    run = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert "Cell mu_dlhq_1" in output and "D -> Q" in output and "G -> Q" in output, output
+
+
 def test_yosys_reads(written):
     run = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {written}"],
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "Imported 4 cell types from liberty file." in run.stdout
+
+
+def test_yosys_reads_latch(latch_written):
+    run = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {latch_written}"],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "Imported 5 cell types from liberty file." in run.stdout

@@ -1,14 +1,15 @@
 import os
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from muxlet.cells import all_modules
 from muxlet.characterise import deck as decks
 from muxlet.characterise import logic
 from muxlet.characterise.cell import Cell, CharacterisationError
+from muxlet.characterise.latch import LatchCell
 from muxlet.characterise.model import Corner, Library
+from muxlet.characterise.pool import run_tasks
 from muxlet.characterise.waveform import MeasurementError
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "muxlet.limits.toml"
@@ -36,18 +37,8 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
-def simulate(deck_list, jobs):
-    """Run the decks on a pool of jobs workers, one single-threaded ngspice each.
-    The first failure cancels the decks not yet started and is raised once the
-    started ones have ended."""
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(decks.run, deck) for deck in deck_list]
-        try:
-            for future in futures:
-                future.result()
-        except BaseException:
-            pool.shutdown(cancel_futures=True)
-            raise
+def make_cell(module, corner, build):
+    return LatchCell(module, corner, build) if hasattr(module, "LATCH") else Cell(module, corner, build)
 
 
 def characterise(corner_name, build, jobs=None, modules=None):
@@ -57,10 +48,9 @@ def characterise(corner_name, build, jobs=None, modules=None):
         raise CharacterisationError(f"unknown corner {corner_name}; the limits file has {', '.join(known)}")
     corner = known[corner_name]
     jobs = jobs or workers()
-    cells = [Cell(module, corner, build) for module in (modules or all_modules())]
+    cells = [make_cell(module, corner, build) for module in (modules or all_modules())]
     begun = time.monotonic()
-    simulate([deck for cell in cells for deck in cell.first_decks()], jobs)
-    simulate([deck for cell in cells for deck in cell.second_decks()], jobs)
+    run_tasks([item for cell in cells for item in cell.tasks()], jobs)
     library = Library(corner, [cell.result() for cell in cells])
     for cell in cells:
         cell.clean()

@@ -174,6 +174,15 @@ class Cell:
         if sorted(found) != sorted(self.module.PINS):
             raise CharacterisationError(f"{self.netlist}: ports {found}, expected {list(self.module.PINS)}")
 
+    # tasks
+    def tasks(self):
+        """(rank, task) of the cell's one task: the probe, capacitance and leakage decks,
+        then the tables of the side states that they choose."""
+        def stages():
+            yield self.first_decks()
+            yield self.second_decks()
+        return [(1, stages())]
+
     # first stage
     def first_decks(self):
         if self.kind != "logic":

@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 # can be compared with the kit's point by point.
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)  # ns, 20 to 80 %
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)  # pF
+# The kit's CONSTRAINT_4x4 and mpw_CONSTRAINT_4x4 templates
+CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)  # ns, 20 to 80 %
 
 
 @dataclass(frozen=True)
@@ -37,6 +39,33 @@ class Arc:
     fall_transition: Table
     rise_power: Table  # internal energy, pJ
     fall_power: Table
+    timing_type: str = "combinational"  # or rising_edge, falling_edge
+
+
+@dataclass
+class ConstraintTable:
+    values: list  # ns, [constrained pin slew][related pin slew], or [slew] of a pulse width
+    constrained: tuple = CONSTRAINT_SLEWS
+    related: tuple | None = CONSTRAINT_SLEWS  # None for a pulse width
+
+
+@dataclass
+class Constraint:
+    pin: str  # constrained pin
+    related: str
+    timing_type: str  # setup_falling, hold_falling, min_pulse_width, ...
+    rise: ConstraintTable  # rise_constraint: the constrained pin's rise, or a high pulse
+    fall: ConstraintTable | None = None
+
+
+@dataclass
+class PassivePower:
+    """Internal energy of an input's edges while the output stays."""
+    pin: str
+    when: str
+    rise: list  # pJ, one for each index slew
+    fall: list
+    slews: tuple = SLEWS
 
 
 @dataclass
@@ -52,6 +81,7 @@ class Pin:
     function: str | None = None  # Liberty function of an output
     rise_capacitance: float | None = None  # pF, inputs only
     fall_capacitance: float | None = None
+    clock: bool = False  # a latch's enable
 
     @property
     def capacitance(self):
@@ -66,6 +96,9 @@ class CellResult:
     pins: list = field(default_factory=list)
     arcs: list = field(default_factory=list)
     leakage: list = field(default_factory=list)
+    constraints: list = field(default_factory=list)
+    passive: list = field(default_factory=list)
+    latch: dict | None = None  # {"enable": pin, "data_in": pin} of a latch (IQ, IQN)
 
     @property
     def cell_leakage(self):

@@ -102,26 +102,31 @@ def charge(time, current, start=-math.inf, end=math.inf):
     return float(np.trapezoid(currents, times))
 
 
-def capacitance(time, current, edge, vdd, where="waveform"):
-    """Charge into a pin over the whole waveform, divided by the swing. The source
-    current is ngspice's, positive from the + node through the source, so the charge
-    into the pin is its negative."""
-    into_pin = -charge(time, current)
+def capacitance(time, current, edge, vdd, where="waveform", start=-math.inf):
+    """Charge into a pin from `start` to the end of the waveform, divided by the swing.
+    The source current is ngspice's, positive from the + node through the source, so
+    the charge into the pin is its negative."""
+    into_pin = -charge(time, current, start=start)
     if (into_pin <= 0) if edge == "rise" else (into_pin >= 0):
         raise MeasurementError(f"{where}: charge {into_pin:.4g} C has the wrong sign for a {edge} edge")
     return abs(into_pin) / vdd
 
 
-def supply_energy(time, current, vdd, start, where="waveform"):
+def supply_energy(time, current, vdd, start, where="waveform", quiet=None):
     """Energy drawn from the supply from `start` to the end, less the static current
     of the quiet time before `start` over the same window. `start` must be the time at
     which the input begins to move, because its coupling into the supply draws
     current from the first picosecond of the ramp. ngspice's supply current is
     negative while the source delivers. The static current is a mean over time, not
     the last sample, because the trapezoidal method leaves capacitor currents
-    alternating in sign from step to step once the nodes are still."""
+    alternating in sign from step to step once the nodes are still. The static current
+    is taken from `quiet` (default: the start of the waveform) to `start`, so that edges
+    that set a state up before it stay out."""
     drawn = -current
     if not time[0] < start < time[-1]:
         raise MeasurementError(f"{where}: energy window starts outside the waveform")
-    static = charge(time, drawn, end=start) / (start - time[0])
+    quiet = time[0] if quiet is None else quiet
+    if not time[0] <= quiet < start:
+        raise MeasurementError(f"{where}: quiet window [{quiet:.4g}, {start:.4g}] s lies outside the waveform")
+    static = charge(time, drawn, start=quiet, end=start) / (start - quiet)
     return vdd * (charge(time, drawn, start=start) - static * (time[-1] - start))

@@ -22,4 +22,9 @@ MACRO sg13g2_xnor2_1
   SIZE 3.84 BY 3.78 ;
 END sg13g2_xnor2_1
 
+MACRO sg13g2_dlhq_1
+  CLASS CORE ;
+  SIZE 8.16 BY 3.78 ;
+END sg13g2_dlhq_1
+
 END LIBRARY

@@ -16,6 +16,16 @@ library (nokit_typ) {
     index_1 ("0.0186, 0.0966, 0.174");
     index_2 ("0.001, 0.0234, 0.039");
   }
+  lu_table_template (CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
   cell (sg13g2_inv_2) {
     area : 7.2576;
     cell_leakage_power : 900;
@@ -341,6 +351,112 @@ library (nokit_typ) {
     pin (B) {
       direction : "input";
       capacitance : 0.0051;
+    }
+  }
+  cell (sg13g2_dlhq_1) {
+    area : 30.8448;
+    cell_leakage_power : 370;
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_3x3) {
+          values ( \
+            "0.150, 0.151, 0.152", \
+            "0.160, 0.161, 0.162", \
+            "0.170, 0.171, 0.172" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ( \
+            "0.180, 0.181, 0.182", \
+            "0.190, 0.191, 0.192", \
+            "0.200, 0.201, 0.202" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_3x3) {
+          values ( \
+            "0.250, 0.251, 0.252", \
+            "0.260, 0.261, 0.262", \
+            "0.270, 0.271, 0.272" \
+          );
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ( \
+            "0.280, 0.281, 0.282", \
+            "0.290, 0.291, 0.292", \
+            "0.300, 0.301, 0.302" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      capacitance : 0.0023;
+      timing () {
+        related_pin : "GATE";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ( \
+            "-0.090, -0.060, -0.040, -0.020", \
+            "-0.200, -0.170, -0.150, -0.120", \
+            "-0.280, -0.240, -0.220, -0.200", \
+            "-0.360, -0.320, -0.300, -0.270" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ( \
+            "-0.030, 0.080, 0.150, 0.220", \
+            "-0.140, -0.020, 0.040, 0.120", \
+            "-0.210, -0.080, -0.010, 0.070", \
+            "-0.270, -0.140, -0.060, 0.020" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          values ( \
+            "0.100, 0.200, 0.300, 0.400", \
+            "0.300, 0.600, 0.700, 0.800", \
+            "0.500, 0.800, 0.900, 1.000", \
+            "0.700, 1.000, 1.100, 1.200" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          values ( \
+            "0.040, -0.070, -0.130, -0.210", \
+            "0.150, 0.030, -0.040, -0.110", \
+            "0.210, 0.090, 0.010, -0.060", \
+            "0.280, 0.140, 0.060, -0.010" \
+          );
+        }
+      }
+    }
+    pin (GATE) {
+      clock : true;
+      direction : "input";
+      capacitance : 0.0025;
+      timing () {
+        related_pin : "GATE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          values ("0.080, 0.850, 2.080, 4.130");
+        }
+      }
+    }
+    latch (IQ,IQN) {
+      data_in : "D";
+      enable : "GATE";
     }
   }
 }

@@ -1,8 +1,9 @@
-/* Hand-written typical Liberty for tests/test_verilog.py: mu_inv_1, mu_xnor2_1, mu_tap and
- mu_fill_1 as muxlet.cells declares them, and mu_mystery_1, a made-up cell with conditional arcs. Entry
- (i, j) of a table is its base + 0.01 i + 0.001 j, i the slew index, j the load index;
+/* Hand-written typical Liberty for tests/test_verilog.py: mu_inv_1, mu_xnor2_1, mu_dlhq_1, mu_tap
+ and mu_fill_1 as muxlet.cells declares them, and mu_mystery_1, a made-up cell with conditional arcs.
+ Entry (i, j) of a table is its base + 0.01 i + 0.001 j, i the slew index, j the load index, or
+ for a constraint i the constrained pin's slew index and j the related pin's;
  the table of S -> Y takes its index values from the template. Only the tables the Verilog
- writer reads are here, so OpenSTA warns of the missing transitions of mu_xnor2_1 and
+ writer reads are here, so OpenSTA warns of the missing transitions of mu_xnor2_1, mu_dlhq_1 and
  mu_mystery_1. */
 library (muxlet_typ) {
   delay_model : table_lookup;
@@ -14,6 +15,16 @@ library (muxlet_typ) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
   }
   cell (mu_inv_1) {
     area : 4.8384;
@@ -233,6 +244,146 @@ library (muxlet_typ) {
           );
         }
       }
+    }
+  }
+  cell (mu_dlhq_1) {
+    area : 17.7408;
+    pin (D) {
+      direction : "input";
+      capacitance : 0.002;
+      timing () {
+        related_pin : "G";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0312, 0.0322, 0.0332, 0.0342", \
+            "0.0412, 0.0422, 0.0432, 0.0442", \
+            "0.0512, 0.0522, 0.0532, 0.0542", \
+            "0.0612, 0.0622, 0.0632, 0.0642" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0423, 0.0433, 0.0443, 0.0453", \
+            "0.0523, 0.0533, 0.0543, 0.0553", \
+            "0.0623, 0.0633, 0.0643, 0.0653", \
+            "0.0723, 0.0733, 0.0743, 0.0753" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "G";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0534, -0.0524, -0.0514, -0.0504", \
+            "-0.0434, -0.0424, -0.0414, -0.0404", \
+            "-0.0334, -0.0324, -0.0314, -0.0304", \
+            "-0.0234, -0.0224, -0.0214, -0.0204" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0645, -0.0635, -0.0625, -0.0615", \
+            "-0.0545, -0.0535, -0.0525, -0.0515", \
+            "-0.0445, -0.0435, -0.0425, -0.0415", \
+            "-0.0345, -0.0335, -0.0325, -0.0315" \
+          );
+        }
+      }
+    }
+    pin (G) {
+      clock : true;
+      direction : "input";
+      capacitance : 0.002;
+      timing () {
+        related_pin : "G";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.0756, 0.0856, 0.0956, 0.1056" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "2.1000, 2.1010, 2.1020, 2.1030, 2.1040, 2.1050, 2.1060", \
+            "2.1100, 2.1110, 2.1120, 2.1130, 2.1140, 2.1150, 2.1160", \
+            "2.1200, 2.1210, 2.1220, 2.1230, 2.1240, 2.1250, 2.1260", \
+            "2.1300, 2.1310, 2.1320, 2.1330, 2.1340, 2.1350, 2.1360", \
+            "2.1400, 2.1410, 2.1420, 2.1430, 2.1440, 2.1450, 2.1460", \
+            "2.1500, 2.1510, 2.1520, 2.1530, 2.1540, 2.1550, 2.1560", \
+            "2.1600, 2.1610, 2.1620, 2.1630, 2.1640, 2.1650, 2.1660" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "2.2000, 2.2010, 2.2020, 2.2030, 2.2040, 2.2050, 2.2060", \
+            "2.2100, 2.2110, 2.2120, 2.2130, 2.2140, 2.2150, 2.2160", \
+            "2.2200, 2.2210, 2.2220, 2.2230, 2.2240, 2.2250, 2.2260", \
+            "2.2300, 2.2310, 2.2320, 2.2330, 2.2340, 2.2350, 2.2360", \
+            "2.2400, 2.2410, 2.2420, 2.2430, 2.2440, 2.2450, 2.2460", \
+            "2.2500, 2.2510, 2.2520, 2.2530, 2.2540, 2.2550, 2.2560", \
+            "2.2600, 2.2610, 2.2620, 2.2630, 2.2640, 2.2650, 2.2660" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "G";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "2.3000, 2.3010, 2.3020, 2.3030, 2.3040, 2.3050, 2.3060", \
+            "2.3100, 2.3110, 2.3120, 2.3130, 2.3140, 2.3150, 2.3160", \
+            "2.3200, 2.3210, 2.3220, 2.3230, 2.3240, 2.3250, 2.3260", \
+            "2.3300, 2.3310, 2.3320, 2.3330, 2.3340, 2.3350, 2.3360", \
+            "2.3400, 2.3410, 2.3420, 2.3430, 2.3440, 2.3450, 2.3460", \
+            "2.3500, 2.3510, 2.3520, 2.3530, 2.3540, 2.3550, 2.3560", \
+            "2.3600, 2.3610, 2.3620, 2.3630, 2.3640, 2.3650, 2.3660" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "2.4000, 2.4010, 2.4020, 2.4030, 2.4040, 2.4050, 2.4060", \
+            "2.4100, 2.4110, 2.4120, 2.4130, 2.4140, 2.4150, 2.4160", \
+            "2.4200, 2.4210, 2.4220, 2.4230, 2.4240, 2.4250, 2.4260", \
+            "2.4300, 2.4310, 2.4320, 2.4330, 2.4340, 2.4350, 2.4360", \
+            "2.4400, 2.4410, 2.4420, 2.4430, 2.4440, 2.4450, 2.4460", \
+            "2.4500, 2.4510, 2.4520, 2.4530, 2.4540, 2.4550, 2.4560", \
+            "2.4600, 2.4610, 2.4620, 2.4630, 2.4640, 2.4650, 2.4660" \
+          );
+        }
+      }
+    }
+    latch (IQ,IQN) {
+      data_in : "D";
+      enable : "G";
     }
   }
   cell (mu_mystery_1) {

@@ -29,6 +29,24 @@ An arc from an input to the output is sensitised by each state of the other inpu
 
 A pin's capacitance is the largest over the states that sensitise it. For a pass input this is the state in which its gate conducts. For a gate input, the charge over a whole edge is a function of the end states, so the rise and fall capacitances come out equal. A pass input can differ between its edges, because another source may take over the internal node on one edge. In `mu_xnor2_1` with A low, a rising B charges X through the PMOS whose source is B, while on B's fall the transmission gate opens and X discharges into A.
 
+## Latches
+
+A cell that declares a `LATCH` (`mu_dlhq_1`, transparent while G is high) is characterised by `muxlet/characterise/latch.py`, with the same decks, grid, thresholds and waveforms as a gate. Each transient first sets the state up with quick edges (slew 0.0186 ns, 0.3 ns apart) and starts the measured edge at 1 ns.
+
+| item | what is simulated |
+|---|---|
+| D to Q | G held high and D moving, on the 7 x 7 grid, Q starting at the other rail (`combinational`, positive unate) |
+| G to Q | the latch closed on one value, D at the other, and G rising on the 7 x 7 grid (`rising_edge`) |
+| setup and hold | D against the falling G, on 4 x 4 tables of D's slew and G's slew (0.0186, 0.51636, 1.263 and 2.5074 ns, the kit's `CONSTRAINT_4x4`), for D rising and D falling, with 1 fF on Q |
+| pulse width | the shortest high pulse of G that stores a new value, for G's four slews, the larger of storing a 1 and storing a 0 |
+| pin capacitance | the largest charge over swing into D and into G among the table and passive runs at slew 0.0966 ns |
+| input energy | `passive` tables of 7 slews for D with G low, and for G with Q equal to D (`!D&!Q`, `D&Q`) |
+| leakage | an operating point for each consistent state of D, G and Q |
+
+Setup is the shortest time from D's 50 % crossing to G's falling 50 % crossing at which Q ends within 10 % of VDD of the new value and D-to-Q, timed from the D edge, is at most 10 % longer than with D well ahead (design review R6). Hold is the shortest time from G's falling 50 % crossing to D's that keeps the stored Q within 10 % of VDD of its rail. Both are found by bisection over a window of a quarter of both ramps plus 0.4 ns on each side of the closing edge, in 10 steps, so each bracket ends at most 5 ps wide. Each step is one deck that holds all 16 points of a table, and the passing end of each bracket goes into the Liberty. A probe at which the latch does not store the value, or at which Q never crosses, is an outcome of the search. A window that holds no passing probe, or a setup or hold window with no failing one, stops the build and names the deck, as does an ngspice error or a measurement missing outside a search. A G pulse that stores its value at every probe is given the shortest length of its window, its own ramp.
+
+The energy of D while the latch is transparent is booked to Q's arc from D, and the energy of G opening onto new data to Q's arc from G, so no energy is counted twice. The leakage of each state is an operating point started from the node voltages that a short transient left, because the floating nodes of a closed latch take microseconds to settle and an average over a transient overstated those states about fifty times.
+
 ## Failures
 
 A deck whose ngspice run exits with an error, prints an error or does not finish stops the build, and so does a missing waveform or operating point, a waveform that is truncated, garbled or not settled, or a measurement that finds no crossing. The message names the deck or the waveform file. Nothing is written to `build/lib/` in that case.

@@ -37,16 +37,16 @@ OpenRCX extracts the final layout with the kit's default rule file (`IHP_rcx_pat
 
 ## Routability probe
 
-The committed block fills 48 % of its core with logic cells (56 % with taps), as `doc/block.md` gives. To see whether the template still routes when the rows are nearly full, the chains alone (before the compare stage was added) were run once at commit 14b7e88 with `utilisation 65` and `place_density 0.85` in a copy of `block/config.tcl` (`make -C block RUN=/tmp/dense/run BLOCK_CONFIG=...`), and signoff's `routed` check was run on that GDS alone. The committed block's column is the run that `doc/block.md` names.
+The committed block fills 50 % of its core with logic cells (57 % with taps), as `doc/block.md` gives. To see whether the template still routes when the rows are nearly full, the chains alone (before the compare and latch stages were added) were run once at commit 14b7e88 with `utilisation 65` and `place_density 0.85` in a copy of `block/config.tcl` (`make -C block RUN=/tmp/dense/run BLOCK_CONFIG=...`), and signoff's `routed` check was run on that GDS alone. The committed block's column is the run that `doc/block.md` names.
 
 | figure | committed block | probe at 14b7e88 |
 |---|---|---|
-| core (um) | 39.84 x 16.80, 5 rows | 30.72 x 13.44, 4 rows |
-| logic cells over the core | 48.0 % | 75.0 % |
-| logic cells and taps over the core | 56.1 % | 85.2 % |
-| signal wire (um) | 247.0 | 296.2 |
-| vias | 158 | 154 |
+| core (um) | 41.28 x 16.80, 5 rows | 30.72 x 13.44, 4 rows |
+| logic cells over the core | 49.5 % | 75.0 % |
+| logic cells and taps over the core | 57.4 % | 85.2 % |
+| signal wire (um) | 250.3 | 296.2 |
+| vias | 161 | 154 |
 | router violations | 0 | 0 |
 | signoff `routed` DRC and LVS | pass | pass |
 
-The probe is a single run of inverter chains, whose cells have two signal pins each. Cells with more pins, such as `mu_xnor2_1` and `mu_mux4_1`, will need their own probe at that density. The committed block places one `mu_xnor2_1` at 48 % only.
+The probe is a single run of inverter chains, whose cells have two signal pins each. Cells with more pins, such as `mu_xnor2_1`, `mu_dlhq_1` and `mu_mux4_1`, will need their own probe at that density. The committed block places one `mu_xnor2_1` and one `mu_dlhq_1` at 50 % only.
