@@ -27,9 +27,14 @@ Findings of the design review
      - The loop runs from X through the forward inverter to Y and back through the feedback
        inverter and feedback gate. Q has its own inverter outside the loop, and G passes through two
        inverters (16 devices).
-     - signoff ``logic`` and ``arcs`` on ``mu_dlhq_1`` at both corners, and a characterisation test
-       that holds setup at 1 fF and at 0.3 pF on Q within 5 % of each other. Owed by the latch and
-       the latch characterisation.
+     - signoff ``logic`` and ``arcs`` on ``mu_dlhq_1`` at both corners, and
+       ``tests/test_latch.py``, which holds setup at 1 fF and at 0.3 pF on Q within 5 % of each
+       other on the extracted cell. In the sign-off run at 059b1cf all 4 ``logic`` and 44 ``arcs``
+       items of ``mu_dlhq_1`` passed. In pytest at 059b1cf setup for D falling moved by 1.1 % at
+       ``typ_1p20V_25C`` (69.8 and 70.6 ps) and 1.4 % at ``slow_1p08V_125C`` (112.0 and 113.6 ps).
+       For D rising it moved by 11 % (14.6 and 13.0 ps) and 9 % (26.8 and 24.3 ps), a miss that
+       stands in ``signoff/pending``: the load still reaches X through the gate-drain capacitance
+       of Q's inverter, though by under 3 ps.
    * - R2
      - The restorer limit was found with D on an ideal ground. Behind a real output stage in series
        with the pass NMOS the limit falls from about 1.45 um to about 0.95 um, so a restorer chosen
@@ -77,8 +82,12 @@ Findings of the design review
        keeps a held Q within 10 % of VDD. A probe that does not capture is a search outcome, and
        only a simulator error stops the build.
      - The search run on the kit's ``sg13g2_dlhq_1`` against the kit's Liberty, and signoff
-       ``arcs`` on ``mu_dlhq_1`` at the constraint and 30 % short of it. Owed by the latch
-       characterisation.
+       ``arcs`` on ``mu_dlhq_1`` at the constraint and 30 % short of it. In pytest at 059b1cf
+       ``tests/test_latch.py`` ran the search on the extracted kit cell at both corners, for setup
+       and hold of both D edges at three D slews with the fastest G edge, and all 24 figures lay
+       within 15 ps of the kit's Liberty, inside the test's tolerance of 20 % plus 5 ps. In the
+       sign-off run at 059b1cf the setup, hold and pulse-width items of ``mu_dlhq_1`` passed at
+       both corners, each working at its figure and disturbed 30 % short of it.
    * - R7
      - A PMOS active top at 3.06 um left 0.30 um of NWell enclosure at a VDD edge that faces
        outward, short of NW.c (0.31 um). Flipped rows hide it.
