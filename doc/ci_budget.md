@@ -55,6 +55,8 @@ Both sign-off runs ended in SIGNOFF OPEN, and pytest passed all 86 tests.
 
 ## Latest whole run
 
+At commit fc3475a (718 tests and 2 expected failures, both configurations, mu_dlhq_1 drawn and characterised with its faults, the kit comparison of the latch and a latch stage in the block) the whole script took 680 s on 2 cores, started on 2026-12-21 at 06:12 UTC in a fresh clone in the same way, and both sign-off runs ended in SIGNOFF OPEN. pytest took 153 s of it, and the characterisation of five cells took 188 s at `typ_1p20V_25C` and 160 s at `slow_1p08V_125C` on the 2 workers. The three faults of the latch took 20 s of the library's sign-off.
+
 At commit 03f578b (536 tests, both configurations, mu_xnor2_1 on 7 sites with the kit comparison, its level bench and the compare stage in the block) the whole script took 302 s on 2 cores, started on 2026-12-21 at 04:02 UTC in a fresh clone in the same way, and both sign-off runs ended in SIGNOFF OPEN. pytest took 71 s of it, and the characterisation of four cells took 47 s at `typ_1p20V_25C` and 60 s at `slow_1p08V_125C` on the 2 workers.
 
 At commit b67eceb (533 tests, both configurations, mu_xnor2_1 drawn and characterised with the kit comparison, its level bench and a compare stage in the block) the whole script took 366 s on 2 cores, started on 2026-12-21 at 03:42 UTC in a fresh clone in the same way, and both sign-off runs ended in SIGNOFF OPEN. pytest took 89 s of it, and the characterisation of four cells took 69 s at `typ_1p20V_25C` and 60 s at `slow_1p08V_125C` on the 2 workers.
@@ -77,6 +79,8 @@ At commit 9fdbe94 (215 tests, both configurations, mu_inv_1 characterised at bot
 | slow_1p08V_125C | 6.6 (wall 7.8) | 6.7 (wall 7.9) |
 
 mu_inv_1 takes 106 transients and 2 operating points at each corner: 6 at the probe and check points, 2 for the pin capacitance and 98 in its two tables. Each table is one deck of 49 transients that runs on one worker in about 5.5 s, so a transient costs about 0.11 s of one core, and the two tables run side by side. mu_tap and mu_fill_1 take no simulation.
+
+The latch `mu_dlhq_1` alone was characterised at commit 059b1cf on 2026-12-21 under `taskset -c 0,1` with `--jobs 2`, twice at each corner, while other work ran on the machine (load average 2 to 3). It took 125.3 s (06:02 UTC, with the kit comparison running on the other six cores) and 103.0 s (06:06 UTC) at `typ_1p20V_25C`, and 91.1 s (06:04 UTC) and 109.0 s (06:08 UTC) at `slow_1p08V_125C`. It runs 956 transients and one deck of operating points at each corner: 196 in its four 7 x 7 tables, 640 in the 10 bisection steps of setup and hold, 64 in the 8 steps of the pulse width, and the rest for the references of the setup search, the passive input energy and the states of the leakage. The count is close to the 1010 that the projection below counted, but the time is not: at 0.11 s a transient on two workers the latch would take about 53 s a corner, and it takes about 105 s. A third run at `typ_1p20V_25C` (06:25 UTC, 106.7 s) used 209 s of CPU in 107 s, so both workers were busy nearly all the time and a latch transient costs about 0.22 s, twice a table's. A search transient holds a quick set-up sequence and a window of up to about 5 ns with a largest step of 0.02 ns. The projection below counts the latch at its measured 3.5 minutes for both corners in place of 1.8.
 
 The projection for the twelve cells counts the transients that the present method needs for each cell at one corner. The counts for the read cells and the latch follow the plan's arcs, and the latch's searches are estimated at 12 probes per constraint point.
 
@@ -104,7 +108,7 @@ The register file has about 200 cells with more pins each, and adds a gate-level
 
 - The venv step is almost all download and install of gdstk, numpy, liberty-parser and pytest.
 - Drawing takes 0.3 s. Nearly all of the drawing step is KLayout, which needs about 2.7 s to start, so each layout picture costs about 3.5 s and the pictures are made one after another. Twelve cells will take about 45 s.
-- In the library's sign-off, the `drc`, `abutment` and `arcs` checks take nearly all the time and run side by side. Their time is expected to grow with the number of drawn cells, and today only 3 of the 12 cells are drawn.
+- In the library's sign-off, the `drc`, `abutment` and `arcs` checks take nearly all the time and run side by side. Their time is expected to grow with the number of drawn cells, and today 5 of the 12 cells are drawn.
 
 ## Projection for 2 cores
 
@@ -114,12 +118,12 @@ A measured figure replaces the plan's estimate where the step is built. Every ot
 |---|---|---|---|
 | venv, draw and pictures | 1 | 0.5, with 3 cells | 1.0, with 12 pictures |
 | extract | 1 | under 0.1, with 3 cells | 1 |
-| characterise, 12 cells, 2 corners | 10 | 0.25, with mu_inv_1 at both corners | 9 |
+| characterise, 12 cells, 2 corners | 10 | 5.8, with five cells at both corners | 11 |
 | block, Icarus and OpenROAD | 8 | 0.2, with 64 `mu_inv_1` and no Icarus run | 2 |
-| pytest | 0.5 | 1.2 | 2 |
-| `signoff run`, with faults | 25 | 1.0, with 3 cells, no faults and both configurations | 25 |
+| pytest | 0.5 | 2.6 | 4 |
+| `signoff run`, with faults | 25 | 1.5, with 5 cells, 3 faults, the block and both configurations | 5 |
 | TG ladder and restorer corner configurations | 4 | not built | 4 |
 | read benches and routed spread | 3 | not built | 3 |
-| total | 52.5 | 3.5 (the whole script at 14b7e88) | 47 |
+| total | 52.5 | 11.3 (the whole script at fc3475a) | 31 |
 
-The projection for the full library is 47 minutes, within the 60-minute limit and under the 50-minute line at which a part must be made faster before more is added. The block's measured time replaced the plan's 8 minutes by 2, and pytest's grew from 0.5 to 2 minutes. The earlier projection of 51 minutes left out the read benches and routed spread (3 minutes), which this table now counts. The characteriser's measured rate replaces the plan's 10 minutes by 9, and the sign-off run with faults (25 minutes) is now the largest estimate that is not measured, so it is the next step to measure, with the first multiplexer and its faults.
+The characterise, pytest and total rows of the measured column come from the whole script at fc3475a, the sign-off row was timed on its own on the same build under `taskset -c 0,1` on 2026-12-21: 77.7 s for the library (06:27 UTC) and 15.0 s for the template structures (06:28 UTC), and the other rows are as measured before. The projection for the full library is 31 minutes, within the 60-minute limit and under the 50-minute line at which a part must be made faster before more is added. The sign-off run with faults is now measured, and its 1.5 minutes replace the plan's 25: the checks that take its time (drc, abutment, logic and arcs) grow with the drawn cells, 5 of 12 today, and the latch's three faults took 20 s, so we project 5 minutes with every cell and the two faults of the read cells. The characterisation grows from 9 to 11 minutes, because the latch takes 3.5 minutes at both corners where its count of transients gave 1.8 (Characterisation, above). pytest took 2.6 minutes with five cells, and the latch's searches on the kit cell and on its own extraction alone took 51 s on 8 cores at 059b1cf, so we project 4 minutes with every cell. The largest estimate that is not measured is now the characterisation of the read cells, whose select arcs per side state are the next to time.
