@@ -62,9 +62,19 @@ class Bench:
 
 
 @dataclass
-class Deck(Bench):
+class Runs(Bench):
+    """A deck of analyses that one ngspice run makes in turn, each set up with alterparam and reset."""
     runs: list = field(default_factory=list)
 
+    def control(self):
+        lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
+        for run in self.runs:
+            lines += self.run_lines(run)
+        return lines + ["quit", ".endc", ".end", ""]
+
+
+@dataclass
+class Deck(Runs):
     def waveform(self, run):
         return self.folder / f"{run.label}.txt"
 
@@ -84,11 +94,7 @@ class Deck(Bench):
                          f"{{{START}n+slew*1n/0.6}} {{{name}_end}})")
         if self.output:
             lines.append(f"cload {self.output.lower()} 0 {{load*1p}}")
-        lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
-        for run in self.runs:
-            lines += self.run_lines(run)
-        lines += ["quit", ".endc", ".end", ""]
-        return "\n".join(lines)
+        return "\n".join(lines + self.control())
 
     def run_lines(self, run):
         lines = []
@@ -164,10 +170,9 @@ class Sequence:
 
 
 @dataclass
-class SequenceDeck(Bench):
+class SequenceDeck(Runs):
     """A deck of sequences: each input is a PWL source of EDGES_PER_PIN edges whose times
     and levels are parameters, set for each run with alterparam and reset."""
-    runs: list = field(default_factory=list)
 
     def waveform(self, run):
         return self.folder / f"{run.label}.txt"
@@ -194,11 +199,7 @@ class SequenceDeck(Bench):
                 points += [f"{{{name}_a{index}*1n}} {{{name}_v{index - 1}}}", f"{{{name}_b{index}*1n}} {{{name}_v{index}}}"]
             lines.append(f"v{name} {name} 0 pwl({' '.join(points)})")
         lines.append(f"cload {self.output.lower()} 0 {{load*1p}}")
-        lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
-        for run in self.runs:
-            lines += self.run_lines(run)
-        lines += ["quit", ".endc", ".end", ""]
-        return "\n".join(lines)
+        return "\n".join(lines + self.control())
 
     @staticmethod
     def parameters(pin):
