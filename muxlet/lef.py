@@ -21,7 +21,7 @@ def outer(rects):
 
 
 def macro(drawing, cell_class, order):
-    """LEF MACRO of a drawing: pins in the given order on Metal1 with every shape of
+    """LEF MACRO of a drawing: pins in the given order with every Metal1 and Metal2 shape of
     their net, other metal as OBS."""
     lines = [
         f"MACRO {drawing.name}",
@@ -44,9 +44,13 @@ def macro(drawing, cell_class, order):
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [rect_line(rect, "        ") for rect in shapes]
+        strips = outer([rect for net, rect in drawing.metal2 if net == name])
+        if strips:
+            lines.append("      LAYER Metal2 ;")
+            lines += [rect_line(rect, "        ") for rect in strips]
         lines += ["    END", f"  END {name}"]
     hidden = outer([rect for net, rect in drawing.metal if net not in drawing.pins])
-    jumpers = outer([rect for _, rect in drawing.metal2])
+    jumpers = outer([rect for net, rect in drawing.metal2 if net not in drawing.pins])
     if hidden or jumpers:
         lines.append("  OBS")
         for layer, rects in (("Metal1", hidden), ("Metal2", jumpers)):

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from importlib import import_module
 
-NAMES = ["mu_inv_1", "mu_xnor2_1", "mu_dlhq_1", "mu_tap", "mu_fill_1"]
+NAMES = ["mu_inv_1", "mu_xnor2_1", "mu_dlhq_1", "mu_mux4_1", "mu_tap", "mu_fill_1"]
 
 
 @dataclass(frozen=True)

@@ -1,7 +1,10 @@
+from muxlet import template as tp
 from muxlet.cells import Device
+from muxlet.draw import ACTIV, CONT, GATPOLY, METAL2, VIA1, Drawing, Rect, nm, row_positions
+from rules.sg13g2 import rule
 
 NAME = "mu_mux4_1"
-SITES = 22
+SITES = 23
 CLASS = "CORE"
 PINS = {"D0": "INPUT", "D1": "INPUT", "D2": "INPUT", "D3": "INPUT", "S0": "INPUT", "S1": "INPUT",
         "Z": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
@@ -21,10 +24,9 @@ def device(name, drain, gate, source, w):
 # S_N passed by a pair gated by the select pin, which has switched by the time S_N moves.
 SELECTS = []
 for index, select in enumerate(("S0", "S1")):
-    n, p = f"MN{3 * index}", f"MP{3 * index}"
     SELECTS += [
-        device(n, f"{select}N", select, "VSS", 0.60),
-        device(p, f"{select}N", select, "VDD", 0.80),
+        device(f"MN{3 * index}", f"{select}N", select, "VSS", 0.60),
+        device(f"MP{3 * index}", f"{select}N", select, "VDD", 0.80),
         device(f"MN{3 * index + 1}", f"{select}T", f"{select}N", "VSS", 0.30),
         device(f"MP{3 * index + 1}", f"{select}T", f"{select}N", "VDD", 0.30),
         device(f"MN{3 * index + 2}", f"{select}C", select, f"{select}N", 0.30),
@@ -54,3 +56,320 @@ OUTPUT = [
 ]
 
 DEVICES = SELECTS + TREE + OUTPUT
+
+# Every device sits against its outer edge, NMOS on the VSS side and PMOS on the VDD side, with
+# one contact in each column there. The space between the rows holds six Metal1 levels that run
+# the length of the cell, and each gate has its pad on the level of its net. A column joins its
+# two contacts either by a Metal1 column, where no level has to pass it, or by a Metal2 strip,
+# and then reaches its level from one contact, across free levels on that side only. The pins
+# are Metal2 strips, reached from Metal3 anywhere along them.
+#
+# Groups, left to right: the S0 pair, the first-stage gates of D0 and D1, the second stage, the
+# first-stage gates of D2 and D3, the S1 pair and the output stage. The three tree groups are
+# mirror images about the column of M, the second-stage node: D0 and D1 about N01, and the D2 and
+# D3 group is the image of the D0 and D1 group. Each transmission gate takes opposite selects on
+# its NMOS and PMOS from one poly column split between the levels. Where the NMOS part must reach
+# a higher level than the PMOS part, one part runs round the other through the field beside it.
+LEVEL_OF = {"N01": 1, "N23": 1, "S0T": 2, "S1C": 3, "S0C": 4, "S1T": 5, "M": 6,
+            "S0N": 1, "S1N": 1, "ZN": 3, "S0": 4, "S1": 3}
+
+GROUPS = [  # (name, extra space between every contact and gate, row items with extra space before an
+    # item, how each contact column is joined)
+    ("S0 pair", 0,
+     [("contact", "S0T"), ("gate", "MN1"), ("contact", "SUP"), ("gate", "MN0"), ("contact", "S0N"),
+      ("gate", "MN2"), ("contact", "S0C")],
+     {"S0T": "strip P", "S0N": "strip N", "S0C": "strip P N1", "SUP": "pin S0"}),
+    ("D0 and D1", 15,
+     [("contact", "D0"), ("gate", "MN6"), ("contact", "N01"), ("gate", "MN7"), ("contact", "D1")],
+     {"D0": "pin D0", "N01": "strip N P6", "D1": "pin D1"}),
+    ("second stage", 0,
+     [("contact", "N01", 30), ("gate", "MN10"), ("contact", "M"), ("gate", "MN11"), ("contact", "N23")],
+     {"N01": "strip N P6", "M": "strip P N1", "N23": "strip N"}),
+    ("D2 and D3", 15,
+     [("contact", "D3", 30), ("gate", "MN9"), ("contact", "N23"), ("gate", "MN8"), ("contact", "D2")],
+     {"D3": "pin D3", "N23": "strip N", "D2": "pin D2"}),
+    ("S1 pair", 0,
+     [("contact", "S1C", 40), ("gate", "MN5"), ("contact", "S1N", 30), ("gate", "MN3"), ("contact", "SUP"),
+      ("gate", "MN4"), ("contact", "S1T", 140)],  # S1N's pad on MN4 clear of the stub of S1T
+     {"S1C": "strip N", "S1N": "strip N", "SUP": "pin S1", "S1T": "strip N"}),
+    ("output", 0,
+     [("contact", "ZN", 30), ("gate", "MN12"), ("contact", "SUP"), ("gate", "MN13"), ("contact", "Z")],
+     {"ZN": "strip N", "Z": "pin Z"}),
+]
+# Extra space above: the Metal1 islands where a strip meets a contact must reach M1.d, so two
+# islands side by side need more than the least contact pitch.
+# split columns whose parts cross: the side to run round on, and the part that runs round
+ROUND = {"MN6": (-1, "P"), "MN8": (1, "P"), "MN11": (1, "N")}
+ROUND_DISTANCE = 400  # nm from the column to the part that runs round
+BRIDGES = {"MN2": "MN0", "MN5": "MN3"}  # a select's pass pair gate, joined in poly to its inverter's
+PAD_LEVEL = {"MN12": 5}  # M's pad, one level under M because the PMOS leaves no room on level 6
+PAD_SHIFT = {"MN1": -5, "MN4": 5, "MN12": -10}  # nm, keeping Cnt.e to a wider neighbour
+
+
+def draw():
+    cell = Drawing(NAME, SITES)
+    cell.boundary()
+    cell.wells()
+    cell.rails()
+    devices = {item.name: item for item in DEVICES}
+    contact = nm(rule("contact_size"))
+    enclose = nm(rule("active_enclose_contact"))
+    endcap = nm(rule("metal1_endcap_contact"))
+    wire = nm(rule("metal1_width"))
+    space = nm(rule("metal1_space"))
+    poly = nm(rule("poly_width"))
+    poly_space = nm(rule("poly_space"))
+    poly_active = nm(rule("poly_space_active"))
+    poly_endcap = nm(rule("poly_endcap"))
+    poly_enclose = nm(rule("poly_enclose_contact"))
+    to_active = nm(rule("poly_contact_space_active"))
+    to_gate = nm(rule("active_contact_space_poly"))
+    extension = nm(rule("active_extension"))
+    via = nm(rule("via1_size"))
+    via_side = nm(rule("metal1_enclose_via1"))
+    via_end = nm(rule("metal1_enclose_via1_end"))
+    metal2_end = nm(rule("metal2_enclose_via1_end"))
+    metal2_width = max(nm(rule("metal2_width")), via + 2 * nm(rule("metal2_enclose_via1")))
+    metal2_pitch = metal2_width + nm(rule("metal2_space"))
+
+    # HEIGHTS
+    n_bottom, p_top = nm(tp.NMOS_ACTIVE_BOTTOM), nm(tp.PMOS_ACTIVE_TOP)
+    n_contact = (n_bottom + enclose, n_bottom + enclose + contact)
+    p_contact = (p_top - enclose - contact, p_top - enclose)
+    n_via = (n_contact[0] + n_contact[1]) // 2
+    p_via = (p_contact[0] + p_contact[1]) // 2
+    landing = via // 2 + via_side  # half height of a Via1 landing with its end caps along x
+    # the first level clears a landing on an NMOS contact, and a pad on it clears a pass NMOS
+    first = max(n_via + landing + space, n_bottom + nm(PASS_N) + to_active)
+    level_y = {k: first + (k - 1) * (wire + space) for k in range(1, 7)}
+    if level_y[6] + wire + space > p_via - landing:
+        raise ValueError(f"{NAME}: six levels do not fit between the Via1 landings")
+
+    def level(k):
+        return level_y[k], level_y[k] + wire
+
+    def centre(k):
+        return level_y[k] + wire // 2
+
+    # COLUMNS
+    x = nm(tp.PACTIVE_MARGIN)
+    groups = {}
+    for name, extra, items, joins in GROUPS:
+        start = x
+        gates, columns = {}, {}
+        x += enclose + (items[0][2] if len(items[0]) > 2 else 0)
+        start += items[0][2] if len(items[0]) > 2 else 0
+        previous = None
+        for item in items:
+            kind, key = item[:2]
+            if previous is not None:
+                x += to_gate + extra + (item[2] if len(item) > 2 else 0)
+            if kind == "contact":
+                columns[key] = (x, x + contact)
+                x += contact
+            else:
+                gates[key] = (x, x + poly)
+                x += poly
+            previous = kind
+        groups[name] = {"gates": gates, "columns": columns, "start": start, "end": x + enclose,
+                        "joins": joins, "items": items}
+        x += enclose + nm(rule("active_space"))
+    if groups["output"]["end"] + nm(tp.PACTIVE_MARGIN) > cell.width:
+        raise ValueError(f"{NAME}: the rows are {groups['output']['end']} nm long, the cell is {cell.width} nm")
+    gate_at = {key: span for group in groups.values() for key, span in group["gates"].items()}
+
+    def mid(span):
+        return (span[0] + span[1]) // 2
+
+    def pmos(key):
+        return devices["MP" + key[2:]]
+
+    def n_top(key):
+        return n_bottom + nm(devices[key].w)
+
+    def p_bottom(key):
+        return p_top - nm(pmos(key).w)
+
+    # ACTIVES
+    # Each gate's diffusion runs Act.c past it, so a wider device steps down to a narrower
+    # neighbour inside the contact column between them.
+    for group in groups.values():
+        order = [item[1] for item in group["items"] if item[0] == "gate"]
+        for index, key in enumerate(order):
+            g0, g1 = gate_at[key]
+            x0 = group["start"] if index == 0 else g0 - extension
+            x1 = group["end"] if index == len(order) - 1 else g1 + extension
+            cell.rect(ACTIV, Rect(x0, n_bottom, x1, n_top(key)))
+            cell.rect(ACTIV, Rect(x0, p_bottom(key), x1, p_top))
+
+    # LEVELS
+    spans = {}  # net -> [x0, x1] of its Metal1 along its level
+
+    def reach(net, x0, x1):
+        found = spans.setdefault(net, [x0, x1])
+        found[0], found[1] = min(found[0], x0), max(found[1], x1)
+
+    # CONTACT COLUMNS
+    def contact_metal(net, span, y):
+        cell.contact_column(span[0], y[0], y[1])
+        return cell.wire(net, Rect(span[0] - endcap, y[0], span[1] + endcap, y[1]))
+
+    def via1(net, x_centre, y_centre):
+        half = via // 2
+        cell.rect(VIA1, Rect(x_centre - half, y_centre - half, x_centre + half, y_centre + half))
+        return cell.wire(net, Rect(x_centre - half - via_end, y_centre - landing,
+                                   x_centre + half + via_end, y_centre + landing))
+
+    def strip(net, x_centre):
+        shape = Rect(x_centre - metal2_width // 2, n_via - via // 2 - metal2_end,
+                     x_centre + metal2_width // 2, p_via + via // 2 + metal2_end)
+        cell.rect(METAL2, shape)
+        cell.metal2.append((net, shape))
+        strips.append(x_centre)
+        return shape
+
+    strips = []
+    pin_strips = {}
+    area = nm(rule("metal1_area")) * 1000  # nm2
+    island_n = (nm(tp.RAIL_WIDTH) // 2 + space, first - space)
+    island_p = (level_y[6] + wire + space, cell.height - nm(tp.RAIL_WIDTH) // 2 - space)
+
+    def island(net, x_centre, y, side):
+        """A Via1 on a contact's Metal1, widened along x to M1.d within the free height."""
+        low, high = island_n if side == "N" else island_p
+        height = high - low
+        length = max(via + 2 * via_end, -(-area // height))
+        length = -(-length // 10) * 10  # whole 5 nm steps on each side
+        half = via // 2
+        cell.rect(VIA1, Rect(x_centre - half, y - half, x_centre + half, y + half))
+        return cell.wire(net, Rect(x_centre - length // 2, low, x_centre + length // 2, high))
+
+    def via1_on_stub(net, x_centre, side):
+        """A Via1 on a stub, end caps along y, as near the contact as M1.b to the rail allows."""
+        half = via // 2
+        tall = half + via_end
+        y = island_n[0] + tall if side == "N" else island_p[1] - tall
+        cell.rect(VIA1, Rect(x_centre - half, y - half, x_centre + half, y + half))
+        cell.wire(net, Rect(x_centre - half - via_side, y - tall, x_centre + half + via_side, y + tall))
+
+    for group in groups.values():
+        for net, span in group["columns"].items():
+            join = group["joins"].get(net, "metal1").split()
+            x_centre = mid(span)
+            if net == "SUP":
+                metal = contact_metal("VSS", span, n_contact)
+                cell.wire("VSS", Rect(span[0], 0, span[1], metal.y1))
+                metal = contact_metal("VDD", span, p_contact)
+                cell.wire("VDD", Rect(span[0], metal.y0, span[1], cell.height))
+                if join[0] == "pin":
+                    pin = join[1]
+                    pin_strips[pin] = (strip(pin, x_centre), via1(pin, x_centre, centre(LEVEL_OF[pin])))
+                    reach(pin, x_centre - via // 2 - via_end, x_centre + via // 2 + via_end)
+                continue
+            contact_metal(net, span, n_contact)
+            contact_metal(net, span, p_contact)
+            k = LEVEL_OF.get(net)
+            if join[0] == "metal1":
+                cell.wire(net, Rect(span[0], n_contact[0], span[1], p_contact[1]))
+                if k:
+                    reach(net, span[0] - endcap, span[1] + endcap)
+                continue
+            # stubs: the column's own level, and any extra one that only keeps a side from being an island
+            stubs = {}
+            if join[0] == "strip" and len(join) > 1 and join[1] in ("N", "P"):
+                stubs[join[1]] = k
+            for extra in join[2:]:
+                stubs[extra[0]] = int(extra[1:])
+            shape = strip(net, x_centre)
+            for side, y_via, contact_y in (("N", n_via, n_contact), ("P", p_via, p_contact)):
+                if side in stubs:
+                    k_stub = stubs[side]
+                    # as wide as the Via1 landing on it where the level is near, which leaves no notch
+                    y0, y1 = (contact_y[0], level(k_stub)[1]) if side == "N" else (level(k_stub)[0], contact_y[1])
+                    half = via // 2 + via_side if k_stub in (1, 6) else wire // 2
+                    cell.wire(net, Rect(x_centre - half, y0, x_centre + half, y1))
+                    via1_on_stub(net, x_centre, side)
+                    if k_stub == k:
+                        reach(net, span[0] - endcap, span[1] + endcap)
+                else:
+                    found = island(net, x_centre, y_via, side)
+                    if join[0] == "pin" and side == "N":
+                        pin_strips[net] = (shape, found)
+    ordered = sorted(strips)
+    if any(b - a < metal2_pitch for a, b in zip(ordered, ordered[1:])):
+        raise ValueError(f"{NAME}: two Metal2 strips closer than Mn.a and Mn.b allow")
+
+    # GATES
+    def line(x0, y0, y1):
+        return cell.rect(GATPOLY, Rect(x0, y0, x0 + poly, y1))
+
+    def pad(net, x_centre, k):
+        """A poly pad with one contact on level k; returns its poly's bottom and top."""
+        half = contact // 2
+        y_cut = centre(k) - half
+        cell.rect(GATPOLY, Rect(x_centre - half - poly_enclose, y_cut - poly_enclose,
+                                x_centre + half + poly_enclose, y_cut + contact + poly_enclose))
+        cell.rect(CONT, Rect(x_centre - half, y_cut, x_centre + half, y_cut + contact))
+        reach(net, x_centre - half - endcap, x_centre + half + endcap)
+        return y_cut - poly_enclose, y_cut + contact + poly_enclose
+
+    bottom, top = n_bottom - poly_endcap, p_top + poly_endcap
+    for key, (g0, g1) in gate_at.items():
+        g_mid = (g0 + g1) // 2
+        n_net, p_net = devices[key].gate, pmos(key).gate
+        if n_net == p_net:
+            line(g0, bottom, top)
+            if key in BRIDGES:
+                a, b = gate_at[BRIDGES[key]], (g0, g1)
+                y = centre(LEVEL_OF[n_net]) - poly // 2
+                cell.rect(GATPOLY, Rect(min(a[0], b[0]), y, max(a[1], b[1]), y + poly))
+                continue
+            k = PAD_LEVEL.get(key, LEVEL_OF[n_net])
+            x_pad = g_mid + PAD_SHIFT.get(key, 0)
+            pad(n_net, x_pad, k)
+            if k != LEVEL_OF[n_net]:
+                cell.wire(n_net, Rect(x_pad - contact // 2, level(k)[0] - endcap, x_pad + contact // 2,
+                                      level(LEVEL_OF[n_net])[1]))
+            continue
+        n_level, p_level = LEVEL_OF[n_net], LEVEL_OF[p_net]
+        if key not in ROUND:
+            if p_level < n_level + 2:
+                raise ValueError(f"{NAME}: the pads of {key} on levels {n_level} and {p_level} clash")
+            low = pad(n_net, g_mid, n_level)
+            high = pad(p_net, g_mid, p_level)
+            line(g0, bottom, low[1])
+            line(g0, high[0], top)
+            continue
+        side_sign, part = ROUND[key]
+        x_round = g_mid + side_sign * ROUND_DISTANCE
+        if part == "P":
+            # the PMOS part comes down over the NMOS pad and round it to its own level
+            low = pad(n_net, g_mid, n_level)
+            jog = (low[1] + poly_space, low[1] + poly_space + poly)
+            if jog[1] > p_bottom(key) - poly_active:
+                raise ValueError(f"{NAME}: no room for the jog of {key} under its PMOS")
+            side = pad(p_net, x_round, p_level)
+            line(g0, bottom, low[1])
+            line(g0, jog[0], top)
+            line(x_round - poly // 2, side[0], jog[1])
+        else:
+            # the NMOS part leaves its column under the PMOS pad and rises beside it
+            high = pad(p_net, g_mid, p_level)
+            jog = (n_top(key) + poly_active, n_top(key) + poly_active + poly)
+            if jog[1] + poly_space > high[0]:
+                raise ValueError(f"{NAME}: no room for the jog of {key} over its NMOS")
+            side = pad(n_net, x_round, n_level)
+            line(g0, bottom, jog[1])
+            line(g0, high[0], top)
+            line(x_round - poly // 2, jog[0], side[1])
+        cell.rect(GATPOLY, Rect(min(g0, x_round - poly // 2), jog[0], max(g1, x_round + poly // 2), jog[1]))
+
+    # METAL1 ALONG THE LEVELS
+    for net, (x0, x1) in spans.items():
+        y0, y1 = level(LEVEL_OF[net])
+        cell.wire(net, Rect(x0, y0, x1, y1))
+
+    # PINS
+    for net, (shape, metal) in pin_strips.items():
+        cell.pin(net, metal, PINS[net])
+    return cell
