@@ -21,17 +21,27 @@ def device(name, drain, gate, source, w):
 
 # SELECT PAIRS
 # The input inverter makes S_N. The true select is S_N inverted again, and the complement is
-# S_N passed by a pair gated by the select pin, which has switched by the time S_N moves.
+# S_N passed by a pair gated by the select pin, which has switched by the time S_N moves. The
+# sizes hold the select spread of the extracted cell at both corners. S1 drives the second stage,
+# which needs its complement later than S0's does, so its pass pair is a stack of two.
+SIZES = {  # (input inverter N and P, true inverter N and P, pass pair N and P)
+    "S0": (0.45, 0.80, 0.30, 0.60, 0.30, 1.00),
+    "S1": (0.45, 0.80, 0.30, 0.45, 0.30, 0.60),
+}
 SELECTS = []
 for index, select in enumerate(("S0", "S1")):
+    input_n, input_p, true_n, true_p, pass_n, pass_p = SIZES[select]
     SELECTS += [
-        device(f"MN{3 * index}", f"{select}N", select, "VSS", 0.60),
-        device(f"MP{3 * index}", f"{select}N", select, "VDD", 0.80),
-        device(f"MN{3 * index + 1}", f"{select}T", f"{select}N", "VSS", 0.30),
-        device(f"MP{3 * index + 1}", f"{select}T", f"{select}N", "VDD", 0.30),
-        device(f"MN{3 * index + 2}", f"{select}C", select, f"{select}N", 0.30),
-        device(f"MP{3 * index + 2}", f"{select}C", select, f"{select}N", 0.80),
+        device(f"MN{3 * index}", f"{select}N", select, "VSS", input_n),
+        device(f"MP{3 * index}", f"{select}N", select, "VDD", input_p),
+        device(f"MN{3 * index + 1}", f"{select}T", f"{select}N", "VSS", true_n),
+        device(f"MP{3 * index + 1}", f"{select}T", f"{select}N", "VDD", true_p),
     ]
+    if select == "S0":
+        SELECTS += [device("MN2", "S0C", "S0", "S0N", pass_n), device("MP2", "S0C", "S0", "S0N", pass_p)]
+    else:
+        SELECTS += [device("MN5", "S1C", "S1", "S1C_N", pass_n), device("MN14", "S1C_N", "S1", "S1N", pass_n),
+                    device("MP5", "S1C", "S1", "S1C_P", pass_p), device("MP14", "S1C_P", "S1", "S1N", pass_p)]
 
 # TREE
 PASS_N, PASS_P = 0.30, 0.45
@@ -89,7 +99,8 @@ GROUPS = [  # (name, extra space between every contact and gate, row items with 
      [("contact", "D3", 30), ("gate", "MN9"), ("contact", "N23"), ("gate", "MN8"), ("contact", "D2")],
      {"D3": "pin D3", "N23": "strip N", "D2": "pin D2"}),
     ("S1 pair", 0,
-     [("contact", "S1C", 40), ("gate", "MN5"), ("contact", "S1N", 30), ("gate", "MN3"), ("contact", "SUP"),
+     [("contact", "S1C", 30), ("gate", "MN5"), ("shared", None), ("gate", "MN14"), ("contact", "S1N"),
+      ("gate", "MN3"), ("contact", "SUP"),
       ("gate", "MN4"), ("contact", "S1T", 140)],  # S1N's pad on MN4 clear of the stub of S1T
      {"S1C": "strip N", "S1N": "strip N", "SUP": "pin S1", "S1T": "strip N"}),
     ("output", 0,
@@ -101,7 +112,7 @@ GROUPS = [  # (name, extra space between every contact and gate, row items with 
 # split columns whose parts cross: the side to run round on, and the part that runs round
 ROUND = {"MN6": (-1, "P"), "MN8": (1, "P"), "MN11": (1, "N")}
 ROUND_DISTANCE = 400  # nm from the column to the part that runs round
-BRIDGES = {"MN2": "MN0", "MN5": "MN3"}  # a select's pass pair gate, joined in poly to its inverter's
+BRIDGES = {"MN2": "MN0", "MN5": "MN3", "MN14": "MN3"}  # pass pair gates, joined in poly to the input inverter's
 PAD_LEVEL = {"MN12": 5}  # M's pad, one level under M because the PMOS leaves no room on level 6
 PAD_SHIFT = {"MN1": -5, "MN4": 5, "MN12": -10}  # nm, keeping Cnt.e to a wider neighbour
 
@@ -162,6 +173,10 @@ def draw():
         previous = None
         for item in items:
             kind, key = item[:2]
+            if kind == "shared":
+                x += poly_space - to_gate - extra  # two gates on one diffusion with no contact between
+                previous = kind
+                continue
             if previous is not None:
                 x += to_gate + extra + (item[2] if len(item) > 2 else 0)
             if kind == "contact":
