@@ -3,10 +3,11 @@ import sys
 from pathlib import Path
 
 from muxlet import lef, liberty, routed, structures, template, verilog
-from muxlet.cells import all_modules
+from muxlet.cells import all_modules, module
 from muxlet.characterise import characterise, errors
 
 TYPICAL = "typ_1p20V_25C"
+CELLS = Path(__file__).resolve().parent / "cells"
 
 
 def draw(build):
@@ -34,6 +35,8 @@ def main():
     parser.add_argument("--build", default="build", type=Path)
     parser.add_argument("--corner", help="characterise, routed-timing: a corner of signoff/muxlet.limits.toml")
     parser.add_argument("--jobs", type=int, help="characterise: ngspice runs at a time (default: the cores)")
+    parser.add_argument("--cells", nargs="+", metavar="CELL",
+                        help="characterise: only these cells, the only ones in its Liberty (default: the library)")
     parser.add_argument("--chain", type=int, default=0, help="routed-timing: the chain of the block (default: 0)")
     args = parser.parse_args()
     if args.step == "draw":
@@ -41,8 +44,16 @@ def main():
     elif args.step == "characterise":
         if not args.corner:
             parser.error("characterise needs --corner")
+        modules = None
+        if args.cells:
+            unknown = [name for name in args.cells if not (CELLS / f"{name}.py").is_file() or name == "__init__"]
+            if unknown:
+                parser.error(f"--cells: no cell {', '.join(unknown)} in muxlet/cells")
+            if len(set(args.cells)) != len(args.cells):
+                parser.error("--cells: a cell is named twice")
+            modules = [module(name) for name in args.cells]
         try:
-            result = characterise(args.corner, args.build, args.jobs)
+            result = characterise(args.corner, args.build, args.jobs, modules)
         except errors() as error:
             sys.exit(f"characterise: {error}")
         path = library_path(args.build, args.corner)

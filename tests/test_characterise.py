@@ -1,4 +1,6 @@
 import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 from types import SimpleNamespace
@@ -14,6 +16,7 @@ from muxlet.characterise.model import LOADS, SLEWS, Corner
 from muxlet.characterise.pool import run_tasks
 from muxlet.characterise.waveform import MeasurementError
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "characterise"
 FIXTURES = Path(__file__).parent / "fixtures" / "characterise"
 COLUMNS = ["v(a)", "v(y)", "i(vdd)", "i(va)"]
@@ -369,3 +372,29 @@ def test_missing_kit_fails(monkeypatch, value):
         monkeypatch.setenv("PDK_ROOT", value)
     with pytest.raises(DeckError):
         deck.spiceinit()
+
+
+# CELLS BY NAME
+def characterise_cells(build, *cells):
+    return subprocess.run([sys.executable, "-m", "muxlet", "characterise", "--corner", "typ_1p20V_25C",
+                           "--build", str(build), "--cells", *cells], cwd=ROOT, capture_output=True, text=True,
+                          timeout=120)
+
+
+def test_named_cells_alone_go_into_the_liberty(tmp_path):
+    run = characterise_cells(tmp_path, "mu_fill_1", "mu_tap")
+    assert run.returncode == 0, run.stderr
+    text = (tmp_path / "lib" / "muxlet_typ_1p20V_25C.lib").read_text()
+    assert [line.strip() for line in text.splitlines() if line.strip().startswith("cell (")] == [
+        "cell (mu_fill_1) {", "cell (mu_tap) {"]
+
+
+@pytest.mark.parametrize("cells, message", [
+    (["mu_nokit_1"], "--cells: no cell mu_nokit_1 in muxlet/cells"),
+    (["__init__"], "--cells: no cell __init__ in muxlet/cells"),
+    (["mu_tap", "mu_tap"], "--cells: a cell is named twice"),
+])
+def test_unknown_cells_fail(tmp_path, cells, message):
+    run = characterise_cells(tmp_path, *cells)
+    assert run.returncode == 2 and message in run.stderr
+    assert not (tmp_path / "lib").exists()
