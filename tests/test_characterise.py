@@ -8,9 +8,10 @@ from types import SimpleNamespace
 import pytest
 
 from muxlet.cells import module
+from muxlet.characterise import cell as cell_module
 from muxlet.characterise import corners, deck, logic, waveform
-from muxlet.characterise.cell import (SETTLED, SLOWER_MARGIN, Cell, CharacterisationError, Point, largest,
-                                      measure, slowest, to_sweep)
+from muxlet.characterise.cell import (SETTLED, SLOWER_MARGIN, Cell, CharacterisationError, Point, group_sweeps,
+                                      largest, measure, slowest, to_sweep)
 from muxlet.characterise.deck import Deck, DeckError, Run
 from muxlet.characterise.model import LOADS, SLEWS, Corner
 from muxlet.characterise.pool import run_tasks
@@ -260,6 +261,186 @@ def test_sensitising_states_of_a_mux():
         ({"D0": 0, "S": 1}, "positive_unate"), ({"D0": 1, "S": 1}, "positive_unate")]
     assert logic.sensitising(MUX, ["D0", "D1", "S"], "S") == [
         ({"D0": 0, "D1": 1}, "positive_unate"), ({"D0": 1, "D1": 0}, "negative_unate")]
+
+
+# GROUPS OF SIDE STATES
+MUX4 = module("mu_mux4_1")
+MUX4_INPUTS = ["D0", "D1", "D2", "D3", "S0", "S1"]
+
+
+def conditions(function, inputs, pin, when=True):
+    found = (logic.when_groups if when else logic.side_groups)(function, inputs, pin)
+    return [(logic.condition(condition), len(members), {sense for _, sense in members})
+            for condition, members in found]
+
+
+# the kit's sg13g2_mux4_1 writes these, in its pins A0 to A3 for D0 to D3
+@pytest.mark.parametrize("pin, expected", [
+    ("S0", [("!D0&D1&!S1", 4, {"positive_unate"}), ("D0&!D1&!S1", 4, {"negative_unate"}),
+            ("!D2&D3&S1", 4, {"positive_unate"}), ("D2&!D3&S1", 4, {"negative_unate"})]),
+    ("S1", [("!D0&D2&!S0", 4, {"positive_unate"}), ("D0&!D2&!S0", 4, {"negative_unate"}),
+            ("!D1&D3&S0", 4, {"positive_unate"}), ("D1&!D3&S0", 4, {"negative_unate"})]),
+])
+def test_mux4_select_groups(pin, expected):
+    assert conditions(MUX4.FUNCTION["Z"], MUX4_INPUTS, pin) == expected
+
+
+# a data input has one group, which repeats the default arc, so it gets no when arc
+@pytest.mark.parametrize("pin, condition", [("D0", "!S0&!S1"), ("D1", "S0&!S1"), ("D2", "!S0&S1"), ("D3", "S0&S1")])
+def test_mux4_data_input_has_one_group(pin, condition):
+    assert conditions(MUX4.FUNCTION["Z"], MUX4_INPUTS, pin, when=False) == [(condition, 8, {"positive_unate"})]
+    assert logic.when_groups(MUX4.FUNCTION["Z"], MUX4_INPUTS, pin) == []
+
+
+def test_mux4_groups_hold_every_sensitising_state_once():
+    for pin in ("S0", "S1"):
+        grouped = [state for _, members in logic.when_groups(MUX4.FUNCTION["Z"], MUX4_INPUTS, pin)
+                   for state in members]
+        assert sorted(grouped, key=str) == sorted(logic.sensitising(MUX4.FUNCTION["Z"], MUX4_INPUTS, pin), key=str)
+
+
+def test_xnor2_groups_are_its_states():
+    xnor = module("mu_xnor2_1")
+    for pin, other in (("A", "B"), ("B", "A")):
+        assert logic.when_groups(xnor.FUNCTION["Y"], ["A", "B"], pin) == [
+            ({other: 0}, [({other: 0}, "negative_unate")]), ({other: 1}, [({other: 1}, "positive_unate")])]
+
+
+def test_side_pin_that_never_matters():
+    assert conditions("!(A^B)", ["A", "B", "C"], "A") == [("!B", 2, {"negative_unate"}), ("B", 2, {"positive_unate"})]
+
+
+# Each state's own condition would hold in a state of another group (!A2 in !A1&!A2), so every
+# state is a group of its own, as the kit writes B1 of sg13g2_a21oi_1.
+def test_overlapping_conditions_give_a_group_per_state():
+    assert conditions("!(A1&A2|B1)", ["A1", "A2", "B1"], "B1") == [
+        ("!A1&!A2", 1, {"negative_unate"}), ("!A1&A2", 1, {"negative_unate"}), ("A1&!A2", 1, {"negative_unate"})]
+
+
+@pytest.mark.parametrize("function, pin, message", [
+    ("(D0&!S0", "S0", "unbalanced parenthesis"),
+    ("D0&!S0|D1&S0&", "S0", "operand expected"),
+    ("D0&!S0|D4&S0", "S0", "D4 is not an input"),
+    ("D0&!S0|D1&S0", "S2", "S2 is not an input"),
+])
+def test_garbled_function_has_no_groups(function, pin, message):
+    with pytest.raises(logic.FunctionError, match=message):
+        logic.side_groups(function, ["D0", "D1", "S0"], pin)
+
+
+# Probe delays of four states in two groups: a and b in one, c and d, slower than both, in the other.
+@pytest.mark.parametrize("order", [(0.12, 0.10), (0.10, 0.12)])
+def test_slowest_state_of_each_group_in_both_orders(order):
+    probe = {"a": order[0], "b": order[1], "c": 0.30, "d": 0.20}
+    checks = [{"a": order[0] / 2, "b": order[1] / 2, "c": 0.15, "d": 0.10}, {"a": 1.0, "b": 1.0, "c": 3.0, "d": 2.0}]
+    found = group_sweeps(probe, checks, {"!X": ["a", "b"], "X": ["c", "d"]})
+    assert found == {"!X": ["a" if order[0] > order[1] else "b"], "X": ["c"]}
+
+
+@pytest.mark.parametrize("order", [(1.0, 1.0051), (1.0051, 1.0)])
+def test_group_check_just_past_margin_in_both_orders(order):
+    probe = {"a": 0.12, "b": 0.10, "c": 0.30}
+    checks = [{"a": order[0], "b": order[1], "c": 9.0}, {"a": 0.9, "b": 0.8, "c": 9.0}]
+    found = group_sweeps(probe, checks, {"!X": ["a", "b"], "X": ["c"]})
+    assert found["!X"] == (["a", "b"] if order[1] > order[0] else ["a"])
+    assert found["X"] == ["c"]
+
+
+@pytest.mark.parametrize("probe, checks", [
+    ({"a": 0.12}, [{"a": 1.0, "b": 1.0}, {"a": 1.0, "b": 1.0}]),
+    ({"a": 0.12, "b": 0.10}, [{"a": 1.0}, {"a": 1.0, "b": 1.0}]),
+])
+def test_group_without_a_point_fails(probe, checks):
+    with pytest.raises(CharacterisationError, match="when !X: no probe of b"):
+        group_sweeps(probe, checks, {"!X": ["a", "b"]})
+
+
+def test_when_pin_that_is_no_input_fails():
+    strange = SimpleNamespace(**vars(TG_MUX2), WHEN_PINS=("S", "C"))
+    with pytest.raises(CharacterisationError, match="tg_mux2: WHEN_PINS names C, which is no input"):
+        Cell(strange, TYPICAL, "build")
+
+
+# ARCS OF A 4:1 MUX
+def mux4_cell(tmp_path):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "mu_mux4_1.spice").write_text(".subckt mu_mux4_1 D0 D1 D2 D3 S0 S1 Z VDD VSS\n.ends\n")
+    return Cell(MUX4, TYPICAL, tmp_path)
+
+
+def fake_grid(base):
+    return [[Point(base + 0.01 * i + 0.001 * j, 0.05, base / 100) for j in range(len(LOADS))]
+            for i in range(len(SLEWS))]
+
+
+def mux4_result(tmp_path, monkeypatch, delays):
+    """The mux's result from probe delays and tables made up by state label: every state at
+    0.1 ns unless delays names it, and each table from its state's probe delay."""
+    cell = mux4_cell(tmp_path)
+    cell.first_decks()
+    monkeypatch.setattr(cell, "probe_point", lambda pin, state, edge, index: Point(
+        delays.get(f"{pin}_{edge}_{cell_label(state)}", 0.1), 0.05, 0.001))
+    monkeypatch.setattr(cell, "grid", lambda pin, label, edge: fake_grid(delays.get(f"{pin}_{edge}_{label}", 0.1)))
+    monkeypatch.setattr(cell, "capacitance", lambda pin: (0.005, 0.005))
+    cell.second_decks()
+    cell.leakage_deck.runs = []
+    return cell, cell.result()
+
+
+def cell_label(state):
+    return "_".join(f"{pin}{value}" for pin, value in state.items())
+
+
+def arc_delays(result, pin, when):
+    (arc,) = [arc for arc in result.arcs if (arc.pin, arc.when) == (pin, when)]
+    return arc.cell_rise.values[0][0], arc.cell_fall.values[0][0]
+
+
+# In the group D0&!D1&!S1 of S0, the state with D2 and D3 high or the one with both low is the
+# slowest, and a state of another group is slower still.
+@pytest.mark.parametrize("slow, fast", [("D21_D31", "D20_D30"), ("D20_D30", "D21_D31")])
+def test_mux4_select_arc_takes_the_slowest_state_of_its_group(tmp_path, monkeypatch, slow, fast):
+    delays = {f"S0_fall_D01_D10_{slow}_S10": 0.3, f"S0_fall_D01_D10_{fast}_S10": 0.2,
+              "S0_fall_D00_D11_D20_D30_S10": 0.5, "S0_rise_D01_D10_D20_D31_S10": 0.4}
+    cell, result = mux4_result(tmp_path, monkeypatch, delays)
+    assert cell.chosen[("S0", "D0&!D1&!S1", "fall")] == [f"D01_D10_{slow}_S10"]
+    assert arc_delays(result, "S0", "D0&!D1&!S1") == (pytest.approx(0.4), pytest.approx(0.3))
+    assert arc_delays(result, "S0", "!D0&D1&!S1") == (pytest.approx(0.1), pytest.approx(0.5))
+    assert arc_delays(result, "S0", None) == (pytest.approx(0.4), pytest.approx(0.5))
+    assert arc_delays(result, "S0", "D2&!D3&S1") == (pytest.approx(0.1), pytest.approx(0.1))
+
+
+def test_mux4_arcs(tmp_path, monkeypatch):
+    cell, result = mux4_result(tmp_path, monkeypatch, {})
+    assert [(arc.pin, arc.sense, arc.when) for arc in result.arcs] == [
+        *((pin, "positive_unate", None) for pin in ("D0", "D1", "D2", "D3")),
+        ("S0", "non_unate", None), ("S0", "positive_unate", "!D0&D1&!S1"), ("S0", "negative_unate", "D0&!D1&!S1"),
+        ("S0", "positive_unate", "!D2&D3&S1"), ("S0", "negative_unate", "D2&!D3&S1"),
+        ("S1", "non_unate", None), ("S1", "positive_unate", "!D0&D2&!S0"), ("S1", "negative_unate", "D0&!D2&!S0"),
+        ("S1", "positive_unate", "!D1&D3&S0"), ("S1", "negative_unate", "D1&!D3&S0")]
+    # one table for each output edge of each data input, and of each select group
+    assert len(cell.table_decks) == 2 * (4 + 2 * 4)
+
+
+def test_mux4_missing_probe_of_a_group_fails(tmp_path, monkeypatch):
+    cell = mux4_cell(tmp_path)
+    decks = cell.first_decks()
+    missing = "S0_D01_D10_D21_D31_S10_fall_6_6"
+    for deck in decks:
+        deck.runs = [run for run in deck.runs if run.label != missing]
+    monkeypatch.setattr(cell_module, "measure", lambda deck, run, pin, edge, vdd: Point(0.1, 0.05, 0.001))
+    with pytest.raises(CharacterisationError, match=f"no probe {missing}"):
+        cell.second_decks()
+
+
+def test_mux4_missing_table_point_fails(tmp_path, monkeypatch):
+    cell, _ = mux4_result(tmp_path, monkeypatch, {})
+    monkeypatch.undo()
+    deck = cell.table_decks[("S0", "D01_D10_D21_D31_S10", "fall")]
+    deck.runs.pop(17)
+    monkeypatch.setattr(cell_module, "measure", lambda deck, run, pin, edge, vdd: Point(0.1, 0.05, 0.001))
+    with pytest.raises(CharacterisationError, match="a table point is missing"):
+        cell.grid("S0", "D01_D10_D21_D31_S10", "fall")
 
 
 def test_senses_and_edges():

@@ -61,6 +61,34 @@ def test_delay_from_written_liberty(tmp_path):
     assert specify(verilog.model(declared, verilog.read(path))) == [f"    (A => Y) = ({rise:.4f}, {fall:.4f});"]
 
 
+# The select arcs of the 4:1 mux name only the pins of their data pair; each delay table is
+# base + 0.01 i + 0.0001 j with a base of its own, read at entry (1, 1).
+MUX4_ARCS = [("D0", None, 1), ("S0", None, 2), ("S0", "!D0&D1&!S1", 3), ("S0", "D2&!D3&S1", 4), ("S1", None, 5),
+             ("S1", "D1&!D3&S0", 6)]
+
+
+def test_mux4_select_paths(tmp_path):
+    def table(base):
+        return Table([[base + 0.01 * i + 0.0001 * j for j in range(7)] for i in range(7)])
+
+    inputs = ("D0", "D1", "D2", "D3", "S0", "S1")
+    pins = [Pin(pin, "input", rise_capacitance=0.006, fall_capacitance=0.006) for pin in inputs]
+    pins.append(Pin("Z", "output", function=module("mu_mux4_1").FUNCTION["Z"]))
+    arcs = [Arc(pin, "Z", "non_unate" if when is None else "positive_unate", when, table(base), table(0.1),
+                table(base + 0.5), table(0.1), table(0.001), table(0.001)) for pin, when, base in MUX4_ARCS]
+    cell = CellResult("mu_mux4_1", 35.4816, "logic", pins, arcs)
+    path = tmp_path / "typ.lib"
+    path.write_text(liberty.write(Library(Corner("typ", "tt", 1.2, 25.0), [cell])))
+    assert specify(verilog.model(module("mu_mux4_1"), verilog.read(path))) == [
+        "    (D0 => Z) = (1.0101, 1.5101);",
+        "    ifnone (S0 => Z) = (2.0101, 2.5101);",
+        "    if (~D0 & D1 & ~S1) (S0 => Z) = (3.0101, 3.5101);",
+        "    if (D2 & ~D3 & S1) (S0 => Z) = (4.0101, 4.5101);",
+        "    ifnone (S1 => Z) = (5.0101, 5.5101);",
+        "    if (D1 & ~D3 & S0) (S1 => Z) = (6.0101, 6.5101);",
+    ]
+
+
 # LATCHES
 @pytest.fixture(scope="module")
 def latch(tmp_path_factory):

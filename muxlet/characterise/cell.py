@@ -102,6 +102,19 @@ def to_sweep(probe, checks, margin=SLOWER_MARGIN):
     return [chosen, *sorted(extra)]
 
 
+def group_sweeps(probe, checks, groups, margin=SLOWER_MARGIN):
+    """States to sweep for each `when` arc, by the rule of to_sweep over the states of its
+    own group. probe and checks as to_sweep; groups: {when: [state]}."""
+    found = {}
+    for when, members in groups.items():
+        missing = [state for state in members if state not in probe or any(state not in point for point in checks)]
+        if missing:
+            raise CharacterisationError(f"when {when}: no probe of {', '.join(missing)}")
+        found[when] = to_sweep({state: probe[state] for state in members},
+                               [{state: point[state] for state in members} for point in checks], margin)
+    return found
+
+
 def slowest(grids):
     """Pointwise slowest of full-grid sweeps {state: [[Point]]}, by delay."""
     if not grids:
@@ -144,10 +157,11 @@ class Cell:
         if self.kind == "logic" and len(self.outputs) != 1:
             raise CharacterisationError(f"{self.name}: {len(self.outputs)} outputs; one is supported")
         self.arcs = self.sensitised() if self.kind == "logic" else {}
+        self.groups = self.conditions() if self.kind == "logic" else {}
         self.probe_deck = self.capacitance_deck = self.leakage_deck = None
         self.capacitance_runs = []  # (pin, edge, run)
         self.table_decks = {}
-        self.chosen = {}
+        self.chosen = {}  # (pin, when or None, output edge) -> state labels to sweep
 
     @property
     def output(self):
@@ -162,6 +176,19 @@ class Cell:
             if not states:
                 raise CharacterisationError(f"{self.name}: the output never follows {pin}")
             found[pin] = {state_label(state): (state, sense) for state, sense in states}
+        return found
+
+    def conditions(self):
+        """{pin: [(when, [state label])]} of the `when` arcs of every pin in WHEN_PINS."""
+        function = self.module.FUNCTION[self.output]
+        found = {}
+        for pin in self.when_pins:
+            if pin not in self.inputs:
+                raise CharacterisationError(f"{self.name}: WHEN_PINS names {pin}, which is no input")
+            groups = logic.when_groups(function, self.inputs, pin)
+            if groups:
+                found[pin] = [(logic.condition(condition), [state_label(state) for state, _ in members])
+                              for condition, members in groups]
         return found
 
     def deck(self, title):
@@ -226,11 +253,14 @@ class Cell:
                          for label, (state, _) in states.items()}
                 checks = [{label: self.probe_point(pin, state, output_edge, index).delay
                            for label, (state, _) in states.items()} for index in CHECKS]
-                if pin in self.when_pins:
-                    chosen = sorted(states)
+                if pin in self.groups:
+                    found = group_sweeps(probe, checks, dict(self.groups[pin]))
+                    for when, labels in found.items():
+                        self.chosen[(pin, when, output_edge)] = labels
+                    chosen = sorted({label for labels in found.values() for label in labels})
                 else:
                     chosen = to_sweep(probe, checks)
-                self.chosen[(pin, output_edge)] = chosen
+                self.chosen[(pin, None, output_edge)] = chosen
                 for label in chosen:
                     key = (pin, label, output_edge)
                     if key in self.table_decks:
@@ -249,8 +279,11 @@ class Cell:
 
     def probe_point(self, pin, state, output_edge, index):
         label = run_label(pin, state, output_edge, index)
-        run = next(run for run in self.probe_deck.runs if run.label == label)
-        return measure(self.probe_deck, run, pin, output_edge, self.corner.vdd)
+        deck = self.probe_deck
+        run = next((run for run in deck.runs if run.label == label), None)
+        if run is None:
+            raise CharacterisationError(f"{deck.path}: no probe {label}")
+        return measure(deck, run, pin, output_edge, self.corner.vdd)
 
     # results
     def result(self):
@@ -265,16 +298,16 @@ class Cell:
         for pin in pins[:-1]:
             pin.rise_capacitance, pin.fall_capacitance = self.capacitance(pin.name)
         for pin, states in self.arcs.items():
-            grids = {edge: {label: self.grid(pin, label, edge) for label in self.chosen[(pin, edge)]}
+            grids = {edge: {label: self.grid(pin, label, edge) for label in self.chosen[(pin, None, edge)]}
                      for edge in EDGES}
             senses = [sense for _, sense in states.values()]
             result.arcs.append(self.arc(pin, logic.arc_sense(senses), None,
                                         slowest(grids["rise"]), slowest(grids["fall"])))
-            if pin in self.when_pins:
-                for label in sorted(states):
-                    state, sense = states[label]
-                    result.arcs.append(self.arc(pin, sense, logic.condition(state),
-                                                grids["rise"][label], grids["fall"][label]))
+            for when, labels in self.groups.get(pin, []):
+                sense = logic.arc_sense([states[label][1] for label in labels])
+                rise, fall = ({label: grids[edge][label] for label in self.chosen[(pin, when, edge)]}
+                              for edge in EDGES)
+                result.arcs.append(self.arc(pin, sense, when, slowest(rise), slowest(fall)))
         for run in self.leakage_deck.runs:
             power = static_power(self.leakage_deck.waveform(run),
                                  [self.corner.vdd, *(run.levels[pin][0] for pin in self.inputs)])

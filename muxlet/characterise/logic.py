@@ -89,10 +89,18 @@ def condition(state):
     return "&".join(pin if value else f"!{pin}" for pin, value in state.items())
 
 
+def evaluator(function, inputs):
+    """Evaluator of an output's function over the inputs; a name that is no input fails."""
+    unknown = [name for name in names(function) if name not in inputs]
+    if unknown:
+        raise FunctionError(f"{function!r}: {', '.join(unknown)} is not an input")
+    return parse(function)
+
+
 def sensitising(function, inputs, pin):
     """(side state, sense) for every state of the other inputs in which the output
     follows the pin; sense is positive_unate or negative_unate."""
-    evaluate = parse(function)
+    evaluate = evaluator(function, inputs)
     found = []
     for state in states([name for name in inputs if name != pin]):
         low = evaluate({**state, pin: 0})
@@ -100,6 +108,53 @@ def sensitising(function, inputs, pin):
         if low != high:
             found.append((state, "positive_unate" if high else "negative_unate"))
     return found
+
+
+# GROUPS OF SIDE STATES
+def side_groups(function, inputs, pin):
+    """(condition, [(side state, sense)]) for each group of the states in which the output
+    follows the pin, in the order of the conditions. A state's condition holds the side pins
+    whose flip changes the pair of outputs (pin low, pin high), and the fewest further pins
+    that make every state meeting it give the same pair. If two conditions would both hold
+    in one state, each state is a group of its own."""
+    if pin not in inputs:
+        raise FunctionError(f"{pin} is not an input")
+    evaluate = evaluator(function, inputs)
+    side = [name for name in inputs if name != pin]
+    every = states(side)
+
+    def pair(state):
+        return evaluate({**state, pin: 0}), evaluate({**state, pin: 1})
+
+    def alike(state, kept):
+        return all(pair(other) == pair(state) for other in every
+                   if all(other[name] == state[name] for name in kept))
+
+    found = {}
+    for state in every:
+        outputs = pair(state)
+        if outputs[0] == outputs[1]:
+            continue
+        flipped = [name for name in side if pair({**state, name: 1 - state[name]}) != outputs]
+        others = [name for name in side if name not in flipped]
+        kept = next(set(flipped) | set(extra) for count in range(len(others) + 1)
+                    for extra in itertools.combinations(others, count) if alike(state, set(flipped) | set(extra)))
+        key = tuple((name, state[name]) for name in side if name in kept)
+        found.setdefault(key, []).append((state, "positive_unate" if outputs[1] else "negative_unate"))
+    sensitised = [state for members in found.values() for state, _ in members]
+    for key, members in found.items():
+        if sum(all(state[name] == value for name, value in key) for state in sensitised) != len(members):
+            found = {tuple(state.items()): [(state, sense)] for members in found.values()
+                     for state, sense in members}
+            break
+    return [(dict(key), found[key]) for key in sorted(found)]
+
+
+def when_groups(function, inputs, pin):
+    """The groups of side_groups that get an arc with a `when`. One group that holds every
+    state gets none, because its arc would repeat the default arc."""
+    found = side_groups(function, inputs, pin)
+    return found if len(found) > 1 else []
 
 
 def arc_sense(senses):

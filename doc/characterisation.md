@@ -25,7 +25,17 @@ The decks run on a pool of one worker per core. Each worker runs one single-thre
 
 ## Side states
 
-An arc from an input to the output is sensitised by each state of the other inputs in which the output follows that input. For each output edge we simulate every such state at the probe point (slew 0.3294 ns, load 0.0648 pF) and at two check points (the first and the last grid point). The slowest state at the probe point is swept on the full grid. A state that is more than 0.5 % slower than it at a check point is swept too, and the arc without a `when` takes the slowest swept state point by point, with the slew and energy of that state. Pins that a cell lists in `WHEN_PINS` get one arc per state with its `when` beside the default arc, each swept on the full grid.
+An arc from an input to the output is sensitised by each state of the other inputs in which the output follows that input. For each output edge we simulate every such state at the probe point (slew 0.3294 ns, load 0.0648 pF) and at two check points (the first and the last grid point). The slowest state at the probe point is swept on the full grid. A state that is more than 0.5 % slower than it at a check point is swept too, and the arc without a `when` takes the slowest swept state point by point, with the slew and energy of that state.
+
+A pin that a cell lists in `WHEN_PINS` also gets arcs with a `when` beside its default arc, one for each group of its sensitising states. The side pins that matter in a state are those whose flip changes the pair of outputs with the pin low and with the pin high. States that agree on the pins that matter form a group, and its `when` names those pins alone. Each group is chosen for the full grid by the rule above among its own states, and its arc takes the slowest of them point by point. The default arc of such a pin takes the slowest of every state swept for its groups.
+
+| cell | pin | `when` arcs | states in each |
+|---|---|---|---|
+| `mu_xnor2_1` | A | `!B`, `B` | 1 |
+| `mu_mux4_1` | S0 | `!D0&D1&!S1`, `D0&!D1&!S1`, `!D2&D3&S1`, `D2&!D3&S1` | 4 |
+| `mu_mux4_1` | S1 | `!D0&D2&!S0`, `D0&!D2&!S0`, `!D1&D3&S0`, `D1&!D3&S0` | 4 |
+
+These are the conditions that the kit's Liberty writes for its own mux4 select arcs. Two rules keep each condition true to its group. In a state of S0 in which D0 and D1 equal D2 and D3, flipping S1 leaves the pair as it was, so the fewest further pins are added until every state that meets the condition gives the same pair (here S1 again). If two conditions would still both hold in one state, as for B1 of an and-or-invert gate `!(A1&A2|B1)`, every sensitising state of that pin is a group of its own. A pin with a single group, such as a data input of a multiplexer, gets no `when` arc, because the arc would repeat its default arc.
 
 A pin's capacitance is the largest over the states that sensitise it. For a pass input this is the state in which its gate conducts. For a gate input, the charge over a whole edge is a function of the end states, so the rise and fall capacitances come out equal. A pass input can differ between its edges, because another source may take over the internal node on one edge. In `mu_xnor2_1` with A low, a rising B charges X through the PMOS whose source is B, while on B's fall the transmission gate opens and X discharges into A.
 
