@@ -10,8 +10,8 @@ import pytest
 from muxlet.cells import module
 from muxlet.characterise import cell as cell_module
 from muxlet.characterise import corners, deck, logic, waveform
-from muxlet.characterise.cell import (SETTLED, SLOWER_MARGIN, Cell, CharacterisationError, Point, group_sweeps,
-                                      largest, measure, slowest, to_sweep)
+from muxlet.characterise.cell import (EDGES, SETTLED, SLOWER_MARGIN, Cell, CharacterisationError, Point,
+                                      group_sweeps, largest, measure, slowest, to_sweep)
 from muxlet.characterise.deck import Deck, DeckError, Run
 from muxlet.characterise.model import LOADS, SLEWS, Corner
 from muxlet.characterise.pool import run_tasks
@@ -420,6 +420,26 @@ def test_mux4_arcs(tmp_path, monkeypatch):
         ("S1", "positive_unate", "!D1&D3&S0"), ("S1", "negative_unate", "D1&!D3&S0")]
     # one table for each output edge of each data input, and of each select group
     assert len(cell.table_decks) == 2 * (4 + 2 * 4)
+
+
+# 8 side states of each data input and 16 of each select, each with both output edges
+def test_mux4_first_decks(tmp_path):
+    found = {deck.folder.name: len(deck.runs) for deck in mux4_cell(tmp_path).first_decks()}
+    assert found == {"probe_D0": 48, "probe_D1": 48, "probe_D2": 48, "probe_D3": 48, "probe_S0": 96,
+                     "probe_S1": 96, "capacitance": 128, "leakage": 64}
+
+
+def test_tables_of_an_input_follow_its_own_probes(tmp_path, monkeypatch):
+    cell = mux4_cell(tmp_path)
+    tasks = [task for _, task in cell.tasks()]
+    assert [[deck.folder.name for deck in next(task)] for task in tasks] == [
+        ["probe_D0"], ["probe_D1"], ["probe_D2"], ["probe_D3"], ["probe_S0"], ["probe_S1"], ["capacitance", "leakage"]]
+    monkeypatch.setattr(cell_module, "measure", lambda deck, run, pin, edge, vdd: Point(0.1, 0.05, 0.001))
+    assert [deck.folder.name for deck in next(tasks[4])] == [
+        f"S0_{label}_{edge}" for edge in EDGES
+        for label in ("D00_D11_D21_D31_S10", "D01_D10_D21_D31_S10", "D01_D11_D20_D31_S11", "D01_D11_D21_D30_S11")]
+    assert all(len(deck.runs) == 49 for deck in cell.table_decks.values())
+    assert next(tasks[6], None) is None
 
 
 def test_mux4_missing_probe_of_a_group_fails(tmp_path, monkeypatch):

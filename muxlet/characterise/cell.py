@@ -158,7 +158,8 @@ class Cell:
             raise CharacterisationError(f"{self.name}: {len(self.outputs)} outputs; one is supported")
         self.arcs = self.sensitised() if self.kind == "logic" else {}
         self.groups = self.conditions() if self.kind == "logic" else {}
-        self.probe_deck = self.capacitance_deck = self.leakage_deck = None
+        self.probe_decks = {}  # pin -> deck
+        self.capacitance_deck = self.leakage_deck = None
         self.capacitance_runs = []  # (pin, edge, run)
         self.table_decks = {}
         self.chosen = {}  # (pin, when or None, output edge) -> state labels to sweep
@@ -203,12 +204,17 @@ class Cell:
 
     # tasks
     def tasks(self):
-        """(rank, task) of the cell's one task: the probe, capacitance and leakage decks,
-        then the tables of the side states that they choose."""
-        def stages():
-            yield self.first_decks()
-            yield self.second_decks()
-        return [(1, stages())]
+        """(rank, task) of the cell's tasks: for each input its probe deck, then the tables of
+        the side states that the probes choose, and one task of the capacitance and leakage decks."""
+        if self.kind != "logic":
+            return []
+        self.first_decks()
+
+        def pin_stages(pin):
+            yield [self.probe_decks[pin]]
+            yield self.second_decks([pin])
+        others = iter([[self.capacitance_deck, self.leakage_deck]])
+        return [*((1, pin_stages(pin)) for pin in self.arcs), (1, others)]
 
     # first stage
     def first_decks(self):
@@ -216,13 +222,13 @@ class Cell:
             return []
         self.check_ports()
         vdd = self.corner.vdd
-        self.probe_deck = self.deck("probe")
         for pin, states in self.arcs.items():
+            self.probe_decks[pin] = self.deck(f"probe_{pin}")
             for state, sense in states.values():
                 for output_edge in EDGES:
                     edge = logic.input_edge(sense, output_edge)
                     for index in (PROBE, *CHECKS):
-                        self.probe_deck.runs.append(Run(
+                        self.probe_decks[pin].runs.append(Run(
                             run_label(pin, state, output_edge, index),
                             levels(self.inputs, vdd, state, pin, edge),
                             slew=SLEWS[index[0]], load=LOADS[index[1]]))
@@ -239,15 +245,16 @@ class Cell:
         for state in logic.states(self.inputs):
             self.leakage_deck.runs.append(Run(f"state_{state_label(state)}",
                                               levels(self.inputs, vdd, state), kind="op"))
-        return [self.probe_deck, self.capacitance_deck, self.leakage_deck]
+        return [*self.probe_decks.values(), self.capacitance_deck, self.leakage_deck]
 
     # second stage
-    def second_decks(self):
+    def second_decks(self, pins=None):
         if self.kind != "logic":
             return []
         vdd = self.corner.vdd
         decks = []
-        for pin, states in self.arcs.items():
+        for pin in pins or self.arcs:
+            states = self.arcs[pin]
             for output_edge in EDGES:
                 probe = {label: self.probe_point(pin, state, output_edge, PROBE).delay
                          for label, (state, _) in states.items()}
@@ -279,7 +286,7 @@ class Cell:
 
     def probe_point(self, pin, state, output_edge, index):
         label = run_label(pin, state, output_edge, index)
-        deck = self.probe_deck
+        deck = self.probe_decks[pin]
         run = next((run for run in deck.runs if run.label == label), None)
         if run is None:
             raise CharacterisationError(f"{deck.path}: no probe {label}")

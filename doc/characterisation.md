@@ -19,7 +19,7 @@ The method follows the kit's Liberty, so that our tables can be compared with th
 
 The charge that the cell's own capacitances draw from VDD is booked to the output rise, so a fall's internal energy can come out slightly below zero (charge given back through the input coupling). The kit's Liberty splits the energy more evenly between the edges, so only the sum of a rise and a fall compares with the kit's figures, as in the kit comparison (Kit comparison, the rows "rise plus fall"). signoff's `arcs` check also holds the sum.
 
-Each delay table is one deck that sweeps all 49 points with `alterparam` and `reset`, so the models load once per table. A point's transient runs from the operating point, starts the ramp at 0.1 ns and stops 1 ns plus 30 ns per pF of load after the ramp ends, with a largest time step of 1/1000 of that window. ngspice writes the input, the output and the source currents with `wrdata`, and `muxlet/characterise/waveform.py` measures them. The node must start and end within 2 % of VDD of its rails, or the point fails.
+Each delay table is one deck that sweeps all 49 points with `alterparam` and `reset`, so the models load once per table. The probe and check points of each input (Side states, below) are one deck as well, and that input's tables start as soon as it has run, so the tables of one input overlap the probes of the others. A point's transient runs from the operating point, starts the ramp at 0.1 ns and stops 1 ns plus 30 ns per pF of load after the ramp ends, with a largest time step of 1/1000 of that window. ngspice writes the input, the output and the source currents with `wrdata`, and `muxlet/characterise/waveform.py` measures them. The node must start and end within 2 % of VDD of its rails, or the point fails.
 
 The decks run on a pool of one worker per core. Each worker runs one single-threaded ngspice (`set num_threads=1`, `OMP_NUM_THREADS=1`) in its own folder under `build/char/CORNER/CELL/DECK/`, and the folder keeps the deck and the ngspice log after the run. The waveforms are deleted once every figure of the cell is measured. No deck holds a random source, so no seed is set.
 
