@@ -120,8 +120,10 @@ def arc_group(cell, pin, output, kind, state=None):
     without a when for the default arc (state None), else the one whose when means the side state."""
     groups = [group for group in one(cell, "pin", output).get_groups(kind)
               if text(group.get("related_pin")) == pin]
+    side = [text(other.args[0]) for other in cell.get_groups("pin")
+            if text(other.get("direction")) == "input" and text(other.args[0]) != pin]
     return arc_of(groups, lambda group: text(group.get("when")), state, cell.args[0],
-                  f"{kind} groups {pin} -> {output}")
+                  f"{kind} groups {pin} -> {output}", side)
 
 
 def timing(cell, pin, output, state=None):
@@ -214,15 +216,20 @@ def holds(when, state, where):
                               f"{state_name(state) or 'the empty state'}") from None
 
 
-def matching(conditions, state, where, what, function=None):
-    """The one value whose condition holds in this state and in no other state of the same pins,
-    so that conditions written differently match by their meaning. conditions: [(when, value)];
-    function: the cell's, when a condition may name an output (a leakage state)."""
+def matching(conditions, state, where, what, function=None, pins=None):
+    """The one value whose condition holds in exactly those states of the pins that meet the
+    state, so that conditions written differently match by their meaning. conditions: [(when,
+    value)]; function: the cell's, when a condition may name an output (a leakage state); pins:
+    the pins whose states are evaluated (default: the state's own), so that the conditions of
+    other groups, which may name other side pins, can be read too."""
     def levels(other):
         return full_state(function, other) if function else other
 
-    others = logic.states(list(state))
-    wanted = [other == state for other in others]
+    pins = list(state) if pins is None else list(pins)
+    if not set(state) <= set(pins):
+        raise ComparisonError(f"{where}: {state_name(state)} names a pin outside {', '.join(pins)}")
+    others = logic.states(pins)
+    wanted = [all(other[pin] == value for pin, value in state.items()) for other in others]
     found = [value for when, value in conditions
              if [holds(when, levels(other), where) for other in others] == wanted]
     if len(found) != 1:
@@ -230,16 +237,17 @@ def matching(conditions, state, where, what, function=None):
     return found[0]
 
 
-def arc_of(items, when_of, state, where, what):
+def arc_of(items, when_of, state, where, what, pins=None):
     """The item of an arc, of ours or the kit's: the one without a when for the default arc
-    (state None), else the one whose when holds in the side state alone."""
+    (state None), else the one whose when holds where the side state, or the condition of a group
+    of side states, does. pins: the side pins of the arc."""
     if state is None:
         found = [item for item in items if when_of(item) is None]
         if len(found) != 1:
             raise ComparisonError(f"{where}: {len(found)} default {what}, expected 1")
         return found[0]
     return matching([(when_of(item), item) for item in items if when_of(item) is not None],
-                    state, where, what)
+                    state, where, what, pins=pins)
 
 
 def kit_leakage(cell, function, state):
@@ -263,7 +271,7 @@ def kit_module(cell, size):
         raise ComparisonError(f"{cell.args[0]}: an output has no function")
     inputs = tuple(name for name, direction in pins.items() if direction == "INPUT")
     width, height = size
-    # every input of a cell with side inputs gets an arc per side state, as the kit's Liberty has
+    # every input of a cell with side inputs gets when arcs by groups of side states, as the kit's Liberty has
     found = SimpleNamespace(NAME=cell.args[0], SITES=round(width / template.SITE_WIDTH), CLASS="CORE",
                             AREA=round(width * height, 6),
                             PINS={**pins, "VDD": "INOUT", "VSS": "INOUT"}, FUNCTION=function,
@@ -319,7 +327,8 @@ def our_pin(result, name):
 
 def our_arc(result, pin, output, state=None):
     arcs = [arc for arc in result.arcs if arc.pin == pin and arc.output == output]
-    return arc_of(arcs, lambda arc: arc.when, state, result.name, f"arcs {pin} -> {output}")
+    side = [other.name for other in result.pins if other.direction == "input" and other.name != pin]
+    return arc_of(arcs, lambda arc: arc.when, state, result.name, f"arcs {pin} -> {output}", side)
 
 
 def our_entry(table, slew, load, where):
@@ -330,8 +339,8 @@ def our_entry(table, slew, load, where):
 
 def our_value(simulated, pin, output, state, edge, slew, load, quantity):
     """Delay (ns) or internal energy (pJ) of an output edge of an arc (state None for the default
-    arc): the table entry at an index point, otherwise the point simulated for it, which for the
-    default arc is the slowest side state, as its tables are."""
+    arc): the table entry at an index point, otherwise the slowest of the points simulated for the
+    side states that the arc's condition allows (every state for the default arc), as its tables are."""
     result = simulated.result
     arc = our_arc(result, pin, output, state)
     if on_index(load):
@@ -339,7 +348,7 @@ def our_value(simulated, pin, output, state, edge, slew, load, quantity):
         return our_entry(getattr(arc, name), slew, load, result.name)
     found = [value for key, value in simulated.points.items()
              if key[:2] == (pin, output) and key[3:] == (edge, slew, load)
-             and (state is None or key[2] == side(state))]
+             and (state is None or set(state.items()) <= set(key[2]))]
     if not found:
         raise ComparisonError(f"{result.name}: ({slew} ns, {load} pF) is not a grid point and was not "
                               f"simulated for {arc_name(pin, output, state)}")
@@ -475,7 +484,8 @@ def arc_name(pin, output, state):
 
 def arcs(module):
     """(pin, output, state) of every arc: the default arc with state None, then for a pin of
-    WHEN_PINS an arc for each side state in which the output follows the pin."""
+    WHEN_PINS an arc for each group of side states that gets a `when`, with the group's
+    condition as its state."""
     inputs = [pin for pin, direction in module.PINS.items() if direction == "INPUT"]
     outputs = [pin for pin, direction in module.PINS.items() if direction == "OUTPUT"]
     found = []
@@ -483,8 +493,8 @@ def arcs(module):
         for pin in inputs:
             found.append((pin, output, None))
             if pin in getattr(module, "WHEN_PINS", ()):
-                found += [(pin, output, state)
-                          for state, _ in logic.sensitising(module.FUNCTION[output], inputs, pin)]
+                found += [(pin, output, condition)
+                          for condition, _ in logic.when_groups(module.FUNCTION[output], inputs, pin)]
     return found
 
 
@@ -531,7 +541,7 @@ def figures(module, points=POINTS):
     side state (of each edge and of both together for a pin without when arcs, of both together
     for a when arc), then leakage."""
     inputs = [pin for pin, direction in module.PINS.items() if direction == "INPUT"]
-    when_pins = getattr(module, "WHEN_PINS", ())
+    conditional = {pin for pin, _, state in arcs(module) if state is not None}
     found = [Figure("area (um2)", lambda simulated: simulated.result.area,
                     lambda cell, library: number(cell, "area"), 1, 4)]
     found += [Figure(f"input capacitance of {pin} (fF)",
@@ -539,14 +549,14 @@ def figures(module, points=POINTS):
                      lambda cell, library, pin=pin: number(one(cell, "pin", pin), "capacitance"), 1000, 3)
               for pin in inputs]
     for pin, output, state in arcs(module):
-        one_state = state is not None or pin not in when_pins
+        one_state = state is not None or pin not in conditional
         found += [delay_figure(pin, output, state, edge, slew, load, one_state)
                   for slew, load in points for edge in ("rise", "fall")]
     for pin, output, state in arcs(module):
         for slew, load in points:
-            if pin not in when_pins:  # the only arc of its pin
+            if pin not in conditional:  # the only arc of its pin
                 found += [energy_figure(pin, output, state, edge, slew, load) for edge in ("rise", "fall")]
-            if state is not None or pin not in when_pins:
+            if state is not None or pin not in conditional:
                 found.append(energy_sum_figure(pin, output, state, slew, load))
     found.append(Figure("leakage, mean of the states (pW)", lambda simulated: simulated.result.cell_leakage,
                         lambda cell, library: number(cell, "cell_leakage_power"), 1, 1))
@@ -810,9 +820,10 @@ def document(tables, commit, date, pairs=PAIRS):
         "characterisation, and each section below gives how far its delays lie from our simulation of "
         "the same cell, and the ratio of our delays to the kit cell's, both simulated here.",
         "",
-        "Each input has a default arc, without a `when`. In a cell with more than one input, each input "
-        "also has an arc for each state of the other inputs in which the output follows it, with that "
-        "state as its `when`. The kit cell is given all its inputs as `WHEN_PINS`, so our characteriser "
+        "Each input has a default arc, without a `when`. An input of `WHEN_PINS` also has an arc for "
+        "each group of the states of the other inputs in which the output follows it, with the group's "
+        "condition as its `when` (Characterisation, section Side states). The kit cell is given all its "
+        "inputs as `WHEN_PINS`, so our characteriser "
         "makes these arcs for it as it does for ours. A `when` arc is matched to the kit's by the meaning "
         "of its condition, evaluated over the states of the other inputs, not by its text. Our default "
         "arc takes the slowest state at each point, as our Liberty does. The kit's Liberty need not: its "
@@ -826,7 +837,8 @@ def document(tables, commit, date, pairs=PAIRS):
         "20 to 80 %. A simulated figure at an index point of the 7x7 tables is the table entry. "
         f"A load off the index ({', '.join(off_index) or 'none here'}) is simulated as a transient of "
         "its own for each state of the other inputs in which the output follows the input, measured as "
-        "the tables are; a `when` arc takes its own state and a default arc the slowest. The kit's "
+        "the tables are; a `when` arc takes the slowest state that its condition allows and a default "
+        "arc the slowest of all. The kit's "
         "Liberty figure there is interpolated linearly in load between the two index loads beside it, "
         "as a timing tool reads the table. "
         "Internal energy is the supply's energy over the transition, less VDD times the charge "

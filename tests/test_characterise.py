@@ -250,7 +250,17 @@ def test_function(text, state, value):
     assert logic.parse(text)(state) == value
 
 
-@pytest.mark.parametrize("text", ["", "(A", "A)", "A&", "A+B", "A B"])
+# the kit's Liberty writes * for & and + for |
+@pytest.mark.parametrize("text, state, value", [
+    ("(A0*(!S*1))+(A1*S)", {"A0": 1, "A1": 0, "S": 0}, 1),
+    ("(A0*(!S*1))+(A1*S)", {"A0": 1, "A1": 0, "S": 1}, 0),
+    ("A+B*C", {"A": 0, "B": 1, "C": 0}, 0),
+])
+def test_function_with_liberty_synonyms(text, state, value):
+    assert logic.parse(text)(state) == value
+
+
+@pytest.mark.parametrize("text", ["", "(A", "A)", "A&", "A+", "*A", "A B", "A'"])
 def test_garbled_function_fails(text):
     with pytest.raises(logic.FunctionError):
         logic.parse(text)

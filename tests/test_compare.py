@@ -6,9 +6,11 @@ import pytest
 
 from muxlet import compare
 from muxlet.cells import module
+from muxlet.characterise import logic
 from muxlet.characterise.cell import Point
 from muxlet.characterise.latch import LatchCell
 from muxlet.characterise.model import Arc, CellResult, Constraint, ConstraintTable, Corner, Leakage, Pin, Table
+from muxlet.verilog import one, text
 
 CASES = Path(__file__).parent / "cases" / "compare"
 LIBERTY = CASES / "kit.lib"
@@ -16,6 +18,8 @@ LEF = CASES / "kit.lef"
 INVERTER = "sg13g2_inv_1"
 XNOR = "sg13g2_xnor2_1"
 LATCH = "sg13g2_dlhq_1"
+MUX = "sg13g2_mux2_1"
+MUX4 = "(D0&!S0&!S1)|(D1&S0&!S1)|(D2&!S0&S1)|(D3&S0&S1)"
 
 
 def garbled(tmp_path, path, old, new):
@@ -278,14 +282,91 @@ def test_kit_figures_of_two_inputs(xnor):
         for pin in "AB" for load in ("1", "23.4", "30") for edge in ("rise", "fall")]
 
 
-@pytest.mark.parametrize("when", ["A&!C", "!C&A", "!(!A|C)", "A&!C&1", "(A^0)&!(C)"])
+# The case's sg13g2_mux2_1 writes its function and conditions with * and +, as the kit does: S -> X
+# when "(!A0 * A1)" (cell_rise base 0.3) and "(A0 * !A1)" (0.5), the default arc at 0.4, and A0 and A1
+# without a when (0.1 and 0.2). cell_fall is base + 0.05.
+def test_kit_mux_arcs_by_group():
+    library, cell = compare.kit_cell(LIBERTY, MUX)
+    module = compare.kit_module(cell, compare.lef_size(LEF, MUX))
+    assert module.WHEN_PINS == ("A0", "A1", "S") and module.FUNCTION == {"X": "(!S*A0)+(S*A1)"}
+    # a data input has one group of side states, which repeats its default arc
+    assert compare.arcs(module) == [("A0", "X", None), ("A1", "X", None), ("S", "X", None),
+                                    ("S", "X", {"A0": 0, "A1": 1}), ("S", "X", {"A0": 1, "A1": 0})]
+    found = {figure.name: figure.kit(cell, library) * figure.scale for figure in compare.figures(module, POINTS)}
+    assert {name: found[name] for name in (
+        "A0 -> X, rise delay, 96.6 ps slew, 1 fF (ps)",
+        "A1 -> X, internal energy, output fall, 96.6 ps slew, 1 fF (fJ)",
+        "S -> X when !A0&A1, rise delay, 96.6 ps slew, 1 fF (ps)",
+        "S -> X when A0&!A1, fall delay, 96.6 ps slew, 23.4 fF (ps)",
+        "S -> X, fall delay, 96.6 ps slew, 1 fF (ps)",
+        "S -> X when A0&!A1, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ)",
+        "leakage, A0 = 1, A1 = 0, S = 1 (pW)",
+    )} == pytest.approx({
+        "A0 -> X, rise delay, 96.6 ps slew, 1 fF (ps)": 110.0,
+        "A1 -> X, internal energy, output fall, 96.6 ps slew, 1 fF (fJ)": 20.0,
+        "S -> X when !A0&A1, rise delay, 96.6 ps slew, 1 fF (ps)": 310.0,
+        "S -> X when A0&!A1, fall delay, 96.6 ps slew, 23.4 fF (ps)": 561.0,
+        "S -> X, fall delay, 96.6 ps slew, 1 fF (ps)": 460.0,
+        "S -> X when A0&!A1, internal energy, rise plus fall, 96.6 ps slew, 1 fF (fJ)": 60.0 + 35.0,
+        "leakage, A0 = 1, A1 = 0, S = 1 (pW)": 450.0,
+    })
+    assert [figure.name for figure in compare.figures(module, POINTS) if not figure.one_state] == [
+        f"S -> X, {edge} delay, 96.6 ps slew, {load} fF (ps)"
+        for load in ("1", "23.4", "30") for edge in ("rise", "fall")]
+
+
+def test_kit_mux_condition_of_another_group_fails(tmp_path):
+    path = garbled(tmp_path, LIBERTY, 'when : "(A0 * !A1)";', 'when : "(A0 * !A1 * S)";')
+    library, cell = compare.kit_cell(path, MUX)
+    with pytest.raises(compare.ComparisonError, match=r"'\(A0 \* !A1 \* S\)' names S, which is not in A0 = ., A1 = .$"):
+        compare.timing(cell, "S", "X", {"A0": 1, "A1": 0})
+
+
+# The case's sg13g2_mux4_1 has the S0 arcs of the kit's, whose conditions name the data pair of
+# their own side of S1: cell_rise base 0.1 for "(!A2 * A3 * S1)", 0.2 "(!A0 * A1 * !S1)", 0.4
+# "(A2 * !A3 * S1)" and 0.5 "(A0 * !A1 * !S1)", and 0.3 for the default arc.
+def test_kit_mux4_select_arcs_by_meaning():
+    library, cell = compare.kit_cell(LIBERTY, "sg13g2_mux4_1")
+    function = text(one(cell, "pin", "X").get("function"))
+    inputs = ["A0", "A1", "A2", "A3", "S0", "S1"]
+    found = {logic.condition(condition): compare.entry(library, compare.timing(cell, "S0", "X", condition),
+                                                       "cell_rise", 0.0966, 0.001)
+             for condition, _ in logic.when_groups(function, inputs, "S0")}
+    assert found == pytest.approx({"!A0&A1&!S1": 0.21, "A0&!A1&!S1": 0.51, "!A2&A3&S1": 0.11, "A2&!A3&S1": 0.41})
+    assert compare.entry(library, compare.timing(cell, "S0", "X"), "cell_rise", 0.0966, 0.001) == pytest.approx(0.31)
+    with pytest.raises(compare.ComparisonError, match="0 timing groups S0 -> X match A0 = 1, A1 = 0, expected 1"):
+        compare.timing(cell, "S0", "X", {"A0": 1, "A1": 0})
+
+
+# In the group D0&!D1&!S1 of a 4:1 mux's S0, the states differ in D2 and D3; a state of another
+# group is slower than both. The when arc's rise entries at 0.0648 and 0.108 pF are 0.113 and 0.114 ns.
+@pytest.mark.parametrize("order", [(0.1131, 0.1137), (0.1137, 0.1131)])
+def test_when_arc_off_index_is_the_slowest_state_of_its_group_in_both_orders(order):
+    condition = {"D0": 1, "D1": 0, "S1": 0}
+    points = {("S0", "Y", compare.side({**condition, "D2": value, "D3": value}), "rise", 0.0966, 0.1):
+              Point(delay, 0.2, 0.001 * (value + 1)) for value, delay in enumerate(order)}
+    points[("S0", "Y", compare.side({"D0": 0, "D1": 1, "D2": 0, "D3": 0, "S1": 0}), "rise", 0.0966, 0.1)] = \
+        Point(0.1139, 0.2, 0.009)
+    pins = [Pin(pin, "input", rise_capacitance=0.006, fall_capacitance=0.006)
+            for pin in ("D0", "D1", "D2", "D3", "S0", "S1")]
+    result = CellResult("mu_mux4_1", 35.4816, "logic", pins=[*pins, Pin("Y", "output", function=MUX4)],
+                        arcs=[arc("S0", None, 0.1), arc("S0", "D0&!D1&!S1", 0.1), arc("S0", "!D0&D1&!S1", 0.1),
+                              arc("S0", "D2&!D3&S1", 0.1)])
+    simulated = compare.Simulated(result, points)
+    assert compare.our_value(simulated, "S0", "Y", condition, "rise", 0.0966, 0.1, "delay") == 0.1137
+    assert compare.our_value(simulated, "S0", "Y", condition, "rise", 0.0966, 0.1, "energy") == \
+        0.001 * (order.index(0.1137) + 1)
+    assert compare.our_value(simulated, "S0", "Y", None, "rise", 0.0966, 0.1, "delay") == 0.1139
+
+
+@pytest.mark.parametrize("when", ["A&!C", "!C&A", "!(!A|C)", "A&!C&1", "(A^0)&!(C)", "A * !C", "(A*!C)+(A*!C)"])
 def test_condition_matches_by_meaning(when):
     conditions = [("A&C", "other"), (when, "found"), ("!A&!C", "other")]
     assert compare.matching(conditions, {"A": 1, "C": 0}, "case", "arcs") == "found"
 
 
 # each holds in one state more or less than A = 1, C = 0, or in another state
-@pytest.mark.parametrize("when", ["A", "!C", "A|!C", "A^C", "A&!C&0", "!A&!C", "A&C"])
+@pytest.mark.parametrize("when", ["A", "!C", "A|!C", "A+!C", "A^C", "A&!C&0", "!A&!C", "A&C"])
 def test_condition_of_another_meaning_does_not_match(when):
     with pytest.raises(compare.ComparisonError, match="case: 0 arcs match A = 1, C = 0, expected 1"):
         compare.matching([(when, "x")], {"A": 1, "C": 0}, "case", "arcs")

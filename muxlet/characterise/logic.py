@@ -2,6 +2,7 @@ import itertools
 import re
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+SYNONYMS = {"*": "&", "+": "|"}  # as the kit's Liberty writes & and |
 
 
 class FunctionError(Exception):
@@ -9,7 +10,7 @@ class FunctionError(Exception):
 
 
 # PARSER
-# Liberty precedence, tightest first: !, &, ^, |
+# Liberty precedence, tightest first: !, & (or *), ^, | (or +)
 def parse(text):
     """Evaluator of a Liberty function: a callable taking {pin: 0 or 1}."""
     tokens = []
@@ -19,9 +20,9 @@ def parse(text):
         elif constant:
             tokens.append(("constant", int(constant)))
         elif other.strip():
-            if other not in "!&|^()":
+            if other not in "!&|^()*+":
                 raise FunctionError(f"{text!r}: unknown operator {other!r}")
-            tokens.append(("operator", other))
+            tokens.append(("operator", SYNONYMS.get(other, other)))
     if not tokens:
         raise FunctionError(f"{text!r}: empty function")
     position = 0

@@ -27,4 +27,9 @@ MACRO sg13g2_dlhq_1
   SIZE 8.16 BY 3.78 ;
 END sg13g2_dlhq_1
 
+MACRO sg13g2_mux2_1
+  CLASS CORE ;
+  SIZE 3.36 BY 3.78 ;
+END sg13g2_mux2_1
+
 END LIBRARY

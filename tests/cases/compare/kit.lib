@@ -459,4 +459,215 @@ library (nokit_typ) {
       enable : "GATE";
     }
   }
+  cell (sg13g2_mux2_1) {
+    area : 12.7008;
+    cell_leakage_power : 450;
+    leakage_power () {
+      value : 400;
+      when : "!A0&!A1&!S&!X";
+    }
+    leakage_power () {
+      value : 410;
+      when : "A0&!A1&!S&X";
+    }
+    leakage_power () {
+      value : 420;
+      when : "!A0&A1&!S&!X";
+    }
+    leakage_power () {
+      value : 430;
+      when : "A0&A1&!S&X";
+    }
+    leakage_power () {
+      value : 440;
+      when : "!A0&!A1&S&!X";
+    }
+    leakage_power () {
+      value : 450;
+      when : "A0&!A1&S&!X";
+    }
+    leakage_power () {
+      value : 460;
+      when : "!A0&A1&S&X";
+    }
+    leakage_power () {
+      value : 470;
+      when : "A0&A1&S&X";
+    }
+    pin (X) {
+      direction : "output";
+      function : "(!S*A0)+(S*A1)";
+      timing () {
+        related_pin : "A0";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("0.100, 0.101, 0.102", "0.110, 0.111, 0.112", "0.120, 0.121, 0.122");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.150, 0.151, 0.152", "0.160, 0.161, 0.162", "0.170, 0.171, 0.172");
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("0.200, 0.201, 0.202", "0.210, 0.211, 0.212", "0.220, 0.221, 0.222");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.250, 0.251, 0.252", "0.260, 0.261, 0.262", "0.270, 0.271, 0.272");
+        }
+      }
+      timing () {
+        related_pin : "S";
+        when : "(!A0 * A1)";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("0.300, 0.301, 0.302", "0.310, 0.311, 0.312", "0.320, 0.321, 0.322");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.350, 0.351, 0.352", "0.360, 0.361, 0.362", "0.370, 0.371, 0.372");
+        }
+      }
+      timing () {
+        related_pin : "S";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("0.400, 0.401, 0.402", "0.410, 0.411, 0.412", "0.420, 0.421, 0.422");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.450, 0.451, 0.452", "0.460, 0.461, 0.462", "0.470, 0.471, 0.472");
+        }
+      }
+      timing () {
+        related_pin : "S";
+        when : "(A0 * !A1)";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("0.500, 0.501, 0.502", "0.510, 0.511, 0.512", "0.520, 0.521, 0.522");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.550, 0.551, 0.552", "0.560, 0.561, 0.562", "0.570, 0.571, 0.572");
+        }
+      }
+      internal_power () {
+        related_pin : "A0";
+        rise_power (POWER_3x3) {
+          values ("0.010, 0.011, 0.012", "0.020, 0.021, 0.022", "0.030, 0.031, 0.032");
+        }
+        fall_power (POWER_3x3) {
+          values ("0.005, 0.006, 0.007", "0.015, 0.016, 0.017", "0.025, 0.026, 0.027");
+        }
+      }
+      internal_power () {
+        related_pin : "A1";
+        rise_power (POWER_3x3) {
+          values ("0.020, 0.021, 0.022", "0.030, 0.031, 0.032", "0.040, 0.041, 0.042");
+        }
+        fall_power (POWER_3x3) {
+          values ("0.010, 0.011, 0.012", "0.020, 0.021, 0.022", "0.030, 0.031, 0.032");
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        when : "(!A0 * A1)";
+        rise_power (POWER_3x3) {
+          values ("0.030, 0.031, 0.032", "0.040, 0.041, 0.042", "0.050, 0.051, 0.052");
+        }
+        fall_power (POWER_3x3) {
+          values ("0.015, 0.016, 0.017", "0.025, 0.026, 0.027", "0.035, 0.036, 0.037");
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        rise_power (POWER_3x3) {
+          values ("0.040, 0.041, 0.042", "0.050, 0.051, 0.052", "0.060, 0.061, 0.062");
+        }
+        fall_power (POWER_3x3) {
+          values ("0.020, 0.021, 0.022", "0.030, 0.031, 0.032", "0.040, 0.041, 0.042");
+        }
+      }
+      internal_power () {
+        related_pin : "S";
+        when : "(A0 * !A1)";
+        rise_power (POWER_3x3) {
+          values ("0.050, 0.051, 0.052", "0.060, 0.061, 0.062", "0.070, 0.071, 0.072");
+        }
+        fall_power (POWER_3x3) {
+          values ("0.025, 0.026, 0.027", "0.035, 0.036, 0.037", "0.045, 0.046, 0.047");
+        }
+      }
+    }
+    pin (A0) {
+      direction : "input";
+      capacitance : 0.0041;
+    }
+    pin (A1) {
+      direction : "input";
+      capacitance : 0.0042;
+    }
+    pin (S) {
+      direction : "input";
+      capacitance : 0.0045;
+    }
+  }
+  cell (sg13g2_mux4_1) {
+    area : 25.4016;
+    pin (X) {
+      direction : "output";
+      function : "(A0*(!S0*!S1))+(A1*(S0*!S1))+(A2*(!S0*S1))+(A3*(S0*S1))";
+      timing () {
+        related_pin : "S0";
+        when : "(!A2 * A3 * S1)";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("0.100, 0.101, 0.102", "0.110, 0.111, 0.112", "0.120, 0.121, 0.122");
+        }
+      }
+      timing () {
+        related_pin : "S0";
+        when : "(!A0 * A1 * !S1)";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("0.200, 0.201, 0.202", "0.210, 0.211, 0.212", "0.220, 0.221, 0.222");
+        }
+      }
+      timing () {
+        related_pin : "S0";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("0.300, 0.301, 0.302", "0.310, 0.311, 0.312", "0.320, 0.321, 0.322");
+        }
+      }
+      timing () {
+        related_pin : "S0";
+        when : "(A2 * !A3 * S1)";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("0.400, 0.401, 0.402", "0.410, 0.411, 0.412", "0.420, 0.421, 0.422");
+        }
+      }
+      timing () {
+        related_pin : "S0";
+        when : "(A0 * !A1 * !S1)";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("0.500, 0.501, 0.502", "0.510, 0.511, 0.512", "0.520, 0.521, 0.522");
+        }
+      }
+    }
+    pin (A0) {
+      direction : "input";
+      capacitance : 0.003;
+    }
+    pin (A1) {
+      direction : "input";
+      capacitance : 0.003;
+    }
+    pin (A2) {
+      direction : "input";
+      capacitance : 0.003;
+    }
+    pin (A3) {
+      direction : "input";
+      capacitance : 0.003;
+    }
+    pin (S0) {
+      direction : "input";
+      capacitance : 0.003;
+    }
+    pin (S1) {
+      direction : "input";
+      capacitance : 0.003;
+    }
+  }
 }
