@@ -96,7 +96,14 @@ The projection for the twelve cells counts the transients that the present metho
 
 Both corners take about 8640 transients, which at 0.11 s each come to about 8 minutes on 2 cores. With model loading once per deck and the runs not packing perfectly on two workers, we project 9 minutes for the characterisation of the library.
 
-Note that the present characteriser sweeps every full side state of a pin that gets `when` arcs. For mu_mux4_1 that is 16 states per select, or 64 select tables instead of the 16 counted above, which would add about 2,350 transients per corner and 4 minutes on 2 cores. The mux4 work must reduce the select arcs to the data pairs that make Z switch.
+The characteriser sweeps one select table for each data pair that makes Z switch (Characterisation, section Side states), so mu_mux4_1 takes the 16 select tables counted above and not one for each of the 64 full side states. It was characterised alone with the characteriser of commit 42ce1f6 on 2026-12-21, on a netlist written from its schematic because its layout is not drawn yet, under `taskset -c 0,1` with `--jobs 2`. At each corner it ran exactly the 1688 transients of the table above (384 at the probe and check points, 128 for the pin capacitances and 24 tables of 49) and 64 operating points. Other work ran on the machine (load average 0.5 to 10).
+
+| corner | run 1 (s) | run 2 (s) |
+|---|---|---|
+| typ_1p20V_25C | 508.2 (09:08 UTC) | 477.9 (09:19 UTC) |
+| slow_1p08V_125C | 482.4 (09:08 UTC) | 447.2 (09:27 UTC) |
+
+In run 1 the two corners ran side by side on cores 0 and 1 and cores 2 and 3, while the other cells of the library were characterised on cores 4 to 7 for its first 3 minutes. Both runs wrote the same Liberty. A table deck of mu_mux4_1 takes about 21 s on one idle core, so a transient costs about 0.43 s against the inverter's 0.11 s, because the cell holds 28 devices. The cell alone therefore takes about 16 minutes for both corners, where the projection above counted its transients at the inverter's cost, and the netlist extracted from its layout will add the wiring capacitances.
 
 ## Block
 
