@@ -1,0 +1,319 @@
+import argparse
+import csv
+import io
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/muxlet.toml"
+BENCH = "mux4_reads"
+PATCH = "tests/faults/mux4_narrow_d2_pmos.patch"
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+FIGURES = {"D0": "d0_shift_pct", "D1": "d1_shift_pct", "D2": "d2_shift_pct", "D3": "d3_shift_pct"}
+FAULTED = "D2"  # the input whose branch the patch narrows
+LIMIT_POINTS = 1.0  # percentage points
+SEED = 0
+QUIET_ROWS = {"met", "measured"}  # row states that never make signoff sim exit 1
+
+# signoff sim output
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+ROW_LINE = re.compile(r"row (\w+), ([a-z ]+?)(?: \([a-z ]+\))?: .*")
+OTHER_LINES = ("Not a sign-off.", "note: ")
+
+# copy of the project, by folder
+TOP_LEFT_OUT = {".git", ".venv", "build"}  # build is copied on its own
+BUILD_LEFT_OUT = {"signoff"}  # signoff's report folder, with its own copies for the faults
+CACHES = {"__pycache__", ".pytest_cache"}
+
+
+class StudyError(Exception):
+    pass
+
+
+# COMPARISON
+@dataclass(frozen=True)
+class Line:
+    corner: str
+    pin: str
+    clean: str  # as printed in the table
+    faulted: str
+    move: float | None  # points, faulted less clean
+    needs: str
+    problem: str | None  # None for a pass
+
+
+@dataclass(frozen=True)
+class Study:
+    lines: list[Line]
+    faulted_pin: str
+    limit: float
+
+    @property
+    def passed(self):
+        return bool(self.lines) and all(line.problem is None for line in self.lines)
+
+    def least_faulted(self):
+        moved = [line for line in self.lines if line.pin == self.faulted_pin and line.move is not None]
+        return min(moved, key=lambda line: abs(line.move), default=None)
+
+    def largest_other(self):
+        moved = [line for line in self.lines if line.pin != self.faulted_pin and line.move is not None]
+        return max(moved, key=lambda line: abs(line.move), default=None)
+
+    def table(self):
+        rows = ["| corner | input | clean (%) | faulted (%) | move (points) | needs (points) | result |",
+                "|---|---|---|---|---|---|---|"]
+        for line in self.lines:
+            move = "" if line.move is None else f"{line.move:+.3f}"
+            result = "pass" if line.problem is None else f"FAIL: {line.problem}"
+            rows.append(f"| {line.corner} | {line.pin} | {line.clean} | {line.faulted} | {move} | {line.needs} "
+                        f"| {result} |")
+        least, largest = self.least_faulted(), self.largest_other()
+        if least is not None:
+            rows.append(f"least move of {self.faulted_pin}: {abs(least.move):.3f} points at {least.corner}")
+        if largest is not None:
+            rows.append(f"largest move of another input: {abs(largest.move):.3f} points, {largest.pin} at "
+                        f"{largest.corner}")
+        rows.append(f"mux4 fault study: {'PASS' if self.passed else 'FAIL'}")
+        return "\n".join(rows)
+
+
+def figure(figures, corner, name):
+    """The figure as a finite number and its text for the table, or None and the reason."""
+    try:
+        text = figures[corner][name]
+    except (KeyError, TypeError):
+        return None, "missing"
+    if isinstance(text, bool):
+        return None, f"garbled {text!r}"
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        return None, f"garbled {text!r}"
+    if not math.isfinite(value):
+        return None, f"not finite ({text})"
+    return value, f"{value:.3f}"
+
+
+def compare(clean, faulted, corners=CORNERS, faulted_pin=FAULTED, limit=LIMIT_POINTS):
+    """Each input's shift at each corner, clean and faulted, as {corner: {figure: value}}."""
+    lines = []
+    for corner in corners:
+        for pin, name in FIGURES.items():
+            before, before_text = figure(clean, corner, name)
+            after, after_text = figure(faulted, corner, name)
+            needs = f"more than {limit:g}" if pin == faulted_pin else f"at most {limit:g}"
+            if before is None or after is None:
+                problem = "; ".join(f"{kind} {name} {text}" for kind, value, text in
+                                    (("clean", before, before_text), ("faulted", after, after_text))
+                                    if value is None)
+                lines.append(Line(corner, pin, before_text, after_text, None, needs, problem))
+                continue
+            move = after - before
+            if pin == faulted_pin:
+                problem = None if abs(move) > limit else f"moved {abs(move):.3f} points, not more than {limit:g}"
+            else:
+                problem = None if abs(move) <= limit else f"moved {abs(move):.3f} points, more than {limit:g}"
+            lines.append(Line(corner, pin, before_text, after_text, move, needs, problem))
+    return Study(lines, faulted_pin, limit)
+
+
+# SIGNOFF SIM OUTPUT
+def rows_of(root, bench):
+    """The specification rows that judge each figure of the bench, {figure: row}, from the configuration
+    and the files it includes."""
+    found, queue, seen = {}, [root / CONFIG], set()
+    while queue:
+        path = queue.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            table = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise StudyError(f"can't read {path.name}: {error}") from None
+        included = table.get("include", [])
+        queue += [root / name for name in ([included] if isinstance(included, str) else included)]
+        for row in table.get("spec", []):
+            figure = row.get("figure", "")
+            if figure.startswith(bench + "."):
+                found.setdefault(figure.removeprefix(bench + "."), []).append(row.get("name"))
+    rows = {}
+    for name in FIGURES.values():
+        if len(found.get(name, [])) != 1:
+            raise StudyError(f"{len(found.get(name, []))} rows of the specification judge {bench}.{name}, not one")
+        rows[name] = found[name][0]
+    return rows
+
+
+def read_values(text, rows, corners):
+    """The figures of spec/values.csv as {corner: {figure: text}}, for the rows that judge them."""
+    figures = {corner: {} for corner in corners}
+    by_row = {row: name for name, row in rows.items()}
+    lines = list(csv.reader(io.StringIO(text)))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise StudyError(f"values.csv begins with {lines[0] if lines else 'nothing'}, not {VALUES_HEADER}")
+    for line in lines[1:]:
+        if len(line) != len(VALUES_HEADER):
+            raise StudyError(f"garbled line of values.csv: {line}")
+        row, corner, value, unit, netlist = line
+        if row not in by_row or corner not in corners:
+            continue
+        if netlist != "layout":
+            raise StudyError(f"{row} at {corner} was simulated on the {netlist}, not the layout")
+        if unit != "%":
+            raise StudyError(f"{row} at {corner} is in {unit}, not %")
+        if by_row[row] in figures[corner]:
+            raise StudyError(f"{row} has two values at {corner}")
+        figures[corner][by_row[row]] = value
+    return figures
+
+
+def row_states(text, bench):
+    """The state of each row that signoff sim printed, with every other line of its output known."""
+    states = []
+    for line in text.splitlines():
+        line = line.rstrip()
+        if not line or line.startswith(OTHER_LINES):
+            continue
+        if line.startswith("row "):
+            found = ROW_LINE.fullmatch(line)
+            if not found:
+                raise StudyError(f"unread row line of signoff sim: {line!r}")
+            states.append((found[1], found[2]))
+        elif not line.startswith(f"{bench} "):
+            raise StudyError(f"unread line of signoff sim: {line!r}")
+    return states
+
+
+# STEPS IN THE COPY
+def run(command, cwd):
+    print("+ " + " ".join(command), flush=True)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        return subprocess.run(command, cwd=cwd, env=environment, capture_output=True, text=True)
+    except OSError as error:
+        raise StudyError(f"{command[0]} could not start: {error}") from None
+
+
+def tail(result, lines=20):
+    return "\n".join((result.stdout + result.stderr).strip().splitlines()[-lines:])
+
+
+def step(command, cwd):
+    result = run(command, cwd)
+    if result.returncode != 0:
+        raise StudyError(f"{' '.join(command)} exited {result.returncode}:\n{tail(result)}")
+    return result
+
+
+def check_sim(command, result, bench):
+    """The row states of a finished signoff sim, or the reason its run can't be taken."""
+    # signoff sim exits 1 when a row is missed, which the faulted layout is meant to do, so exit 1 is
+    # taken only with a row that is not met and with every line of its output read.
+    if result.returncode not in (0, 1) or result.stderr.strip():
+        raise StudyError(f"{' '.join(command)} exited {result.returncode}:\n{tail(result)}")
+    states = row_states(result.stdout, bench)
+    if result.returncode == 1 and all(state in QUIET_ROWS for _, state in states):
+        raise StudyError(f"{' '.join(command)} exited 1 with no row missed:\n{tail(result)}")
+    return states
+
+
+def simulate(copy, out, bench, corners, jobs):
+    # The lines of figures that signoff sim prints are shortened past a length, so the figures are
+    # read from spec/values.csv, which it leaves in its output folder.
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--out", str(out),
+               "-j", str(jobs), "--seed", str(SEED)]
+    result = run(command, copy)
+    print(result.stdout, end="", flush=True)
+    check_sim(command, result, bench)
+    values = out / "spec" / "values.csv"
+    if not values.is_file():
+        raise StudyError(f"signoff sim left no {values.relative_to(copy)}")
+    return read_values(values.read_text(), rows_of(copy, bench), corners)
+
+
+def left_out(root):
+    def names(path, entries):
+        here = Path(path)
+        chosen = CACHES & set(entries)
+        if here == root:
+            chosen |= TOP_LEFT_OUT & set(entries)
+        elif here == root / "build":
+            chosen |= BUILD_LEFT_OUT & set(entries)
+        return chosen
+    return names
+
+
+def copy_project(folder):
+    # build is copied by content even where it is a link, so that nothing in the copy writes to ours
+    copy = folder / ROOT.name
+    shutil.copytree(ROOT, copy, symlinks=True, ignore=left_out(ROOT))
+    shutil.copytree(ROOT / "build", copy / "build", ignore=left_out(ROOT))
+    return copy
+
+
+def needs(patch):
+    for tool in ("signoff", "patch"):
+        if shutil.which(tool) is None:
+            raise StudyError(f"{tool} is not on PATH")
+    if not (ROOT / patch).is_file():
+        raise StudyError(f"there is no patch {patch}, so the faulted layout can't be made")
+    if not (ROOT / "build" / "gds").is_dir():
+        raise StudyError("there is no build/gds: run make first")
+
+
+def study(bench, patch, jobs, folder):
+    draw = [sys.executable, "-m", "muxlet", "draw", "--build", "build"]
+    copy = copy_project(folder)
+    step(draw, copy)
+    clean = simulate(copy, copy / "build" / "study" / "clean", bench, CORNERS, jobs)
+
+    applied = step(["patch", "-p1", "--forward", "--batch", "--no-backup-if-mismatch", "-i", patch], copy)
+    if re.search(r"\b(offset|fuzz)\b", applied.stdout):
+        raise StudyError(f"{patch} does not apply exactly:\n{applied.stdout.strip()}")
+    step(draw, copy)
+    faulted = simulate(copy, copy / "build" / "study" / "faulted", bench, CORNERS, jobs)
+    return compare(clean, faulted)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="shifts of mu_mux4_1's inputs, clean and with the narrowed D2 "
+                                                 "branch, in a copy of the project")
+    parser.add_argument("--bench", default=BENCH, help=f"[[bench]] of {CONFIG} (default: {BENCH})")
+    parser.add_argument("--patch", default=PATCH, help=f"fault patch, for patch -p1 (default: {PATCH})")
+    parser.add_argument("--jobs", type=int, default=min(len(CORNERS), len(os.sched_getaffinity(0))),
+                        help="cores for signoff sim (default: one for each corner, at most the usable cores)")
+    parser.add_argument("--keep", action="store_true", help="keep the copy of the project after a pass")
+    args = parser.parse_args()
+    if args.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+
+    try:
+        needs(args.patch)
+    except StudyError as error:
+        sys.exit(f"mux4 fault study: FAIL: {error}")
+    folder = Path(tempfile.mkdtemp(prefix="mux4_fault_study-"))
+    try:
+        result = study(args.bench, args.patch, args.jobs, folder)
+    except (StudyError, OSError) as error:
+        print(f"copy of the project kept in {folder}", file=sys.stderr)
+        sys.exit(f"mux4 fault study: FAIL: {error}")
+    print(result.table())
+    if result.passed and not args.keep:
+        shutil.rmtree(folder)
+    else:
+        print(f"copy of the project kept in {folder}")
+    sys.exit(0 if result.passed else 1)
+
+
+if __name__ == "__main__":
+    main()
