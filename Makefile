@@ -14,7 +14,7 @@ LIBERTY     = $(CORNERS:%=$(BUILD)/lib/muxlet_%.lib)
 # the pins are read from pyproject.toml, so they are written down once
 PINS        = $(shell $(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(p["dependencies"] + p["optional-dependencies"]["test"]))')
 
-.PHONY: all venv check views clean pdk block
+.PHONY: all venv check views clean pdk block mux4-fault-study
 
 all: venv $(BUILD)/draw.stamp $(PICTURES) $(LIBERTY) $(BUILD)/verilog.stamp block
 
@@ -64,6 +64,11 @@ check: all
 	$(SIGNOFF) lock
 	$(SIGNOFF) run signoff/muxlet.toml
 	$(SIGNOFF) run signoff/template.toml
+	$(MAKE) mux4-fault-study
+
+# FAULT STUDY OF mu_mux4_1
+mux4-fault-study: $(VENV)/stamp $(BUILD)/draw.stamp | pdk
+	$(VENV)/bin/python benches/mux4_fault_study.py
 
 # COMMITTED VIEWS
 views: $(BUILD)/draw.stamp $(LIBERTY) $(BUILD)/verilog.stamp block

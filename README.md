@@ -8,7 +8,7 @@ Every cell is drawn from one table of kit rules, every output is restored by an 
 
 ```
 make          # builds the library under build/
-make check    # builds, then runs the tests and the sign-off
+make check    # builds, then runs the tests, the sign-off and the fault study of mu_mux4_1
 ```
 
 `make` creates `.venv` with the pinned Python packages, draws every cell (`build/gds/`, `build/lef/`, `build/doc/template.md`) and writes a layout picture of each cell to `build/png/`. It then extracts every cell with `signoff extract` (`build/extracted/`), characterises the extracted netlists with ngspice at `typ_1p20V_25C` and `slow_1p08V_125C` (`build/lib/`), and writes a Verilog model of each cell whose specify block comes from the typical Liberty (`build/verilog/`). It then places and routes the first block, eight chains of eight `mu_inv_1`, a compare stage of one `mu_xnor2_1` and a latch stage of one `mu_dlhq_1`, each stage with its own ports, with OpenROAD on our own site (`make -C block`, described in `flow/README.md`), writes its GDS with KLayout and times it with OpenSTA at both corners on the parasitics extracted from the routed layout (`build/block/`). `make views` copies the built LEF, Liberty, Verilog and template table over the committed copies in `lef/`, `lib/`, `verilog/` and `doc/`. `make clean` removes `build/`.
@@ -34,7 +34,13 @@ The kit must be installed under `$PDK_ROOT/ihp-sg13g2`, and `make` stops if `PDK
 
 ## Sign-off
 
-`make check` ends with two sign-off runs, `signoff run signoff/muxlet.toml` for the library and `signoff run signoff/template.toml` for the template's test structures. The last line of each run is its verdict. Only `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending` with its reason, so the run exits 0 while work is still open. `SIGNOFF FAIL` is a failure that no row of the pending list explains.
+After the tests, `make check` makes two sign-off runs, `signoff run signoff/muxlet.toml` for the library and `signoff run signoff/template.toml` for the template's test structures. The last line of each run is its verdict. Only `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending` with its reason, so the run exits 0 while work is still open. `SIGNOFF FAIL` is a failure that no row of the pending list explains.
+
+## Fault study of mu_mux4_1
+
+`make check` ends with `make mux4-fault-study`, which runs `benches/mux4_fault_study.py`. The study copies the project and its build to a temporary folder, draws the layouts and runs the read bench `mux4_reads` with `signoff sim` at `typ_1p20V_25C` and `slow_1p08V_125C`. It then applies `tests/faults/mux4_narrow_d2_pmos.patch` to the copy, draws again and runs the bench once more. The table it prints holds `d0_shift_pct` to `d3_shift_pct` at both corners, clean and faulted, and the study passes only if the shift of D2 moves by more than `LIMIT_POINTS` percentage points at both corners while no other input's shift moves by more.
+
+The figures are read from the `spec/values.csv` that each `signoff sim` leaves, because the sign-off's report keeps only the verdict and one line of text for each fault. A missing patch, bench or figure fails the study, and so does a figure that was simulated on the schematic instead of the layout. The copy is removed after a pass and kept after a failure, and its path is printed.
 
 ## Repository
 
