@@ -9,7 +9,8 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def test_patches_present():
-    assert [path.name for path in PATCHES] == ["dlhq_swap_dg_both.patch", "dlhq_swap_dg_layout.patch"]
+    assert [path.name for path in PATCHES] == ["dlhq_swap_dg_both.patch", "dlhq_swap_dg_layout.patch",
+                                              "mux4_narrow_d2_pmos.patch", "mux4_unmatched_s0.patch"]
 
 
 @pytest.mark.parametrize("path", PATCHES, ids=lambda path: path.name)
