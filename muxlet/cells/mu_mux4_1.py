@@ -1,6 +1,6 @@
 from muxlet import template as tp
 from muxlet.cells import Device
-from muxlet.draw import ACTIV, CONT, GATPOLY, METAL2, VIA1, Drawing, Rect, nm, row_positions
+from muxlet.draw import ACTIV, CONT, GATPOLY, METAL2, VIA1, Drawing, Rect, nm
 from rules.sg13g2 import rule
 
 NAME = "mu_mux4_1"
@@ -83,8 +83,9 @@ DEVICES = SELECTS + TREE + OUTPUT
 LEVEL_OF = {"N01": 1, "N23": 1, "S0T": 2, "S1C": 3, "S0C": 4, "S1T": 5, "M": 6,
             "S0N": 1, "S1N": 1, "ZN": 3, "S0": 4, "S1": 3}
 
-GROUPS = [  # (name, extra space between every contact and gate, row items with extra space before an
-    # item, how each contact column is joined)
+# Extra space in nm, in a group or before an item, keeps apart two Metal1 islands where strips meet
+# contacts, each as long as M1.d needs, or keeps a pad clear of a stub.
+GROUPS = [  # (name, extra space between each contact and gate, row items, how each contact column is joined)
     ("S0 pair", 0,
      [("contact", "S0T"), ("gate", "MN1"), ("contact", "SUP"), ("gate", "MN0"), ("contact", "S0N"),
       ("gate", "MN2"), ("contact", "S0C")],
@@ -107,8 +108,6 @@ GROUPS = [  # (name, extra space between every contact and gate, row items with 
      [("contact", "ZN", 30), ("gate", "MN12"), ("contact", "SUP"), ("gate", "MN13"), ("contact", "Z")],
      {"ZN": "strip N", "Z": "pin Z"}),
 ]
-# Extra space above: the Metal1 islands where a strip meets a contact must reach M1.d, so two
-# islands side by side need more than the least contact pitch.
 # split columns whose parts cross: the side to run round on, and the part that runs round
 ROUND = {"MN6": (-1, "P"), "MN8": (1, "P"), "MN11": (1, "N")}
 ROUND_DISTANCE = 400  # nm from the column to the part that runs round
