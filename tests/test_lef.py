@@ -81,22 +81,39 @@ def test_obstruction_only_over_internal_nets(cell):
     assert ("OBS" in text) == bool(internal)
 
 
-def test_every_jumper_is_a_metal2_obstruction(cell):
+def pin_layer(body, layer):
+    return [rect for name, shapes in re.findall(r"^      LAYER (\S+) ;\n((?:        RECT .*\n)*)", body, re.M)
+            if name == layer for rect in rects(shapes)]
+
+
+def test_every_metal2_shape_in_its_pin_or_an_obstruction(cell):
     declared, drawing, text = cell
     hidden = obstructions(text, "Metal2")
+    ports = {name: pin_layer(body, "Metal2") for name, body in pins(text)}
     for net, rect in drawing.metal2:
-        assert any(inside(rect, other) for other in hidden), (net, rect)
+        covering = ports[net] if net in declared.PINS else hidden
+        assert any(inside(rect, other) for other in covering), (net, rect)
     assert ("LAYER Metal2 ;" in text) == bool(drawing.metal2)
 
 
 # HAND-DRAWN CELL
-def test_jumper_is_metal2_obstruction():
+def test_jumper_of_a_pin_is_in_the_pin():
     drawing = small_drawing()
     drawing.jumper("A", 1000, 500, 2500)
     text = lef.library(drawing, "CORE", ["A", "VDD", "VSS"])
-    assert obstructions(text, "Metal2") == [Rect(900, 500 - 95 - 50, 1100, 2500 + 95 + 50)]
+    body = dict(pins(text))["A"]
+    assert pin_layer(body, "Metal2") == [Rect(900, 500 - 95 - 50, 1100, 2500 + 95 + 50)]
+    assert len(pin_layer(body, "Metal1")) == 3  # the pin and both landings
+    assert obstructions(text, "Metal2") == []
     assert obstructions(text) == [Rect(500, 1000, 700, 1400)]
-    assert len(rects(dict(pins(text))["A"])) == 3  # the pin and both landings
+
+
+def test_jumper_of_an_internal_net_is_metal2_obstruction():
+    drawing = small_drawing()
+    drawing.jumper("n1", 600, 500, 2500)
+    text = lef.library(drawing, "CORE", ["A", "VDD", "VSS"])
+    assert obstructions(text, "Metal2") == [Rect(500, 500 - 95 - 50, 700, 2500 + 95 + 50)]
+    assert pin_layer(dict(pins(text))["A"], "Metal2") == []
 
 
 def test_internal_net_is_obstruction():
