@@ -274,3 +274,13 @@ endmodule
 def test_latch_simulates(models, latch, tmp_path):
     paths = [path for name, path in models.items() if name != "mu_dlhq_1"] + [latch]
     assert simulate(paths, tmp_path, LATCH_BENCH) == ["DONE"]
+
+
+def test_select_arcs_by_data_pair(models):
+    assert specify(models["mu_mux4_1"].read_text()) == ["    (D0 => Z) = (3.1110, 3.2110);",
+                                                        "    (D1 => Z) = (3.3110, 3.4110);",
+                                                        "    (D2 => Z) = (3.5110, 3.6110);",
+                                                        "    (D3 => Z) = (3.7110, 3.8110);",
+                                                        "    if (~D0 & D1 & ~S1) (S0 => Z) = (3.9110, 4.0110);",
+                                                        "    ifnone (S0 => Z) = (4.1110, 4.2110);",
+                                                        "    (S1 => Z) = (4.3110, 4.4110);"]

@@ -1,10 +1,10 @@
-/* Hand-written typical Liberty for tests/test_verilog.py: mu_inv_1, mu_xnor2_1, mu_dlhq_1, mu_tap
- and mu_fill_1 as muxlet.cells declares them, and mu_mystery_1, a made-up cell with conditional arcs.
+/* Hand-written typical Liberty for tests/test_verilog.py: mu_inv_1, mu_xnor2_1, mu_dlhq_1, mu_mux4_1,
+ mu_tap and mu_fill_1 as muxlet.cells declares them, and mu_mystery_1, a made-up cell with conditional arcs.
  Entry (i, j) of a table is its base + 0.01 i + 0.001 j, i the slew index, j the load index, or
  for a constraint i the constrained pin's slew index and j the related pin's;
  the table of S -> Y takes its index values from the template. Only the tables the Verilog
- writer reads are here, so OpenSTA warns of the missing transitions of mu_xnor2_1, mu_dlhq_1 and
- mu_mystery_1. */
+ writer reads are here, so OpenSTA warns of the missing transitions of mu_xnor2_1, mu_dlhq_1, mu_mux4_1
+ and mu_mystery_1. */
 library (muxlet_typ) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -384,6 +384,255 @@ library (muxlet_typ) {
     latch (IQ,IQN) {
       data_in : "D";
       enable : "G";
+    }
+  }
+  cell (mu_mux4_1) {
+    area : 37.0944;
+    pin (D0) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (D1) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (D2) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (D3) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (S0) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (S1) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+    pin (Z) {
+      direction : "output";
+      function : "(D0&!S0&!S1)|(D1&S0&!S1)|(D2&!S0&S1)|(D3&S0&S1)";
+      timing () {
+        related_pin : "D0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "3.1000, 3.1010, 3.1020, 3.1030, 3.1040, 3.1050, 3.1060", \
+            "3.1100, 3.1110, 3.1120, 3.1130, 3.1140, 3.1150, 3.1160", \
+            "3.1200, 3.1210, 3.1220, 3.1230, 3.1240, 3.1250, 3.1260", \
+            "3.1300, 3.1310, 3.1320, 3.1330, 3.1340, 3.1350, 3.1360", \
+            "3.1400, 3.1410, 3.1420, 3.1430, 3.1440, 3.1450, 3.1460", \
+            "3.1500, 3.1510, 3.1520, 3.1530, 3.1540, 3.1550, 3.1560", \
+            "3.1600, 3.1610, 3.1620, 3.1630, 3.1640, 3.1650, 3.1660" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "3.2000, 3.2010, 3.2020, 3.2030, 3.2040, 3.2050, 3.2060", \
+            "3.2100, 3.2110, 3.2120, 3.2130, 3.2140, 3.2150, 3.2160", \
+            "3.2200, 3.2210, 3.2220, 3.2230, 3.2240, 3.2250, 3.2260", \
+            "3.2300, 3.2310, 3.2320, 3.2330, 3.2340, 3.2350, 3.2360", \
+            "3.2400, 3.2410, 3.2420, 3.2430, 3.2440, 3.2450, 3.2460", \
+            "3.2500, 3.2510, 3.2520, 3.2530, 3.2540, 3.2550, 3.2560", \
+            "3.2600, 3.2610, 3.2620, 3.2630, 3.2640, 3.2650, 3.2660" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D1";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "3.3000, 3.3010, 3.3020, 3.3030, 3.3040, 3.3050, 3.3060", \
+            "3.3100, 3.3110, 3.3120, 3.3130, 3.3140, 3.3150, 3.3160", \
+            "3.3200, 3.3210, 3.3220, 3.3230, 3.3240, 3.3250, 3.3260", \
+            "3.3300, 3.3310, 3.3320, 3.3330, 3.3340, 3.3350, 3.3360", \
+            "3.3400, 3.3410, 3.3420, 3.3430, 3.3440, 3.3450, 3.3460", \
+            "3.3500, 3.3510, 3.3520, 3.3530, 3.3540, 3.3550, 3.3560", \
+            "3.3600, 3.3610, 3.3620, 3.3630, 3.3640, 3.3650, 3.3660" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "3.4000, 3.4010, 3.4020, 3.4030, 3.4040, 3.4050, 3.4060", \
+            "3.4100, 3.4110, 3.4120, 3.4130, 3.4140, 3.4150, 3.4160", \
+            "3.4200, 3.4210, 3.4220, 3.4230, 3.4240, 3.4250, 3.4260", \
+            "3.4300, 3.4310, 3.4320, 3.4330, 3.4340, 3.4350, 3.4360", \
+            "3.4400, 3.4410, 3.4420, 3.4430, 3.4440, 3.4450, 3.4460", \
+            "3.4500, 3.4510, 3.4520, 3.4530, 3.4540, 3.4550, 3.4560", \
+            "3.4600, 3.4610, 3.4620, 3.4630, 3.4640, 3.4650, 3.4660" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D2";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "3.5000, 3.5010, 3.5020, 3.5030, 3.5040, 3.5050, 3.5060", \
+            "3.5100, 3.5110, 3.5120, 3.5130, 3.5140, 3.5150, 3.5160", \
+            "3.5200, 3.5210, 3.5220, 3.5230, 3.5240, 3.5250, 3.5260", \
+            "3.5300, 3.5310, 3.5320, 3.5330, 3.5340, 3.5350, 3.5360", \
+            "3.5400, 3.5410, 3.5420, 3.5430, 3.5440, 3.5450, 3.5460", \
+            "3.5500, 3.5510, 3.5520, 3.5530, 3.5540, 3.5550, 3.5560", \
+            "3.5600, 3.5610, 3.5620, 3.5630, 3.5640, 3.5650, 3.5660" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "3.6000, 3.6010, 3.6020, 3.6030, 3.6040, 3.6050, 3.6060", \
+            "3.6100, 3.6110, 3.6120, 3.6130, 3.6140, 3.6150, 3.6160", \
+            "3.6200, 3.6210, 3.6220, 3.6230, 3.6240, 3.6250, 3.6260", \
+            "3.6300, 3.6310, 3.6320, 3.6330, 3.6340, 3.6350, 3.6360", \
+            "3.6400, 3.6410, 3.6420, 3.6430, 3.6440, 3.6450, 3.6460", \
+            "3.6500, 3.6510, 3.6520, 3.6530, 3.6540, 3.6550, 3.6560", \
+            "3.6600, 3.6610, 3.6620, 3.6630, 3.6640, 3.6650, 3.6660" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D3";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "3.7000, 3.7010, 3.7020, 3.7030, 3.7040, 3.7050, 3.7060", \
+            "3.7100, 3.7110, 3.7120, 3.7130, 3.7140, 3.7150, 3.7160", \
+            "3.7200, 3.7210, 3.7220, 3.7230, 3.7240, 3.7250, 3.7260", \
+            "3.7300, 3.7310, 3.7320, 3.7330, 3.7340, 3.7350, 3.7360", \
+            "3.7400, 3.7410, 3.7420, 3.7430, 3.7440, 3.7450, 3.7460", \
+            "3.7500, 3.7510, 3.7520, 3.7530, 3.7540, 3.7550, 3.7560", \
+            "3.7600, 3.7610, 3.7620, 3.7630, 3.7640, 3.7650, 3.7660" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "3.8000, 3.8010, 3.8020, 3.8030, 3.8040, 3.8050, 3.8060", \
+            "3.8100, 3.8110, 3.8120, 3.8130, 3.8140, 3.8150, 3.8160", \
+            "3.8200, 3.8210, 3.8220, 3.8230, 3.8240, 3.8250, 3.8260", \
+            "3.8300, 3.8310, 3.8320, 3.8330, 3.8340, 3.8350, 3.8360", \
+            "3.8400, 3.8410, 3.8420, 3.8430, 3.8440, 3.8450, 3.8460", \
+            "3.8500, 3.8510, 3.8520, 3.8530, 3.8540, 3.8550, 3.8560", \
+            "3.8600, 3.8610, 3.8620, 3.8630, 3.8640, 3.8650, 3.8660" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S0";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!D0&D1&!S1";
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "3.9000, 3.9010, 3.9020, 3.9030, 3.9040, 3.9050, 3.9060", \
+            "3.9100, 3.9110, 3.9120, 3.9130, 3.9140, 3.9150, 3.9160", \
+            "3.9200, 3.9210, 3.9220, 3.9230, 3.9240, 3.9250, 3.9260", \
+            "3.9300, 3.9310, 3.9320, 3.9330, 3.9340, 3.9350, 3.9360", \
+            "3.9400, 3.9410, 3.9420, 3.9430, 3.9440, 3.9450, 3.9460", \
+            "3.9500, 3.9510, 3.9520, 3.9530, 3.9540, 3.9550, 3.9560", \
+            "3.9600, 3.9610, 3.9620, 3.9630, 3.9640, 3.9650, 3.9660" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "4.0000, 4.0010, 4.0020, 4.0030, 4.0040, 4.0050, 4.0060", \
+            "4.0100, 4.0110, 4.0120, 4.0130, 4.0140, 4.0150, 4.0160", \
+            "4.0200, 4.0210, 4.0220, 4.0230, 4.0240, 4.0250, 4.0260", \
+            "4.0300, 4.0310, 4.0320, 4.0330, 4.0340, 4.0350, 4.0360", \
+            "4.0400, 4.0410, 4.0420, 4.0430, 4.0440, 4.0450, 4.0460", \
+            "4.0500, 4.0510, 4.0520, 4.0530, 4.0540, 4.0550, 4.0560", \
+            "4.0600, 4.0610, 4.0620, 4.0630, 4.0640, 4.0650, 4.0660" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S0";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "4.1000, 4.1010, 4.1020, 4.1030, 4.1040, 4.1050, 4.1060", \
+            "4.1100, 4.1110, 4.1120, 4.1130, 4.1140, 4.1150, 4.1160", \
+            "4.1200, 4.1210, 4.1220, 4.1230, 4.1240, 4.1250, 4.1260", \
+            "4.1300, 4.1310, 4.1320, 4.1330, 4.1340, 4.1350, 4.1360", \
+            "4.1400, 4.1410, 4.1420, 4.1430, 4.1440, 4.1450, 4.1460", \
+            "4.1500, 4.1510, 4.1520, 4.1530, 4.1540, 4.1550, 4.1560", \
+            "4.1600, 4.1610, 4.1620, 4.1630, 4.1640, 4.1650, 4.1660" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "4.2000, 4.2010, 4.2020, 4.2030, 4.2040, 4.2050, 4.2060", \
+            "4.2100, 4.2110, 4.2120, 4.2130, 4.2140, 4.2150, 4.2160", \
+            "4.2200, 4.2210, 4.2220, 4.2230, 4.2240, 4.2250, 4.2260", \
+            "4.2300, 4.2310, 4.2320, 4.2330, 4.2340, 4.2350, 4.2360", \
+            "4.2400, 4.2410, 4.2420, 4.2430, 4.2440, 4.2450, 4.2460", \
+            "4.2500, 4.2510, 4.2520, 4.2530, 4.2540, 4.2550, 4.2560", \
+            "4.2600, 4.2610, 4.2620, 4.2630, 4.2640, 4.2650, 4.2660" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "S1";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "4.3000, 4.3010, 4.3020, 4.3030, 4.3040, 4.3050, 4.3060", \
+            "4.3100, 4.3110, 4.3120, 4.3130, 4.3140, 4.3150, 4.3160", \
+            "4.3200, 4.3210, 4.3220, 4.3230, 4.3240, 4.3250, 4.3260", \
+            "4.3300, 4.3310, 4.3320, 4.3330, 4.3340, 4.3350, 4.3360", \
+            "4.3400, 4.3410, 4.3420, 4.3430, 4.3440, 4.3450, 4.3460", \
+            "4.3500, 4.3510, 4.3520, 4.3530, 4.3540, 4.3550, 4.3560", \
+            "4.3600, 4.3610, 4.3620, 4.3630, 4.3640, 4.3650, 4.3660" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7ds1) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "4.4000, 4.4010, 4.4020, 4.4030, 4.4040, 4.4050, 4.4060", \
+            "4.4100, 4.4110, 4.4120, 4.4130, 4.4140, 4.4150, 4.4160", \
+            "4.4200, 4.4210, 4.4220, 4.4230, 4.4240, 4.4250, 4.4260", \
+            "4.4300, 4.4310, 4.4320, 4.4330, 4.4340, 4.4350, 4.4360", \
+            "4.4400, 4.4410, 4.4420, 4.4430, 4.4440, 4.4450, 4.4460", \
+            "4.4500, 4.4510, 4.4520, 4.4530, 4.4540, 4.4550, 4.4560", \
+            "4.4600, 4.4610, 4.4620, 4.4630, 4.4640, 4.4650, 4.4660" \
+          );
+        }
+      }
     }
   }
   cell (mu_mystery_1) {
