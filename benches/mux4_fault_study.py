@@ -19,9 +19,15 @@ PATCH = "tests/faults/mux4_narrow_d2_pmos.patch"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 FIGURES = {"D0": "d0_shift_pct", "D1": "d1_shift_pct", "D2": "d2_shift_pct", "D3": "d3_shift_pct"}
 FAULTED = "D2"  # the input whose branch the patch narrows
-LIMIT_POINTS = 1.0  # percentage points
+LIMIT_POINTS = 1.0  # least move of the faulted input's shift, percentage points
+LIMIT_DELAY = 1.0  # largest change of another input's delay, %
 SEED = 0
 QUIET_ROWS = {"met", "measured"}  # row states that never make signoff sim exit 1
+
+# delays of the read bench, in its run folder
+READS = "reads.txt"
+EDGES = ("rise", "fall")  # of Z
+LOADS = (2, 10, 30)  # fF
 
 # signoff sim output
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -43,9 +49,11 @@ class StudyError(Exception):
 class Line:
     corner: str
     pin: str
-    clean: str  # as printed in the table
+    clean: str  # shift as printed in the table
     faulted: str
     move: float | None  # points, faulted less clean
+    change: float | None  # largest change of the input's delays, %, faulted against clean
+    where: str  # edge and load of that change
     needs: str
     problem: str | None  # None for a pass
 
@@ -55,6 +63,7 @@ class Study:
     lines: list[Line]
     faulted_pin: str
     limit: float
+    delay_limit: float
 
     @property
     def passed(self):
@@ -65,29 +74,34 @@ class Study:
         return min(moved, key=lambda line: abs(line.move), default=None)
 
     def largest_other(self):
-        moved = [line for line in self.lines if line.pin != self.faulted_pin and line.move is not None]
-        return max(moved, key=lambda line: abs(line.move), default=None)
+        changed = [line for line in self.lines if line.pin != self.faulted_pin and line.change is not None]
+        return max(changed, key=lambda line: abs(line.change), default=None)
 
     def table(self):
-        rows = ["| corner | input | clean (%) | faulted (%) | move (points) | needs (points) | result |",
-                "|---|---|---|---|---|---|---|"]
+        rows = ["| corner | input | clean shift (%) | faulted shift (%) | shift move (points) "
+                "| largest delay change (%) | at | needs | result |",
+                "|---|---|---|---|---|---|---|---|---|"]
         for line in self.lines:
             move = "" if line.move is None else f"{line.move:+.3f}"
+            change = "" if line.change is None else f"{line.change:+.3f}"
             result = "pass" if line.problem is None else f"FAIL: {line.problem}"
-            rows.append(f"| {line.corner} | {line.pin} | {line.clean} | {line.faulted} | {move} | {line.needs} "
-                        f"| {result} |")
+            rows.append(f"| {line.corner} | {line.pin} | {line.clean} | {line.faulted} | {move} | {change} "
+                        f"| {line.where} | {line.needs} | {result} |")
+        others = [pin for pin in FIGURES if pin != self.faulted_pin]
+        rows.append(f"{', '.join(others[:-1])} and {others[-1]} are judged on their own delays, because their "
+                    f"shifts have {self.faulted_pin} in their reference mean.")
         least, largest = self.least_faulted(), self.largest_other()
         if least is not None:
-            rows.append(f"least move of {self.faulted_pin}: {abs(least.move):.3f} points at {least.corner}")
+            rows.append(f"least shift move of {self.faulted_pin}: {abs(least.move):.3f} points at {least.corner}")
         if largest is not None:
-            rows.append(f"largest move of another input: {abs(largest.move):.3f} points, {largest.pin} at "
-                        f"{largest.corner}")
+            rows.append(f"largest delay change of another input: {abs(largest.change):.3f} %, {largest.pin} "
+                        f"{largest.where} at {largest.corner}")
         rows.append(f"mux4 fault study: {'PASS' if self.passed else 'FAIL'}")
         return "\n".join(rows)
 
 
 def figure(figures, corner, name):
-    """The figure as a finite number and its text for the table, or None and the reason."""
+    """A figure or delay as a finite number and its text for the table, or None and the reason."""
     try:
         text = figures[corner][name]
     except (KeyError, TypeError):
@@ -103,27 +117,54 @@ def figure(figures, corner, name):
     return value, f"{value:.3f}"
 
 
-def compare(clean, faulted, corners=CORNERS, faulted_pin=FAULTED, limit=LIMIT_POINTS):
-    """Each input's shift at each corner, clean and faulted, as {corner: {figure: value}}."""
+def delay_names(pin):
+    """{name in reads.txt: edge and load} of every delay of one input."""
+    return {f"read_{pin.lower()}_{edge}_{load}": f"{edge} {load} fF" for load in LOADS for edge in EDGES}
+
+
+def delay_change(clean, faulted, corner, pin):
+    """The largest change of the input's delays in %, signed, and where it is, or None and the reasons."""
+    changes, problems = [], []
+    for name, where in delay_names(pin).items():
+        before, before_text = figure(clean, corner, name)
+        after, after_text = figure(faulted, corner, name)
+        for kind, value, text in (("clean", before, before_text), ("faulted", after, after_text)):
+            if value is None:
+                problems.append(f"{kind} {name} {text}")
+            elif value <= 0:
+                problems.append(f"{kind} {name} is {value:g} s, not above 0")
+        if not problems:
+            changes.append((100 * (after - before) / before, where))
+    if problems:
+        return None, "", problems
+    change, where = max(changes, key=lambda found: abs(found[0]))
+    return change, where, []
+
+
+def compare(clean, faulted, corners=CORNERS, faulted_pin=FAULTED, limit=LIMIT_POINTS, delay_limit=LIMIT_DELAY):
+    """Each input's shift and delays at each corner, clean and faulted, each given as {corner: {name: value}}
+    with the figures of values.csv and the delays of reads.txt."""
     lines = []
     for corner in corners:
         for pin, name in FIGURES.items():
             before, before_text = figure(clean, corner, name)
             after, after_text = figure(faulted, corner, name)
-            needs = f"more than {limit:g}" if pin == faulted_pin else f"at most {limit:g}"
-            if before is None or after is None:
-                problem = "; ".join(f"{kind} {name} {text}" for kind, value, text in
-                                    (("clean", before, before_text), ("faulted", after, after_text))
-                                    if value is None)
-                lines.append(Line(corner, pin, before_text, after_text, None, needs, problem))
-                continue
-            move = after - before
+            problems = [f"{kind} {name} {text}" for kind, value, text in
+                        (("clean", before, before_text), ("faulted", after, after_text)) if value is None]
+            move = None if problems else after - before
+            change, where, delay_problems = delay_change(clean, faulted, corner, pin)
+            problems += delay_problems
             if pin == faulted_pin:
-                problem = None if abs(move) > limit else f"moved {abs(move):.3f} points, not more than {limit:g}"
+                needs = f"shift moves more than {limit:g} point{'s' * (limit != 1)}"
+                if move is not None and abs(move) <= limit:
+                    problems.append(f"shift moved {abs(move):.3f} points, not more than {limit:g}")
             else:
-                problem = None if abs(move) <= limit else f"moved {abs(move):.3f} points, more than {limit:g}"
-            lines.append(Line(corner, pin, before_text, after_text, move, needs, problem))
-    return Study(lines, faulted_pin, limit)
+                needs = f"delays within {delay_limit:g} %"
+                if change is not None and abs(change) > delay_limit:
+                    problems.append(f"{where} delay changed {abs(change):.3f} %, more than {delay_limit:g}")
+            lines.append(Line(corner, pin, before_text, after_text, move, change, where, needs,
+                              "; ".join(problems) or None))
+    return Study(lines, faulted_pin, limit, delay_limit)
 
 
 # SIGNOFF SIM OUTPUT
@@ -175,6 +216,40 @@ def read_values(text, rows, corners):
             raise StudyError(f"{row} has two values at {corner}")
         figures[corner][by_row[row]] = value
     return figures
+
+
+def read_delays(text, where):
+    """The delays of D0 to D3 in reads.txt as {name: text}. Its lines are 'name = value', and a line that
+    starts with * is a comment."""
+    wanted = {name for pin in FIGURES for name in delay_names(pin)}
+    delays = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        name, equals, value = (field.strip() for field in line.partition("="))
+        if not equals or not name or " " in name:
+            raise StudyError(f"garbled line {number} of {where}: {line!r}")
+        if name not in wanted:
+            continue
+        if name in delays:
+            raise StudyError(f"{name} a second time in {where}, line {number}")
+        delays[name] = value
+    return delays
+
+
+def read_run(root, out, bench, corners):
+    """The figures of values.csv and the delays of each run's reads.txt that signoff sim left in out,
+    as {corner: {name: text}}."""
+    values = out / "spec" / "values.csv"
+    if not values.is_file():
+        raise StudyError(f"signoff sim left no {values.relative_to(root)}")
+    found = read_values(values.read_text(), rows_of(root, bench), corners)
+    for corner in corners:
+        reads = out / "spec" / bench / corner / READS
+        if not reads.is_file():
+            raise StudyError(f"signoff sim left no {reads.relative_to(root)}")
+        found[corner] |= read_delays(reads.read_text(), reads.relative_to(root))
+    return found
 
 
 def row_states(text, bench):
@@ -229,16 +304,14 @@ def check_sim(command, result, bench):
 
 def simulate(copy, out, bench, corners, jobs):
     # The lines of figures that signoff sim prints are shortened past a length, so the figures are
-    # read from spec/values.csv, which it leaves in its output folder.
+    # read from spec/values.csv, which it leaves in its output folder, and the delays from reads.txt
+    # in each run's folder.
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--out", str(out),
                "-j", str(jobs), "--seed", str(SEED)]
     result = run(command, copy)
     print(result.stdout, end="", flush=True)
     check_sim(command, result, bench)
-    values = out / "spec" / "values.csv"
-    if not values.is_file():
-        raise StudyError(f"signoff sim left no {values.relative_to(copy)}")
-    return read_values(values.read_text(), rows_of(copy, bench), corners)
+    return read_run(copy, out, bench, corners)
 
 
 def left_out(root):
@@ -286,8 +359,8 @@ def study(bench, patch, jobs, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="shifts of mu_mux4_1's inputs, clean and with the narrowed D2 "
-                                                 "branch, in a copy of the project")
+    parser = argparse.ArgumentParser(description="shifts and delays of mu_mux4_1's inputs, clean and with the "
+                                                 "narrowed D2 branch, in a copy of the project")
     parser.add_argument("--bench", default=BENCH, help=f"[[bench]] of {CONFIG} (default: {BENCH})")
     parser.add_argument("--patch", default=PATCH, help=f"fault patch, for patch -p1 (default: {PATCH})")
     parser.add_argument("--jobs", type=int, default=min(len(CORNERS), len(os.sched_getaffinity(0))),

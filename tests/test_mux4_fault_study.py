@@ -10,11 +10,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "mux4_fault_study.py"
 CASES = ROOT / "tests" / "cases" / "mux4_fault_study"
-FIXTURES = ROOT / "tests" / "fixtures" / "mux4_fault_study"  # signoff sim's output on a stand-in read bench
+FIXTURES = ROOT / "tests" / "fixtures" / "mux4_fault_study"  # signoff sim's output, stand-in and real
 TYPICAL = "typ_1p20V_25C"
 SLOW = "slow_1p08V_125C"
 ROWS = {"d0_shift_pct": "mux4_d0_shift", "d1_shift_pct": "mux4_d1_shift", "d2_shift_pct": "mux4_d2_shift",
         "d3_shift_pct": "mux4_d3_shift"}
+PINS = ("D0", "D1", "D2", "D3")
 
 
 def load_study():
@@ -26,24 +27,51 @@ def load_study():
 
 study = load_study()
 LIMIT = study.LIMIT_POINTS
+DELAY_LIMIT = study.LIMIT_DELAY
 
 
 def shifts(d0=1.0, d1=1.0, d2=1.0, d3=1.0):
     return {"d0_shift_pct": d0, "d1_shift_pct": d1, "d2_shift_pct": d2, "d3_shift_pct": d3}
 
 
+def delays(scales=None):
+    """Every read delay in s, each name its own value, each input's scaled by scales {pin: factor}."""
+    found = {}
+    for number, pin in enumerate(PINS):
+        for index, name in enumerate(study.delay_names(pin)):
+            found[name] = (1 + number / 10) * (1 + index) * 1e-10 * (scales or {}).get(pin, 1.0)
+    return found
+
+
 def clean():
-    return {TYPICAL: shifts(), SLOW: shifts()}
+    return {corner: shifts() | delays() for corner in (TYPICAL, SLOW)}
 
 
-def faulted(**moves):
-    """Faulted figures: D2 up by 3 points and the others up by 0.2, each corner changed by moves
-    given as {corner: {figure: move}}."""
-    figures = {corner: shifts(d0=1.2, d1=1.2, d2=4.0, d3=1.2) for corner in (TYPICAL, SLOW)}
-    for corner, changes in moves.items():
-        for name, move in changes.items():
-            figures[corner][name] = 1.0 + move
-    return figures
+def faulted(moves=None, changes=None):
+    """Faulted values: D2's shift up by 3 points, its fall delay at 30 fF up by 3 % and its other delays by
+    2 %, the other shifts up by 0.2 points, their fall delays at 30 fF up by 0.2 % and their other delays by
+    0.1 %. moves gives a shift's move in points and changes a delay's change in %, each as
+    {corner: {name: value}}."""
+    base = delays()
+    values = {}
+    for corner in (TYPICAL, SLOW):
+        values[corner] = shifts(d0=1.2, d1=1.2, d2=4.0, d3=1.2)
+        for pin in PINS:
+            for name in study.delay_names(pin):
+                change = (3.0 if pin == "D2" else 0.2) if name.endswith("fall_30") else (2.0 if pin == "D2" else 0.1)
+                values[corner][name] = base[name] * (1 + change / 100)
+    for corner, found in (moves or {}).items():
+        for name, move in found.items():
+            values[corner][name] = 1.0 + move
+    for corner, found in (changes or {}).items():
+        for name, change in found.items():
+            values[corner][name] = base[name] * (1 + change / 100)
+    return values
+
+
+def line_of(result, corner, pin):
+    [line] = [line for line in result.lines if (line.corner, line.pin) == (corner, pin)]
+    return line
 
 
 # SETTINGS
@@ -53,6 +81,14 @@ def test_settings():
     assert study.CORNERS == (TYPICAL, SLOW)
     assert study.FAULTED == "D2"
     assert LIMIT == 1.0
+    assert DELAY_LIMIT == 1.0
+    assert study.READS == "reads.txt"
+
+
+def test_delay_names():
+    assert list(study.delay_names("D3")) == ["read_d3_rise_2", "read_d3_fall_2", "read_d3_rise_10",
+                                             "read_d3_fall_10", "read_d3_rise_30", "read_d3_fall_30"]
+    assert study.delay_names("D0")["read_d0_fall_30"] == "fall 30 fF"
 
 
 # COMPARISON
@@ -61,8 +97,12 @@ def test_clean_and_faulted_pass():
     assert result.passed
     assert len(result.lines) == 8
     table = result.table()
-    assert "| typ_1p20V_25C | D2 | 1.000 | 4.000 | +3.000 | more than 1 | pass |" in table
-    assert "| slow_1p08V_125C | D0 | 1.000 | 1.200 | +0.200 | at most 1 | pass |" in table
+    assert "| typ_1p20V_25C | D2 | 1.000 | 4.000 | +3.000 | +3.000 | fall 30 fF | shift moves more than 1 point " \
+           "| pass |" in table
+    assert "| slow_1p08V_125C | D0 | 1.000 | 1.200 | +0.200 | +0.200 | fall 30 fF | delays within 1 % | pass |" \
+           in table
+    assert "D0, D1 and D3 are judged on their own delays, because their shifts have D2 in their reference mean." \
+           in table
     assert table.endswith("mux4 fault study: PASS")
 
 
@@ -70,72 +110,124 @@ def test_clean_and_faulted_pass():
     (1.01 * LIMIT, True), (0.99 * LIMIT, False), (-1.01 * LIMIT, True), (-0.99 * LIMIT, False), (0.0, False)])
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW])
 def test_faulted_input_must_move(corner, move, passes):
-    result = study.compare(clean(), faulted(**{corner: {"d2_shift_pct": move}}))
+    result = study.compare(clean(), faulted({corner: {"d2_shift_pct": move}}))
     assert result.passed is passes
     if not passes:
         [line] = [line for line in result.lines if line.problem]
         assert (line.corner, line.pin) == (corner, "D2")
-        assert "not more than 1" in line.problem
+        assert "shift moved" in line.problem and "not more than 1" in line.problem
         assert result.table().endswith("mux4 fault study: FAIL")
 
 
-@pytest.mark.parametrize("move, passes", [
-    (0.99 * LIMIT, True), (1.01 * LIMIT, False), (-0.99 * LIMIT, True), (-1.01 * LIMIT, False)])
+@pytest.mark.parametrize("move", [1.6, -1.6, 5.0])
 @pytest.mark.parametrize("name", ["d0_shift_pct", "d1_shift_pct", "d3_shift_pct"])
+def test_other_shifts_are_shown_not_judged(name, move):
+    result = study.compare(clean(), faulted({SLOW: {name: move}}))
+    assert result.passed
+    assert line_of(result, SLOW, name[:2].upper()).move == pytest.approx(move)
+
+
+@pytest.mark.parametrize("change, passes", [
+    (0.99 * DELAY_LIMIT, True), (1.01 * DELAY_LIMIT, False), (-0.99 * DELAY_LIMIT, True),
+    (-1.01 * DELAY_LIMIT, False)])
+@pytest.mark.parametrize("name", ["read_d0_rise_2", "read_d1_fall_10", "read_d3_fall_30", "read_d3_rise_30"])
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW])
-def test_other_inputs_must_stay(corner, name, move, passes):
-    result = study.compare(clean(), faulted(**{corner: {name: move}}))
+def test_other_delays_must_stay(corner, name, change, passes):
+    result = study.compare(clean(), faulted(changes={corner: {name: change}}))
     assert result.passed is passes
+    line = line_of(result, corner, name[5:7].upper())
+    assert line.change == pytest.approx(change)
+    assert line.where == study.delay_names(line.pin)[name]
     if not passes:
-        [line] = [line for line in result.lines if line.problem]
-        assert (line.corner, line.pin) == (corner, name[:2].upper())
-        assert "more than 1" in line.problem
+        assert [line.problem for line in result.lines if line.problem] == [
+            f"{line.where} delay changed 1.010 %, more than 1"]
 
 
-def test_exactly_the_limit():
-    # 0.5 and 1.5 are exact in binary, so the move is exactly one point
-    before = {TYPICAL: shifts(0.5, 0.5, 0.5, 0.5), SLOW: shifts(0.5, 0.5, 0.5, 0.5)}
-    after = {TYPICAL: shifts(1.5, 0.5, 4.0, 0.5), SLOW: shifts(0.5, 0.5, 1.5, 0.5)}
+def test_faulted_input_delays_not_judged():
+    result = study.compare(clean(), faulted(changes={TYPICAL: {"read_d2_fall_30": 40.0}}))
+    assert result.passed
+    assert line_of(result, TYPICAL, "D2").change == pytest.approx(40.0)
+
+
+def test_exactly_the_limits():
+    # 0.5 and 1.5 are exact in binary, so the move is exactly one point, and 100 to 101 is exactly 1 %
+    before = {corner: shifts(0.5, 0.5, 0.5, 0.5) | delays() for corner in (TYPICAL, SLOW)}
+    after = {corner: shifts(0.5, 0.5, 4.0, 0.5) | delays() for corner in (TYPICAL, SLOW)}
+    after[SLOW]["d2_shift_pct"] = 1.5
+    before[TYPICAL]["read_d1_rise_10"], after[TYPICAL]["read_d1_rise_10"] = 100.0, 101.0
     result = study.compare(before, after)
-    problems = {(line.corner, line.pin) for line in result.lines if line.problem}
-    assert problems == {(SLOW, "D2")}
+    assert line_of(result, TYPICAL, "D1").change == 1.0
+    assert {(line.corner, line.pin) for line in result.lines if line.problem} == {(SLOW, "D2")}
+
+
+@pytest.mark.parametrize("first, second, largest", [
+    (0.3, 0.7, ("fall 30 fF", 0.7)), (0.7, 0.3, ("rise 2 fF", 0.7)), (-0.7, 0.3, ("rise 2 fF", -0.7)),
+    (0.3, -0.7, ("fall 30 fF", -0.7))])
+def test_largest_delay_change_of_an_input(first, second, largest):
+    changes = {TYPICAL: {"read_d1_rise_2": first, "read_d1_fall_30": second}}
+    result = study.compare(clean(), faulted(changes=changes))
+    line = line_of(result, TYPICAL, "D1")
+    assert (line.where, line.change) == (largest[0], pytest.approx(largest[1]))
+    assert result.passed
 
 
 @pytest.mark.parametrize("typical, slow, least", [(3.0, 2.0, SLOW), (2.0, 3.0, TYPICAL)])
 def test_least_move_of_the_faulted_input(typical, slow, least):
-    result = study.compare(clean(), faulted(**{TYPICAL: {"d2_shift_pct": typical}, SLOW: {"d2_shift_pct": slow}}))
+    result = study.compare(clean(), faulted({TYPICAL: {"d2_shift_pct": typical}, SLOW: {"d2_shift_pct": slow}}))
     assert result.least_faulted().corner == least
-    assert f"least move of D2: 2.000 points at {least}" in result.table()
+    assert f"least shift move of D2: 2.000 points at {least}" in result.table()
 
 
 @pytest.mark.parametrize("typical, slow, largest", [
-    (0.7, 0.3, (TYPICAL, "D0")), (0.3, 0.7, (SLOW, "D3")), (-0.7, 0.3, (TYPICAL, "D0")), (0.3, -0.7, (SLOW, "D3"))])
-def test_largest_move_of_another_input(typical, slow, largest):
-    result = study.compare(clean(), faulted(**{TYPICAL: {"d0_shift_pct": typical}, SLOW: {"d3_shift_pct": slow}}))
+    (0.7, 0.3, (TYPICAL, "D0", "fall 10 fF")), (0.3, 0.7, (SLOW, "D3", "rise 30 fF")),
+    (-0.7, 0.3, (TYPICAL, "D0", "fall 10 fF")), (0.3, -0.7, (SLOW, "D3", "rise 30 fF"))])
+def test_largest_delay_change_of_another_input(typical, slow, largest):
+    changes = {TYPICAL: {"read_d0_fall_10": typical}, SLOW: {"read_d3_rise_30": slow}}
+    result = study.compare(clean(), faulted(changes=changes))
     line = result.largest_other()
-    assert (line.corner, line.pin) == largest
-    assert f"largest move of another input: 0.700 points, {largest[1]} at {largest[0]}" in result.table()
+    assert (line.corner, line.pin, line.where) == largest
+    assert (f"largest delay change of another input: 0.700 %, {largest[1]} {largest[2]} at {largest[0]}"
+            in result.table())
     assert result.passed
+
+
+def test_largest_change_leaves_out_the_faulted_input():
+    result = study.compare(clean(), faulted(changes={SLOW: {"read_d1_fall_2": -0.5}}))
+    assert (result.largest_other().corner, result.largest_other().pin) == (SLOW, "D1")
 
 
 @pytest.mark.parametrize("typical, slow", [(1.5, 0.3), (0.3, 1.5)])
 def test_one_corner_failing_fails(typical, slow):
-    result = study.compare(clean(), faulted(**{TYPICAL: {"d1_shift_pct": typical}, SLOW: {"d1_shift_pct": slow}}))
+    changes = {TYPICAL: {"read_d1_fall_2": typical}, SLOW: {"read_d1_fall_2": slow}}
+    result = study.compare(clean(), faulted(changes=changes))
     assert not result.passed
     assert [line.corner for line in result.lines if line.problem] == [TYPICAL if typical > slow else SLOW]
 
 
-@pytest.mark.parametrize("figures", ["clean", "faulted"])
+@pytest.mark.parametrize("values", ["clean", "faulted"])
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW])
-def test_missing_figure_fails(figures, corner):
+def test_missing_figure_fails(values, corner):
     before, after = clean(), faulted()
-    del (before if figures == "clean" else after)[corner]["d3_shift_pct"]
+    del (before if values == "clean" else after)[corner]["d3_shift_pct"]
     result = study.compare(before, after)
     assert not result.passed
     [line] = [line for line in result.lines if line.problem]
     assert (line.corner, line.pin, line.move) == (corner, "D3", None)
-    assert line.problem == f"{figures} d3_shift_pct missing"
+    assert line.problem == f"{values} d3_shift_pct missing"
     assert "| missing |" in result.table()
+
+
+@pytest.mark.parametrize("name", ["read_d0_fall_10", "read_d2_rise_30", "read_d3_fall_2"])
+@pytest.mark.parametrize("values", ["clean", "faulted"])
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_missing_delay_fails(values, corner, name):
+    before, after = clean(), faulted()
+    del (before if values == "clean" else after)[corner][name]
+    result = study.compare(before, after)
+    assert not result.passed
+    [line] = [line for line in result.lines if line.problem]
+    assert (line.corner, line.pin, line.change, line.where) == (corner, name[5:7].upper(), None, "")
+    assert line.problem == f"{values} {name} missing"
 
 
 def test_missing_corner_fails():
@@ -150,24 +242,43 @@ def test_nothing_to_compare_fails():
     assert not study.compare({}, {}, corners=()).passed
 
 
-@pytest.mark.parametrize("value, problem", [
+GARBLED = [
     ("1.2.3", "garbled '1.2.3'"), ("none", "garbled 'none'"), ("", "garbled ''"), (None, "garbled None"),
     (True, "garbled True"), ("nan", "not finite (nan)"), ("inf", "not finite (inf)"),
-    (float("-inf"), "not finite (-inf)")])
-@pytest.mark.parametrize("figures", ["clean", "faulted"])
-def test_garbled_or_not_finite_figure_fails(figures, value, problem):
+    (float("-inf"), "not finite (-inf)")]
+
+
+@pytest.mark.parametrize("value, problem", GARBLED)
+@pytest.mark.parametrize("values", ["clean", "faulted"])
+def test_garbled_or_not_finite_figure_fails(values, value, problem):
     before, after = clean(), faulted()
-    (before if figures == "clean" else after)[SLOW]["d2_shift_pct"] = value
+    (before if values == "clean" else after)[SLOW]["d2_shift_pct"] = value
     result = study.compare(before, after)
     assert not result.passed
     [line] = [line for line in result.lines if line.problem]
     assert (line.corner, line.pin) == (SLOW, "D2")
-    assert line.problem == f"{figures} d2_shift_pct {problem}"
+    assert line.problem == f"{values} d2_shift_pct {problem}"
 
 
-def test_figures_as_text():
+@pytest.mark.parametrize("value, problem", GARBLED + [
+    ("0", "is 0 s, not above 0"), ("-2e-10", "is -2e-10 s, not above 0"), (0.0, "is 0 s, not above 0")])
+@pytest.mark.parametrize("values", ["clean", "faulted"])
+def test_garbled_or_not_finite_delay_fails(values, value, problem):
+    before, after = clean(), faulted()
+    (before if values == "clean" else after)[TYPICAL]["read_d1_rise_30"] = value
+    result = study.compare(before, after)
+    assert not result.passed
+    [line] = [line for line in result.lines if line.problem]
+    assert (line.corner, line.pin, line.change) == (TYPICAL, "D1", None)
+    assert line.problem == f"{values} read_d1_rise_30 {problem}"
+
+
+def test_values_as_text():
     before = {TYPICAL: shifts(*"1.0 1.0 1.0 1.0".split()), SLOW: shifts(*"1 1 1 1".split())}
     after = {TYPICAL: shifts(*"1.2 1.2 4.0e+00 1.2".split()), SLOW: shifts(*"1.2 1.2 4 1.2".split())}
+    for corner in (TYPICAL, SLOW):
+        before[corner] |= {name: f"{value:.10e}" for name, value in delays().items()}
+        after[corner] |= {name: f"{value:.10e}" for name, value in delays({"D2": 1.05}).items()}
     assert study.compare(before, after).passed
 
 
@@ -212,24 +323,9 @@ def test_values():
     assert figures[SLOW]["d2_shift_pct"] == "65.606881319"
 
 
-def test_values_of_the_stand_in_pass():
-    result = study.compare(values("values_clean.csv"), values("values_faulted.csv"))
-    assert result.passed
-    assert result.least_faulted().corner == TYPICAL
-    assert (result.largest_other().corner, result.largest_other().pin) == (SLOW, "D0")
-
-
 def test_values_of_one_corner():
     figures = study.read_values((FIXTURES / "values_clean.csv").read_text(), ROWS, (SLOW,))
     assert list(figures) == [SLOW]
-
-
-def test_values_of_a_row_not_measured_are_missing():
-    text = (FIXTURES / "values_faulted.csv").read_text()
-    text = text.replace("mux4_d2_shift,slow_1p08V_125C,65.606881319,%,layout\n", "")
-    result = study.compare(values("values_clean.csv"), study.read_values(text, ROWS, study.CORNERS))
-    assert [(line.corner, line.problem) for line in result.lines if line.problem] == [
-        (SLOW, "faulted d2_shift_pct missing")]
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -252,6 +348,130 @@ def test_bad_values_fail(old, new, message):
 def test_empty_values_fail():
     with pytest.raises(study.StudyError, match="values.csv begins with nothing"):
         study.read_values("", ROWS, study.CORNERS)
+
+
+# DELAYS OF THE RUNS
+def reads_text(layout, corner):
+    return (FIXTURES / f"reads_{layout}_{corner}.txt").read_text()
+
+
+def run_of(layout):
+    """The real run's figures and delays, as the study reads them from signoff sim's folders."""
+    found = study.read_values((FIXTURES / f"run_values_{layout}.csv").read_text(), ROWS, study.CORNERS)
+    for corner in study.CORNERS:
+        found[corner] |= study.read_delays(reads_text(layout, corner), f"reads_{layout}_{corner}.txt")
+    return found
+
+
+def test_read_delays():
+    found = study.read_delays(reads_text("clean", TYPICAL), "reads.txt")
+    assert len(found) == 24
+    assert found["read_d0_rise_2"] == "2.0591040000e-10"
+    assert found["read_d3_fall_30"] == "2.6024110000e-10"
+    assert "supply" not in found and "kit_a0_rise_2" not in found
+
+
+def test_read_delays_skips_comments_and_blank_lines():
+    assert study.read_delays("* made by hand\n\nread_d1_fall_2 = 1e-10\n   \n", "reads.txt") == {
+        "read_d1_fall_2": "1e-10"}
+
+
+def test_real_run_passes():
+    result = study.compare(run_of("clean"), run_of("faulted"))
+    assert result.passed
+    assert result.least_faulted().corner == TYPICAL
+    assert abs(result.least_faulted().move) == pytest.approx(4.035, abs=1e-3)
+    largest = result.largest_other()
+    assert (largest.corner, largest.pin, largest.where) == (SLOW, "D3", "fall 2 fF")
+    assert abs(largest.change) == pytest.approx(0.156, abs=1e-3)
+    # D3's shift moves past the limit through D2 alone, which is why the shifts of the others are not judged
+    assert line_of(result, SLOW, "D3").move > LIMIT
+
+
+def test_real_run_without_the_fault_fails():
+    result = study.compare(run_of("clean"), run_of("clean"))
+    assert [(line.corner, line.pin) for line in result.lines if line.problem] == [(TYPICAL, "D2"), (SLOW, "D2")]
+
+
+def test_row_not_measured_is_missing():
+    text = (FIXTURES / "run_values_faulted.csv").read_text()
+    row = "mux4_d2_shift,slow_1p08V_125C,5.704853724744728,%,layout\n"
+    assert row in text
+    after = run_of("faulted")
+    after[SLOW] = study.read_values(text.replace(row, ""), ROWS, study.CORNERS)[SLOW] | study.read_delays(
+        reads_text("faulted", SLOW), "reads.txt")
+    result = study.compare(run_of("clean"), after)
+    assert [(line.corner, line.problem) for line in result.lines if line.problem] == [
+        (SLOW, "faulted d2_shift_pct missing")]
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("read_d3_rise_10 = 2.2662620000e-10\n", "", "faulted read_d3_rise_10 missing"),
+    ("read_d3_rise_10 = 2.2662620000e-10", "read_d3_rise_10 = 2.26626200.00e-10",
+     "faulted read_d3_rise_10 garbled '2.26626200.00e-10'"),
+    ("read_d3_rise_10 = 2.2662620000e-10", "read_d3_rise_10 = nan", "faulted read_d3_rise_10 not finite (nan)"),
+    ("read_d3_rise_10 = 2.2662620000e-10", "read_d3_rise_10 =", "faulted read_d3_rise_10 garbled ''"),
+])
+def test_bad_delay_of_the_real_run_fails(old, new, problem):
+    text = reads_text("faulted", TYPICAL)
+    assert old in text
+    after = run_of("faulted")
+    after[TYPICAL] = {name: value for name, value in after[TYPICAL].items() if not name.startswith("read_")}
+    after[TYPICAL] |= study.read_delays(text.replace(old, new), "reads.txt")
+    result = study.compare(run_of("clean"), after)
+    assert [(line.corner, line.pin, line.problem) for line in result.lines if line.problem] == [
+        (TYPICAL, "D3", problem)]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("read_d1_fall_10 = ", "read_d1_fall_10 ", "garbled line 24 of reads.txt"),
+    ("read_d1_fall_10 = ", "read d1_fall_10 = ", "garbled line 24 of reads.txt"),
+    ("read_d1_fall_10 = ", " = ", "garbled line 24 of reads.txt"),
+    ("supply = ", "Error: no such vector\nsupply = ", "garbled line 2 of reads.txt"),
+    ("read_d1_end_30 = ", "read_d1_fall_10 = ", "read_d1_fall_10 a second time in reads.txt, line 32"),
+])
+def test_bad_reads_fail(old, new, message):
+    text = reads_text("clean", SLOW)
+    assert old in text
+    with pytest.raises(study.StudyError, match=message):
+        study.read_delays(text.replace(old, new, 1), "reads.txt")
+
+
+def output_folder(root, layout, corners=study.CORNERS, leave_out=None):
+    """signoff sim's output folder for the real run, in a copy of the case project."""
+    out = root / "build" / "study" / layout
+    (out / "spec").mkdir(parents=True)
+    shutil.copy(FIXTURES / f"run_values_{layout}.csv", out / "spec" / "values.csv")
+    for corner in corners:
+        if corner != leave_out:
+            (out / "spec" / "mux4_reads" / corner).mkdir(parents=True)
+            (out / "spec" / "mux4_reads" / corner / "reads.txt").write_text(reads_text(layout, corner))
+    return out
+
+
+def test_read_run(tmp_path):
+    root = shutil.copytree(CASES / "project", tmp_path / "project")
+    found = {layout: study.read_run(root, output_folder(root, layout), "mux4_reads", study.CORNERS)
+             for layout in ("clean", "faulted")}
+    assert found == {"clean": run_of("clean"), "faulted": run_of("faulted")}
+    assert study.compare(found["clean"], found["faulted"]).passed
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_run_without_reads_fails(tmp_path, corner):
+    root = shutil.copytree(CASES / "project", tmp_path / "project")
+    out = output_folder(root, "clean", leave_out=corner)
+    with pytest.raises(study.StudyError, match=f"signoff sim left no build/study/clean/spec/mux4_reads/{corner}/"
+                                               "reads.txt"):
+        study.read_run(root, out, "mux4_reads", study.CORNERS)
+
+
+def test_run_without_values_fails(tmp_path):
+    root = shutil.copytree(CASES / "project", tmp_path / "project")
+    out = output_folder(root, "clean")
+    (out / "spec" / "values.csv").unlink()
+    with pytest.raises(study.StudyError, match="signoff sim left no build/study/clean/spec/values.csv"):
+        study.read_run(root, out, "mux4_reads", study.CORNERS)
 
 
 # RUNS OF SIGNOFF SIM

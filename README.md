@@ -38,9 +38,11 @@ After the tests, `make check` makes two sign-off runs, `signoff run signoff/muxl
 
 ## Fault study of mu_mux4_1
 
-`make check` ends with `make mux4-fault-study`, which runs `benches/mux4_fault_study.py`. The study copies the project and its build to a temporary folder, draws the layouts and runs the read bench `mux4_reads` with `signoff sim` at `typ_1p20V_25C` and `slow_1p08V_125C`. It then applies `tests/faults/mux4_narrow_d2_pmos.patch` to the copy, draws again and runs the bench once more. The table it prints holds `d0_shift_pct` to `d3_shift_pct` at both corners, clean and faulted, and the study passes only if the shift of D2 moves by more than `LIMIT_POINTS` percentage points at both corners while no other input's shift moves by more.
+`make check` ends with `make mux4-fault-study`, which runs `benches/mux4_fault_study.py`. The study copies the project and its build to a temporary folder, draws the layouts and runs the read bench `mux4_reads` with `signoff sim` at `typ_1p20V_25C` and `slow_1p08V_125C`. It then applies `tests/faults/mux4_narrow_d2_pmos.patch` to the copy, draws again and runs the bench once more. The table it prints holds `d0_shift_pct` to `d3_shift_pct` at both corners, clean and faulted, with their moves, and the largest change of each input's own delays (Z rise and fall at 2, 10 and 30 fF). The study passes only if, at both corners, the shift of D2 moves by more than `LIMIT_POINTS` percentage points and every delay of D0, D1 and D3 stays within `LIMIT_DELAY` percent of its clean value.
 
-The figures are read from the `spec/values.csv` that each `signoff sim` leaves, because the sign-off's report keeps only the verdict and one line of text for each fault. A missing patch, bench or figure fails the study, and so does a figure that was simulated on the schematic instead of the layout. The copy is removed after a pass and kept after a failure, and its path is printed.
+The other inputs are judged on their delays and not on their shifts. Each shift is taken against the mean of the other three inputs, so a slower D2 moves the shifts of D0, D1 and D3 by about a third of its own move although their delays hardly change.
+
+The figures are read from the `spec/values.csv` that each `signoff sim` leaves, because the sign-off's report keeps only the verdict and one line of text for each fault. The delays are read from the `reads.txt` that the bench writes in each run's folder (`spec/mux4_reads/CORNER/`). A missing patch, bench, figure or delay fails the study, and so does a garbled or non-finite value or a figure that was simulated on the schematic instead of the layout. The copy is removed after a pass and kept after a failure, and its path is printed.
 
 ## Repository
 
