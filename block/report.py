@@ -8,7 +8,8 @@ from pathlib import Path
 # The script runs from its path, so the muxlet package one folder up and the generator beside it are put on the path.
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gen_chains import COMPARE, COMPARE_INPUTS, COMPARE_OUTPUT, LATCH, LATCH_PORTS, LATCH_OUTPUT  # noqa: E402
+from gen_chains import (COMPARE, COMPARE_INPUTS, COMPARE_OUTPUT, LATCH, LATCH_OUTPUT, LATCH_PORTS,  # noqa: E402
+                        MUX4, MUX4_OUTPUT, MUX4_PORTS)
 from muxlet.routed import RoutedError, read_arrivals  # noqa: E402
 
 GENERATOR = "block/report.py"
@@ -16,6 +17,7 @@ TYPICAL = "typ_1p20V_25C"
 SLOW = "slow_1p08V_125C"
 CORNERS = (TYPICAL, SLOW)
 EDGES = ("rise", "fall")
+STAGES = {COMPARE_OUTPUT: "compare", LATCH_OUTPUT: "latch", MUX4_OUTPUT: "mux4"}  # outputs that are not chains
 SUPPLIES = ("VDD", "VSS")  # the only drivers OpenSTA may leave without parasitics
 TECH_LEF = Path("kit") / "sg13g2_tech.lef"  # in the run folder, copied there by block/Makefile
 ROLES = {"CORE": "logic", "CORE WELLTAP": "tap", "CORE SPACER": "filler"}  # by LEF class
@@ -452,13 +454,13 @@ def arrivals(path):
 
 def timing(found, path):
     """Worst arrival of each output, the worst output, and the spread of the chain outputs' worst arrivals
-    in percent. The outputs of the compare and latch stages count for the worst output and not for the spread."""
-    for port, stage in ((COMPARE_OUTPUT, "compare"), (LATCH_OUTPUT, "latch")):
+    in percent. The outputs of the compare, latch and mux4 stages count for the worst output and not for the spread."""
+    for port, stage in STAGES.items():
         if port not in found:
             raise ReportError(f"{path}: no arrival at {port}, the output of the {stage} stage")
     worst = {port: max(edges[edge][1] for edge in EDGES) for port, edges in found.items()}
     latest = max(sorted(worst, key=natural), key=lambda port: worst[port])
-    chains = [arrival for port, arrival in worst.items() if port not in (COMPARE_OUTPUT, LATCH_OUTPUT)]
+    chains = [arrival for port, arrival in worst.items() if port not in STAGES]
     if not chains:
         raise ReportError(f"{path}: no arrival at a chain output")
     mean = sum(chains) / len(chains)
@@ -610,6 +612,10 @@ def note(figures, name, command):
               f"in the same way. Port {LATCH_PORTS['G']} is a clock of its own, so OpenSTA starts every path to "
               f"{LATCH_OUTPUT} at the latch, from the rising edge of G (G to Q) or from D while G is high "
               "(D to Q), and the latest of them is listed.", "",
+              f"Output {MUX4_OUTPUT} is the output of the mux4 stage, one {MUX4} with data inputs "
+              f"{MUX4_PORTS['D0']} to {MUX4_PORTS['D3']} and selects {MUX4_PORTS['S0']} and {MUX4_PORTS['S1']}, "
+              "and it is listed and left out of the spread in the same way. Its startpoint is the input whose "
+              "path is the latest.", "",
               table(["corner", "worst output", "worst arrival (ps)", "spread (%)", "unannotated nets"], summary), ""]
     for corner, (found, (worst, _, _), _) in figures["corners"].items():
         outputs = []

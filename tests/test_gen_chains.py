@@ -112,8 +112,8 @@ def test_command_in_note_remakes_file(tmp_path, chains, stages):
 @pytest.mark.parametrize("chains, stages", SIZES)
 def test_ports(tmp_path, chains, stages):
     text = generate(tmp_path / "chains.v", chains, stages)
-    inputs = [f"a{i}" for i in range(chains)] + ["ca", "cb", "ld", "lg"]
-    outputs = [f"y{i}" for i in range(chains)] + ["cy", "lq"]
+    inputs = [f"a{i}" for i in range(chains)] + ["ca", "cb", "ld", "lg", "md0", "md1", "md2", "md3", "ms0", "ms1"]
+    outputs = [f"y{i}" for i in range(chains)] + ["cy", "lq", "mz"]
     assert re.search(r"^module (\w+) \((.*)\);$", text, re.M).groups() == ("chains", ", ".join(inputs + outputs))
     assert declared(text, "input") == inputs
     assert declared(text, "output") == outputs
@@ -123,10 +123,10 @@ def test_ports(tmp_path, chains, stages):
 @pytest.mark.parametrize("chains, stages", SIZES)
 def test_instance_count(tmp_path, chains, stages):
     found = instances(generate(tmp_path / "chains.v", chains, stages))
-    assert len(found) == chains * stages + 2
+    assert len(found) == chains * stages + 3
     assert [cell for cell, _ in found.values()].count(generator.CELL) == chains * stages
     assert set(found) == ({f"chain{i}_inv{j}" for i in range(chains) for j in range(stages)}
-                          | {"compare_xnor", "latch_dlhq"})
+                          | {"compare_xnor", "latch_dlhq", "mux_mux4"})
 
 
 @pytest.mark.parametrize("chains, stages", SIZES)
@@ -152,6 +152,18 @@ def test_latch_stage_apart_from_chains(tmp_path, chains, stages):
 
 
 @pytest.mark.parametrize("chains, stages", SIZES)
+def test_mux4_stage_apart_from_chains(tmp_path, chains, stages):
+    found = instances(generate(tmp_path / "chains.v", chains, stages))
+    cell, pins = found["mux_mux4"]
+    assert cell == "mu_mux4_1"
+    assert pins == {"D0": "md0", "D1": "md1", "D2": "md2", "D3": "md3", "S0": "ms0", "S1": "ms1", "Z": "mz"}
+    assert len(set(pins.values())) == 7
+    other_nets = {net for name, (_, other_pins) in found.items() if name != "mux_mux4"
+                  for net in other_pins.values()}
+    assert not other_nets & set(pins.values())
+
+
+@pytest.mark.parametrize("chains, stages", SIZES)
 def test_chains_in_order(tmp_path, chains, stages):
     text = generate(tmp_path / "chains.v", chains, stages)
     found = instances(text)
@@ -169,7 +181,7 @@ def test_chains_in_order(tmp_path, chains, stages):
 
 def test_default_size_is_8_by_8(tmp_path):
     found = instances(generate(tmp_path / "chains.v"))
-    assert len(found) == 66
+    assert len(found) == 67
     assert "chain7_inv7" in found and "chain8_inv0" not in found and "chain0_inv8" not in found
 
 
@@ -205,13 +217,13 @@ def test_unwritable_out_fails(tmp_path):
 
 def test_output_folder_created(tmp_path):
     out = tmp_path / "build" / "block" / "chains.v"
-    assert len(instances(generate(out, 2, 2))) == 6
+    assert len(instances(generate(out, 2, 2))) == 7
 
 
 def test_runs_from_another_folder(tmp_path):
     result = run("--out", "chains.v", "--chains", "2", "--stages", "3", cwd=tmp_path)
     assert result.returncode == 0, result.stderr
-    assert len(instances((tmp_path / "chains.v").read_text())) == 8
+    assert len(instances((tmp_path / "chains.v").read_text())) == 9
 
 
 # GENERATOR SOURCE
@@ -230,7 +242,7 @@ def test_imports_standard_library_only():
 @pytest.mark.parametrize("chains, stages", SIZES)
 def test_block_uses_every_logic_cell(tmp_path, chains, stages):
     logic = {cell.NAME for cell in all_modules() if "OUTPUT" in cell.PINS.values()}
-    assert logic >= {"mu_inv_1", "mu_xnor2_1", "mu_dlhq_1"}
+    assert logic >= {"mu_inv_1", "mu_xnor2_1", "mu_dlhq_1", "mu_mux4_1"}
     assert unplaced(generate(tmp_path / "chains.v", chains, stages)) == []
 
 
@@ -244,6 +256,11 @@ def test_block_uses_every_logic_cell(tmp_path, chains, stages):
     (".D(ld), .G(lg), .Q(lq)", ".D(ld), .Q(lq)", ["mu_dlhq_1.G"]),
     (".D(ld), .G(lg), .Q(lq)", ".D(ld), .E(lg), .Q(lq)", ["mu_dlhq_1.G", "mu_dlhq_1.E"]),
     (".D(ld), .G(lg), .Q(lq)", ".D(ld), .G(lg), .Q(nowhere)", ["mu_dlhq_1.Q"]),
+    ("  mu_mux4_1 mux_mux4 (.D0(md0), .D1(md1), .D2(md2), .D3(md3), .S0(ms0), .S1(ms1), .Z(mz));\n", "",
+     ["mu_mux4_1"]),
+    (".D2(md2), .D3(md3)", ".D2(md2)", ["mu_mux4_1.D3"]),
+    (".S0(ms0), .S1(ms1)", ".S0(ms0), .S2(ms1)", ["mu_mux4_1.S1", "mu_mux4_1.S2"]),
+    (".S1(ms1), .Z(mz)", ".S1(ms1), .Z(nowhere)", ["mu_mux4_1.Z"]),
 ])
 def test_unplaced_cell_or_pin_found(tmp_path, old, new, missing):
     text = generate(tmp_path / "chains.v", 2, 2)
@@ -319,7 +336,7 @@ def test_opensta_times_every_chain(tmp_path):
     assert "Warning" not in output and "Error" not in output, output
     assert output.startswith("CHECKED\n"), output
     ends = re.findall(r"^(\w+) \(output\)\s+2\.00\s+\d+\.\d+\s+\d+\.\d+ \(MET\)$", output, re.M)
-    assert sorted(ends) == ["cy", "lq", "y0", "y1", "y2"], output
+    assert sorted(ends) == ["cy", "lq", "mz", "y0", "y1", "y2"], output
     path = re.findall(r"[v^] (a1 \(in\)|chain1_inv\d/Y \(mu_inv_1\)|y1 \(out\))", output)
     assert path == ["a1 (in)"] + [f"chain1_inv{j}/Y (mu_inv_1)" for j in range(5)] + ["y1 (out)"], output
     assert "Startpoint: a1 (input port clocked by vclk)" in output
@@ -344,6 +361,19 @@ def test_opensta_times_the_latch(tmp_path):
     assert path.startswith("latch_dlhq (positive level-sensitive latch clocked by latch_clk)"), path
     assert "Endpoint: lq (output port clocked by vclk)" in path
     assert re.search(r"clock latch_clk \(rise edge\).*\^ latch_dlhq/G .*latch_dlhq/Q .*lq \(out\)", path, re.S), path
+
+
+def test_opensta_times_every_mux4_input(tmp_path):
+    netlist = tmp_path / "chains.v"
+    generate(netlist, 2, 2)
+    inputs = [port for pin, port in generator.MUX4_PORTS.items() if pin != "Z"]
+    output = opensta(tmp_path, netlist, SDC, "\n".join(f"report_checks -from {port} -to mz" for port in inputs))
+    assert "Warning" not in output and "Error" not in output, output
+    paths = output.split("Startpoint: ")[1:]
+    assert [path.split()[0] for path in paths] == inputs, output
+    for port, path in zip(inputs, paths):
+        stages = re.findall(r"[v^] (\w+(?:/Z)? \((?:in|out|mu_\w+)\))", path)
+        assert stages == [f"{port} (in)", "mux_mux4/Z (mu_mux4_1)", "mz (out)"], path
 
 
 def test_opensta_finds_latch_unclocked_without_its_clock(tmp_path):
@@ -375,3 +405,4 @@ def test_yosys_hierarchy(tmp_path):
     assert re.search(r"^\s+15\s+mu_inv_1$", run.stdout, re.M), run.stdout
     assert re.search(r"^\s+1\s+mu_xnor2_1$", run.stdout, re.M), run.stdout
     assert re.search(r"^\s+1\s+mu_dlhq_1$", run.stdout, re.M), run.stdout
+    assert re.search(r"^\s+1\s+mu_mux4_1$", run.stdout, re.M), run.stdout

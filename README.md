@@ -11,7 +11,7 @@ make          # builds the library under build/
 make check    # builds, then runs the tests, the sign-off and the fault study of mu_mux4_1
 ```
 
-`make` creates `.venv` with the pinned Python packages, draws every cell (`build/gds/`, `build/lef/`, `build/doc/template.md`) and writes a layout picture of each cell to `build/png/`. It then extracts every cell with `signoff extract` (`build/extracted/`), characterises the extracted netlists with ngspice at `typ_1p20V_25C` and `slow_1p08V_125C` (`build/lib/`), and writes a Verilog model of each cell whose specify block comes from the typical Liberty (`build/verilog/`). It then places and routes the first block, eight chains of eight `mu_inv_1`, a compare stage of one `mu_xnor2_1` and a latch stage of one `mu_dlhq_1`, each stage with its own ports, with OpenROAD on our own site (`make -C block`, described in `flow/README.md`), writes its GDS with KLayout and times it with OpenSTA at both corners on the parasitics extracted from the routed layout (`build/block/`). `make views` copies the built LEF, Liberty, Verilog and template table over the committed copies in `lef/`, `lib/`, `verilog/` and `doc/`. `make clean` removes `build/`.
+`make` creates `.venv` with the pinned Python packages, draws every cell (`build/gds/`, `build/lef/`, `build/doc/template.md`) and writes a layout picture of each cell to `build/png/`. It then extracts every cell with `signoff extract` (`build/extracted/`), characterises the extracted netlists with ngspice at `typ_1p20V_25C` and `slow_1p08V_125C` (`build/lib/`), and writes a Verilog model of each cell whose specify block comes from the typical Liberty (`build/verilog/`). It then places and routes the first block, eight chains of eight `mu_inv_1`, a compare stage of one `mu_xnor2_1`, a latch stage of one `mu_dlhq_1` and a mux4 stage of one `mu_mux4_1`, each stage with its own ports, with OpenROAD on our own site (`make -C block`, described in `flow/README.md`), writes its GDS with KLayout and times it with OpenSTA at both corners on the parasitics extracted from the routed layout (`build/block/`). `make views` copies the built LEF, Liberty, Verilog and template table over the committed copies in `lef/`, `lib/`, `verilog/` and `doc/`. `make clean` removes `build/`.
 
 The characteriser runs one ngspice process per core. `python -m muxlet characterise --corner typ_1p20V_25C --jobs N` sets the number by hand, and `--cells NAME ...` characterises only the cells named, which may include a cell that is declared in `muxlet/cells/` but not yet part of the library. The Liberty then holds only those cells, so such a run should be given a build folder of its own with `--build`. The method is described in `doc/characterisation.md`.
 

@@ -37,7 +37,7 @@ OpenRCX extracts the final layout with the kit's default rule file (`IHP_rcx_pat
 
 ## Routability probe
 
-The committed block fills 50 % of its core with logic cells (57 % with taps), as `doc/block.md` gives. To see whether the template still routes when the rows are nearly full, the chains alone (before the compare and latch stages were added) were run once at commit 14b7e88 with `utilisation 65` and `place_density 0.85` in a copy of `block/config.tcl` (`make -C block RUN=/tmp/dense/run BLOCK_CONFIG=...`), and signoff's `routed` check was run on that GDS alone. The committed block's column is the run that `doc/block.md` names.
+The committed block fills 50 % of its core with logic cells (57 % with taps), as `doc/block.md` gives. To see whether the template still routes when the rows are nearly full, the chains alone (before the compare, latch and mux4 stages were added) were run once at commit 14b7e88 with `utilisation 65` and `place_density 0.85` in a copy of `block/config.tcl` (`make -C block RUN=/tmp/dense/run BLOCK_CONFIG=...`), and signoff's `routed` check was run on that GDS alone. The committed block's column is the run that `doc/block.md` names.
 
 | figure | committed block | probe at 14b7e88 |
 |---|---|---|
