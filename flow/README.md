@@ -18,7 +18,7 @@ The block's own settings (design name, netlist, SDC, utilisation) are in `block/
 
 - Site `mu_site`, 0.48 x 3.36 um. Rows alternate N and FS, so neighbouring rows share a rail.
 - Tracks: Metal1 every 0.42 um in y from 0 and Metal2 every 0.48 um in x from 0.24, so a Metal2 track crosses every site at its centre. Metal3 to Metal5 and the top metals keep the kit's tracks (the kit's LibreLane `tracks.info`).
-- Signal routing uses Metal2 to Metal5. Pins are on Metal1 in the cells and are reached by Via1 from Metal2.
+- Signal routing uses Metal2 to Metal5. Pins are on Metal1 in most cells and are reached by Via1 from Metal2. The pins of `mu_mux4_1` are Metal2 strips over the height of the cell, off the Metal2 tracks, and the router reaches them on Metal2 or by Via2 from Metal3.
 - Taps: `tapcell -distance 15` with `mu_tap` as tap and as endcap at both ends of every row, so taps stand 30 um apart in a row and the next row's are offset by 15 um.
 - Filler: `mu_fill_1` in every empty site after detailed placement. The block uses no other filler, since every cell is a whole number of sites.
 - Power grid: Metal1 rails 0.30 um wide on every row edge, a VDD and a VSS strap on Metal2 over the endcap column at each end of the rows, and a VDD and VSS pair of Metal3 straps every two rows across the block. The supply pins are on the Metal3 straps.
@@ -37,16 +37,16 @@ OpenRCX extracts the final layout with the kit's default rule file (`IHP_rcx_pat
 
 ## Routability probe
 
-The committed block fills 50 % of its core with logic cells (57 % with taps), as `doc/block.md` gives. To see whether the template still routes when the rows are nearly full, the chains alone (before the compare, latch and mux4 stages were added) were run once at commit 14b7e88 with `utilisation 65` and `place_density 0.85` in a copy of `block/config.tcl` (`make -C block RUN=/tmp/dense/run BLOCK_CONFIG=...`), and signoff's `routed` check was run on that GDS alone. The committed block's column is the run that `doc/block.md` names.
+The committed block fills 44 % of its core with logic cells (51 % with taps), as `doc/block.md` gives. To see whether the template still routes when the rows are nearly full, the chains alone (before the compare, latch and mux4 stages were added) were run once at commit 14b7e88 with `utilisation 65` and `place_density 0.85` in a copy of `block/config.tcl` (`make -C block RUN=/tmp/dense/run BLOCK_CONFIG=...`), and signoff's `routed` check was run on that GDS alone. The committed block's column is the run that `doc/block.md` names.
 
 | figure | committed block | probe at 14b7e88 |
 |---|---|---|
-| core (um) | 41.28 x 16.80, 5 rows | 30.72 x 13.44, 4 rows |
-| logic cells over the core | 49.5 % | 75.0 % |
-| logic cells and taps over the core | 57.4 % | 85.2 % |
-| signal wire (um) | 250.3 | 296.2 |
-| vias | 161 | 154 |
+| core (um) | 43.20 x 20.16, 6 rows | 30.72 x 13.44, 4 rows |
+| logic cells over the core | 43.7 % | 75.0 % |
+| logic cells and taps over the core | 51.1 % | 85.2 % |
+| signal wire (um) | 462.9 | 296.2 |
+| vias | 185 | 154 |
 | router violations | 0 | 0 |
 | signoff `routed` DRC and LVS | pass | pass |
 
-The probe is a single run of inverter chains, whose cells have two signal pins each. Cells with more pins, such as `mu_xnor2_1`, `mu_dlhq_1` and `mu_mux4_1`, will need their own probe at that density. The committed block places one `mu_xnor2_1` and one `mu_dlhq_1` at 50 % only.
+The probe is a single run of inverter chains, whose cells have two signal pins each. Cells with more pins, such as `mu_xnor2_1`, `mu_dlhq_1` and `mu_mux4_1`, will need their own probe at that density. The committed block places one `mu_xnor2_1`, one `mu_dlhq_1` and one `mu_mux4_1` at 44 % only.
