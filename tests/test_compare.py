@@ -600,7 +600,7 @@ def test_compare_corner_by_pair(monkeypatch, kit, xnor):
                 for edge, delay in (("rise", 0.1115), ("fall", 0.2115))}
     points = {"mu_inv_1": inverter, INVERTER: inverter, "mu_xnor2_1": xnor_points(0.03, 0.0115),
               XNOR: xnor_points(0.03, 0.0115)}
-    monkeypatch.setattr(compare, "simulate_points", lambda module, corner, build, at: points[module.NAME])
+    monkeypatch.setattr(compare, "simulate_points", lambda module, corner, build, at, jobs: points[module.NAME])
     pairs = [(SimpleNamespace(NAME="mu_inv_1"), INVERTER), (SimpleNamespace(NAME="mu_xnor2_1"), XNOR)]
     found = compare.compare_corner("typ", pairs, jobs=2, points=POINTS)
     assert characterised == [(["mu_inv_1", "mu_xnor2_1", INVERTER, XNOR], 2)]
@@ -874,7 +874,7 @@ def test_compare_corner_with_a_latch(monkeypatch, kit):
 
     monkeypatch.setattr(compare, "characterise", characterise)
     monkeypatch.setattr(compare, "simulate_latches", simulate_latches)
-    monkeypatch.setattr(compare, "simulate_points", lambda module, corner, build, at: {})
+    monkeypatch.setattr(compare, "simulate_points", lambda module, corner, build, at, jobs: {})
     monkeypatch.setattr(compare, "corners", lambda: {"typ": None})
     monkeypatch.setattr(compare, "kit_liberty", lambda corner_name: LIBERTY)
     monkeypatch.setattr(compare, "kit_lef", lambda: LEF)
