@@ -1,4 +1,7 @@
 import os
+import shutil
+import threading
+import time
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -7,19 +10,27 @@ import pytest
 from muxlet import compare
 from muxlet.cells import module
 from muxlet.characterise import logic
-from muxlet.characterise.cell import Point
+from muxlet.characterise.cell import CharacterisationError, Point
 from muxlet.characterise.latch import LatchCell
 from muxlet.characterise.model import Arc, CellResult, Constraint, ConstraintTable, Corner, Leakage, Pin, Table
 from muxlet.verilog import one, text
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "compare"
 LIBERTY = CASES / "kit.lib"
 LEF = CASES / "kit.lef"
+BENCH_ROOT = CASES / "bench"  # a project with the specification rows of the read bench
+# spec/values.csv of signoff sim signoff/muxlet.toml mux4_reads --corner typ_1p20V_25C,slow_1p08V_125C
+# on the extracted cells at df2f65c
+VALUES = Path(__file__).parent / "fixtures" / "compare" / "mux4_reads_values.csv"
 INVERTER = "sg13g2_inv_1"
 XNOR = "sg13g2_xnor2_1"
 LATCH = "sg13g2_dlhq_1"
 MUX = "sg13g2_mux2_1"
 MUX4 = "(D0&!S0&!S1)|(D1&S0&!S1)|(D2&!S0&S1)|(D3&S0&S1)"
+MUX4_KIT = "sg13g2_mux4_1"
+MUX4_PINS = {"D0": "A0", "D1": "A1", "D2": "A2", "D3": "A3", "S0": "S0", "S1": "S1", "Z": "X"}
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 
 
 def garbled(tmp_path, path, old, new):
@@ -419,9 +430,9 @@ def table(base):
     return Table([[base + 0.01 * i + 0.001 * j for j in range(7)] for i in range(7)])
 
 
-def arc(pin, when, base):
+def arc(pin, when, base, output="Y"):
     # delay tables from base and base + 0.05 ns, energy tables from base / 100 and base / 200 pJ
-    return Arc(pin, "Y", "non_unate" if when is None else "positive_unate", when, table(base), table(0.9),
+    return Arc(pin, output, "non_unate" if when is None else "positive_unate", when, table(base), table(0.9),
                table(base + 0.05), table(0.9), table(base / 100), table(base / 200))
 
 
@@ -530,6 +541,113 @@ def test_our_when_arc_written_otherwise_matches():
     assert compare.our_value(simulated, "A", "Y", {"B": 0}, "rise", 0.0966, 0.0234, "delay") == pytest.approx(0.111)
 
 
+# PIN NAMES
+@pytest.fixture(scope="module")
+def mux4():
+    return compare.kit_cell(LIBERTY, MUX4_KIT)
+
+
+def mux4_module(cell):
+    return compare.kit_module(cell, compare.lef_size(LEF, MUX4_KIT))
+
+
+def test_kit_names_of_the_mux4(mux4):
+    differing = {pin: kit for pin, kit in MUX4_PINS.items() if pin != kit}
+    assert compare.kit_names(module("mu_mux4_1"), mux4_module(mux4[1]), differing) == MUX4_PINS
+
+
+# S0 for S1 with D1 for D2 reads the same cell, so the functions hold it too
+def test_kit_names_by_function_not_by_order(mux4):
+    differing = {"D1": "A2", "D2": "A1", "S0": "S1", "S1": "S0", "D0": "A0", "D3": "A3", "Z": "X"}
+    assert compare.kit_names(module("mu_mux4_1"), mux4_module(mux4[1]), differing) == differing
+
+
+@pytest.mark.parametrize("differing, message", [
+    ({"D0": "A0", "D1": "A2", "D2": "A1", "D3": "A3", "Z": "X"},
+     "mu_mux4_1 Z and sg13g2_mux4_1 X differ at D0 = 0, D1 = 0, D2 = 1, D3 = 0, S0 = 0, S1 = 1"),
+    ({"D0": "A0", "D1": "A1", "D2": "A2", "D3": "A3"},
+     "pins A0, A1, A2, A3, S0, S1, Z, expected A0, A1, A2, A3, S0, S1, X"),
+    ({"D0": "A0", "D1": "A1", "D2": "A2", "D3": "A3", "Z": "X", "Q": "X"}, "mu_mux4_1: no pin Q"),
+    ({"D0": "A0", "D1": "A1", "D2": "A2", "D3": "X", "Z": "A3"}, "D3 is an input, sg13g2_mux4_1 X an output"),
+])
+def test_kit_names_that_do_not_fit_fail(mux4, differing, message):
+    with pytest.raises(compare.ComparisonError, match=message):
+        compare.kit_names(module("mu_mux4_1"), mux4_module(mux4[1]), differing)
+
+
+def test_kit_names_with_a_garbled_function_fail(mux4):
+    kit = mux4_module(mux4[1])
+    kit.FUNCTION = {"X": "(A0*(!S0*!S1))+(A1*(S0*!S1)"}
+    with pytest.raises(compare.ComparisonError, match="unbalanced parenthesis"):
+        compare.kit_names(module("mu_mux4_1"), kit, {"D0": "A0", "D1": "A1", "D2": "A2", "D3": "A3", "Z": "X"})
+
+
+def test_renamed_whole_names_only():
+    assert compare.renamed("A0&A01|!(A0*S0)", {"A0": "D0", "S0": "S1"}) == "D0&A01|!(D0*S1)"
+
+
+def test_kit_cell_as_ours(mux4):
+    described = compare.as_ours(mux4_module(mux4[1]), MUX4_PINS)
+    assert described.PINS == {"Z": "OUTPUT", "D0": "INPUT", "D1": "INPUT", "D2": "INPUT", "D3": "INPUT",
+                              "S0": "INPUT", "S1": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
+    assert described.FUNCTION == {"Z": "(D0*(!S0*!S1))+(D1*(S0*!S1))+(D2*(!S0*S1))+(D3*(S0*S1))"}
+    assert described.WHEN_PINS == ("D0", "D1", "D2", "D3", "S0", "S1")
+
+
+# The case's sg13g2_mux4_1 has cell_rise bases 1.1 to 1.4 for A0 to A3, 0.1 "(!A2 * A3 * S1)", 0.2
+# "(!A0 * A1 * !S1)", 0.3 default, 0.4 "(A2 * !A3 * S1)" and 0.5 "(A0 * !A1 * !S1)" for S0, and 0.6 to 1.0
+# in the same way for S1; cell_fall is base + 0.05, and the pins' capacitances 3.1 to 3.6 fF.
+def test_read_cell_figures_by_our_names(mux4):
+    library, cell = mux4
+    figures = compare.pair_figures(module("mu_mux4_1"), mux4_module(cell), POINTS)
+    found = {figure.name: figure.kit(cell, library) * figure.scale for figure in figures}
+    assert len(found) == len(figures) == 1 + 6 + (4 + 2 * 5) * 3 * 2 + 1  # no energy, mean leakage only
+    assert {name: found[name] for name in (
+        "area (um2)",
+        "input capacitance of D1 (kit A1) (fF)",
+        "input capacitance of S1 (fF)",
+        "D2 -> Z (kit A2 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps)",
+        "D3 -> Z (kit A3 -> X), fall delay, 96.6 ps slew, 30 fF (ps)",
+        "S0 -> Z (kit S0 -> X), rise delay, 96.6 ps slew, 1 fF (ps)",
+        "S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), fall delay, 96.6 ps slew, 1 fF (ps)",
+        "S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), rise delay, 96.6 ps slew, 23.4 fF (ps)",
+        "leakage, mean of the states (pW)",
+    )} == pytest.approx({
+        "area (um2)": 38.1024,
+        "input capacitance of D1 (kit A1) (fF)": 3.2,
+        "input capacitance of S1 (fF)": 3.6,
+        "D2 -> Z (kit A2 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps)": 1311.0,
+        "D3 -> Z (kit A3 -> X), fall delay, 96.6 ps slew, 30 fF (ps)": 1461.0 + SHARE,
+        "S0 -> Z (kit S0 -> X), rise delay, 96.6 ps slew, 1 fF (ps)": 310.0,
+        "S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), fall delay, 96.6 ps slew, 1 fF (ps)": 460.0,
+        "S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), rise delay, 96.6 ps slew, 23.4 fF (ps)": 711.0,
+        "leakage, mean of the states (pW)": 465.0,
+    })
+    assert [figure.name for figure in figures if not figure.one_state] == [
+        f"{pin} -> Z (kit {pin} -> X), {edge} delay, 96.6 ps slew, {load} fF (ps)"
+        for pin in ("S0", "S1") for load in ("1", "23.4", "30") for edge in ("rise", "fall")]
+
+
+def test_read_cell_without_an_arc_of_the_kit_fails(tmp_path):
+    path = garbled(tmp_path, LIBERTY, 'when : "(A0 * !A2 * !S0)";', 'when : "(A0 * !A2 * S0)";')
+    library, cell = compare.kit_cell(path, MUX4_KIT)
+    figures = compare.pair_figures(module("mu_mux4_1"), mux4_module(cell), POINTS)
+    with pytest.raises(compare.ComparisonError, match="0 timing groups S1 -> X match A0 = 1, A2 = 0, S0 = 0"):
+        for figure in figures:
+            figure.kit(cell, library)
+
+
+def test_leakage_by_state_under_the_kit_names(xnor):
+    library, cell = xnor
+    figure = compare.leakage_figure({"Z": "!(P^Q)"}, {"P": 1, "Q": 0}, {"P": "A", "Q": "B", "Z": "Y"})
+    assert figure.name == "leakage, P = 1, Q = 0 (kit A = 1, B = 0) (pW)"
+    assert figure.kit(cell, library) == pytest.approx(220.0)
+    ours = CellResult("mu_xnor2_1", 1.0, "logic", leakage=[Leakage("P&!Q&!Z", 210.0), Leakage("!P&!Q&Z", 90.0)])
+    kit = CellResult(XNOR, 1.0, "logic", leakage=[Leakage("A&!B&!Y", 230.0), Leakage("!A&!B&Y", 95.0)])
+    assert figure.simulated(compare.Simulated(ours, {})) == 210.0
+    assert figure.simulated_kit(compare.Simulated(kit, {})) == 230.0
+
+
 # OFF-INDEX POINTS
 def recorded(monkeypatch):
     calls = []
@@ -565,6 +683,37 @@ def test_off_index_points_just_off_the_index(monkeypatch, xnor, load, count):
     calls = recorded(monkeypatch)
     compare.simulate_points(xnor_module(xnor[1]), "corner", "build", ((0.0966, load),))
     assert len(calls) == count
+
+
+# Two loads off the index: every point of one arc, state and edge shares a deck folder, so the
+# pool runs them in the order of the loads.
+def test_off_index_points_on_a_pool(monkeypatch, xnor):
+    calls, lock = [], threading.Lock()
+
+    def point(module, corner, build, pin, state, edge, slew, load):
+        with lock:
+            calls.append((pin, tuple(state.items()), edge, load))
+        time.sleep(0.002)
+        return Point(load, 0.2, 0.001)
+
+    monkeypatch.setattr(compare, "point", point)
+    found = compare.simulate_points(xnor_module(xnor[1]), "corner", "build", ((0.0966, 0.2), (0.0966, 0.1)), jobs=3)
+    assert list(found) == [(pin, "Y", ((other, value),), edge, 0.0966, load) for load in (0.2, 0.1)
+                           for pin, other in (("A", "B"), ("B", "A")) for value in (0, 1) for edge in ("rise", "fall")]
+    assert all(found_point.delay == key[5] for key, found_point in found.items())
+    for folder in {call[:3] for call in calls}:
+        assert [call[3] for call in calls if call[:3] == folder] == [0.2, 0.1]
+
+
+def test_off_index_point_failing_on_a_pool_fails(monkeypatch, xnor):
+    def point(module, corner, build, pin, state, edge, slew, load):
+        if (pin, edge) == ("B", "fall"):
+            raise CharacterisationError(f"deck of {pin} {edge}: no crossing")
+        return Point(0.1, 0.2, 0.001)
+
+    monkeypatch.setattr(compare, "point", point)
+    with pytest.raises(CharacterisationError, match="deck of B fall: no crossing"):
+        compare.simulate_points(xnor_module(xnor[1]), "corner", "build", OFF_INDEX, jobs=4)
 
 
 def test_off_index_points_fail(monkeypatch, xnor):
@@ -618,6 +767,56 @@ def test_compare_corner_by_pair(monkeypatch, kit, xnor):
     with pytest.raises(compare.ComparisonError, match="characterised .*, expected mu_inv_1, mu_xnor2_1"):
         compare.compare_corner("typ", pairs, points=POINTS)
 
+# bases of the case's sg13g2_mux4_1 by the kit's names, and our cell's from 0.1 ns less
+MUX4_BASES = {"A0": 1.1, "A1": 1.2, "A2": 1.3, "A3": 1.4, "S0": 0.3, "S1": 0.8,
+              "!A2&A3&S1": 0.1, "!A0&A1&!S1": 0.2, "A2&!A3&S1": 0.4, "A0&!A1&!S1": 0.5,
+              "!A1&A3&S0": 0.6, "!A0&A2&!S0": 0.7, "A1&!A3&S0": 0.9, "A0&!A2&!S0": 1.0}
+
+
+def mux4_result(name, names, less=0.0, capacitance=0.0031):
+    """A characterised 4:1 mux whose pins are named by names {our pin: its own}."""
+    inputs = ["D0", "D1", "D2", "D3", "S0", "S1"]
+    output = names["Z"]
+    arcs = []
+    for pin in inputs:
+        arcs.append(arc(names[pin], None, MUX4_BASES[MUX4_PINS[pin]] - less, output))
+        for condition, _ in logic.when_groups(MUX4, inputs, pin):
+            kit = compare.renamed(logic.condition(condition), MUX4_PINS)
+            arcs.append(arc(names[pin], compare.renamed(logic.condition(condition), names),
+                            MUX4_BASES[kit] - less, output))
+    pins = [Pin(names[pin], "input", rise_capacitance=capacitance + 0.0001 * index, fall_capacitance=capacitance)
+            for index, pin in enumerate(inputs)]
+    pins.append(Pin(output, "output", function=compare.renamed(MUX4, names)))
+    leakage = [Leakage(compare.renamed("!D0&!D1&!D2&!D3&!S0&!S1", names), 400.0)]
+    return CellResult(name, 37.0944, "logic", pins=pins, arcs=arcs, leakage=leakage)
+
+
+def test_compare_corner_of_a_read_cell(monkeypatch):
+    """Our cell read by our pin names and the kit cell by its own, both simulated and in its Liberty."""
+    ours = mux4_result("mu_mux4_1", {pin: pin for pin in MUX4_PINS}, less=0.1, capacitance=0.0025)
+    kit = mux4_result(MUX4_KIT, MUX4_PINS)
+    monkeypatch.setattr(compare, "characterise", lambda corner_name, build, jobs, modules: SimpleNamespace(
+        cells=[ours, kit]))
+    monkeypatch.setattr(compare, "simulate_points", lambda module, corner, build, at, jobs: {})
+    monkeypatch.setattr(compare, "corners", lambda: {"typ": None})
+    monkeypatch.setattr(compare, "kit_liberty", lambda corner_name: LIBERTY)
+    monkeypatch.setattr(compare, "kit_lef", lambda: LEF)
+    points = ((0.0966, 0.001), (0.0966, 0.0234))
+    found = compare.compare_corner("typ", [(module("mu_mux4_1"), MUX4_KIT)], points=points)
+    rows = {row[0].name: row[1:] for row in found[("mu_mux4_1", MUX4_KIT)]}
+    assert len(rows) == 1 + 6 + 14 * 2 * 2 + 1
+    assert rows["area (um2)"] == pytest.approx((37.0944, 37.0944, 38.1024, 1.0))
+    assert rows["input capacitance of D1 (kit A1) (fF)"] == pytest.approx((2.6, 3.2, 3.2, 2.6 / 3.2))
+    assert rows["D2 -> Z (kit A2 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps)"] == pytest.approx(
+        (1261.0, 1361.0, 1361.0, 1261.0 / 1361.0))
+    assert rows["S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), rise delay, 96.6 ps slew, 1 fF (ps)"] == \
+        pytest.approx((810.0, 910.0, 910.0, 810.0 / 910.0))
+    assert rows["leakage, mean of the states (pW)"] == pytest.approx((400.0, 400.0, 465.0, 1.0))
+    monkeypatch.setitem(compare.KIT_PINS, ("mu_mux4_1", MUX4_KIT), {"D0": "A0", "D1": "A1", "D2": "A2", "D3": "A3"})
+    with pytest.raises(compare.ComparisonError, match="expected A0, A1, A2, A3, S0, S1, X"):
+        compare.compare_corner("typ", [(module("mu_mux4_1"), MUX4_KIT)], points=points)
+
+
 def extracted(tmp_path, monkeypatch, names, stale=()):
     monkeypatch.setattr(compare, "ROOT", tmp_path)
     folder = tmp_path / "build" / "extracted"
@@ -641,6 +840,139 @@ def test_extract_needs_each_of_our_netlists(tmp_path, monkeypatch, names, stale,
     monkeypatch.setattr(compare.shutil, "which", lambda name: "/bin/" + name)
     with pytest.raises(compare.ComparisonError, match=message):
         compare.extract(tmp_path / "compare")
+
+
+# READ BENCHES
+FIGURE_ROWS = {"spread_pct": "mux4_read_spread", "select_spread_pct": "mux4_select_spread",
+               "kit_spread_pct": "kit_mux4_read_spread"}
+
+
+def bench_project(tmp_path):
+    root = tmp_path / "project"
+    shutil.copytree(BENCH_ROOT, root)
+    return root
+
+
+def test_bench_rows_of_the_project():
+    assert compare.bench_rows(ROOT, "mux4_reads") == FIGURE_ROWS
+
+
+def test_bench_rows_through_the_included_file():
+    assert compare.bench_rows(BENCH_ROOT, "mux4_reads") == FIGURE_ROWS
+
+
+@pytest.mark.parametrize("path, old, new, message", [
+    ("muxlet.limits.toml", 'figure = "mux4_reads.d2_shift_pct"', 'figure = "mux4_reads.spread_pct"',
+     "2 rows of the specification judge mux4_reads.spread_pct, expected 1"),
+    ("muxlet.toml", 'figure = "mux4_reads.select_spread_pct"', 'figure = "mux4_reads.select_pct"',
+     "0 rows of the specification judge mux4_reads.select_spread_pct, expected 1"),
+    ("muxlet.toml", 'include = "signoff/muxlet.limits.toml"', 'include = ["signoff/limits.toml"]',
+     "can't read limits.toml"),
+    ("muxlet.limits.toml", "[[spec]]", "[[spec]", "can't read muxlet.limits.toml"),
+])
+def test_bench_rows_fail(tmp_path, path, old, new, message):
+    root = bench_project(tmp_path)
+    file = root / "signoff" / path
+    text = file.read_text()
+    assert old in text
+    file.write_text(text.replace(old, new, 1))
+    with pytest.raises(compare.ComparisonError, match=message):
+        compare.bench_rows(root, "mux4_reads")
+
+
+def test_bench_values():
+    found = compare.bench_values(VALUES.read_text(), FIGURE_ROWS, CORNERS)
+    assert found == {
+        "typ_1p20V_25C": {"spread_pct": 4.1758437643154, "kit_spread_pct": 5.595468085222384,
+                          "select_spread_pct": 2.934792720084719},
+        "slow_1p08V_125C": {"spread_pct": 4.36822181618331, "kit_spread_pct": 6.489638147613196,
+                            "select_spread_pct": 2.966902261298549},
+    }
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("row,where,value,unit,netlist", "row,where,value,unit", "values.csv begins with"),
+    ("mux4_read_spread,typ_1p20V_25C,4.1758437643154,%,layout", "", "garbled line of values.csv: \\[\\]"),
+    ("mux4_select_spread,slow_1p08V_125C,2.966902261298549,%,layout",
+     "mux4_select_spread,slow_1p08V_125C,2.966902261298549,%", "garbled line"),
+    ("kit_mux4_read_spread,slow_1p08V_125C,6.489638147613196,%,layout",
+     "kit_mux4_read_spread,slow_1p08V_125C,6.489638147613196,%,schematic", "simulated on the schematic"),
+    ("mux4_read_spread,slow_1p08V_125C,4.36822181618331,%,layout", "mux4_read_spread,slow_1p08V_125C,0.0436,,layout",
+     "is in , not %"),
+    ("mux4_select_spread,typ_1p20V_25C,2.934792720084719", "mux4_select_spread,typ_1p20V_25C,2.93x", "is '2.93x'"),
+    ("mux4_select_spread,typ_1p20V_25C,2.934792720084719", "mux4_select_spread,typ_1p20V_25C,nan", "is nan"),
+    ("mux4_read_spread,slow_1p08V_125C,4.36822181618331,%,layout",
+     "mux4_read_spread,typ_1p20V_25C,4.36822181618331,%,layout", "mux4_read_spread has two values at typ"),
+    ("kit_mux4_read_spread,typ_1p20V_25C,5.595468085222384,%,layout",
+     "kit_mux4_read_spread,fast_1p32V_m40C,5.595468085222384,%,layout",
+     "values.csv has no kit_mux4_read_spread at typ_1p20V_25C$"),
+])
+def test_garbled_bench_values_fail(old, new, message):
+    text = VALUES.read_text()
+    assert old in text
+    with pytest.raises(compare.ComparisonError, match=message):
+        compare.bench_values(text.replace(old, new, 1), FIGURE_ROWS, CORNERS)
+
+
+def test_bench_values_of_nothing_fail():
+    with pytest.raises(compare.ComparisonError, match="values.csv begins with nothing"):
+        compare.bench_values("", FIGURE_ROWS, CORNERS)
+
+
+def fake_sim(monkeypatch, tmp_path, returncode, stdout, write=True):
+    """signoff sim in a copy of the bench project, leaving the fixture's values.csv."""
+    root = bench_project(tmp_path)
+    commands = []
+
+    def run(command, cwd, capture_output, text):
+        commands.append(command)
+        if write:
+            out = Path(cwd) / command[command.index("--out") + 1] / "spec"
+            out.mkdir(parents=True)
+            (out / "values.csv").write_text(VALUES.read_text())
+        return SimpleNamespace(returncode=returncode, stdout=stdout, stderr="")
+
+    monkeypatch.setattr(compare, "ROOT", root)
+    monkeypatch.setattr(compare.shutil, "which", lambda name: "/bin/" + name)
+    monkeypatch.setattr(compare.subprocess, "run", run)
+    monkeypatch.setattr(compare, "run_name", lambda: ("abc1234", "2026-12-21 at 10:00 UTC"))
+    return root, commands
+
+
+MISSED = "row mux4_read_spread, missed: 5.1 % (at most 5) at slow_1p08V_125C; 2 values from 5 to 5.1\n"
+
+
+@pytest.mark.parametrize("returncode, stdout", [(0, ""), (1, MISSED)])
+def test_run_bench(monkeypatch, tmp_path, returncode, stdout):
+    root, commands = fake_sim(monkeypatch, tmp_path, returncode, stdout)
+    out = Path("build") / "compare" / "mux4_reads"
+    (root / out / "old").mkdir(parents=True)
+    found = compare.run_bench("mux4_reads", list(CORNERS), out)
+    command = "signoff sim signoff/muxlet.toml mux4_reads --corner typ_1p20V_25C,slow_1p08V_125C --out " + str(out)
+    assert commands == [command.split()] and found.command == command
+    assert (found.commit, found.date, found.rows) == ("abc1234", "2026-12-21 at 10:00 UTC", FIGURE_ROWS)
+    assert found.figures["slow_1p08V_125C"]["kit_spread_pct"] == 6.489638147613196
+    assert not (root / out / "old").exists()
+
+
+@pytest.mark.parametrize("returncode, stdout, write, message", [
+    (2, "", True, "exited 2"),
+    (1, "row mux4_read_spread, met: 4.4 % (at most 5)\n", True, "exited 1"),
+    (0, "", False, "left no build/compare/mux4_reads/spec/values.csv"),
+])
+def test_run_bench_fails(monkeypatch, tmp_path, returncode, stdout, write, message):
+    root, _ = fake_sim(monkeypatch, tmp_path, returncode, stdout, write)
+    out = Path("build") / "compare" / "mux4_reads"
+    (root / out / "spec").mkdir(parents=True)
+    (root / out / "spec" / "values.csv").write_text(VALUES.read_text())  # of an earlier run
+    with pytest.raises(compare.ComparisonError, match=message):
+        compare.run_bench("mux4_reads", list(CORNERS), out)
+
+
+def test_run_bench_needs_signoff(monkeypatch):
+    monkeypatch.setattr(compare.shutil, "which", lambda name: None)
+    with pytest.raises(compare.ComparisonError, match="signoff is not on PATH"):
+        compare.run_bench("mux4_reads", list(CORNERS), Path("build") / "compare" / "mux4_reads")
 
 
 # DOCUMENT
@@ -937,3 +1269,41 @@ def test_document_with_a_latch():
     (["a"], "a"), (["a", "b"], "a and b"), (["a", "b", "c"], "a, b and c")])
 def test_listed(items, text):
     assert compare.listed(items) == text
+
+
+def bench_run():
+    figures = {"typ": {"spread_pct": 4.176, "select_spread_pct": 2.935, "kit_spread_pct": 5.595},
+               "slow": {"spread_pct": 4.368, "select_spread_pct": 2.967, "kit_spread_pct": 6.49}}
+    command = "signoff sim signoff/muxlet.toml mux4_reads --corner typ,slow --out build/compare/mux4_reads"
+    return compare.BenchRun(command, "def5678", "2026-12-21 at 11:00 UTC", FIGURE_ROWS, figures)
+
+
+def test_document_with_a_read_cell():
+    pair = ("mu_mux4_1", MUX4_KIT)
+    tables = {corner: {pair: pair_rows(0.9, 95.0)} for corner in ("typ", "slow")}
+    text = compare.document(tables, "abc1234", "today", (pair,), {pair: bench_run()})
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith("#")] == [
+        "# Our cells against the kit's", "## mu_mux4_1 against sg13g2_mux4_1", "### typ", "### slow",
+        "### Read bench"]
+    assert "The kit's pins A0, A1, A2, A3 and X are our D0, D1, D2, D3 and Z." in text
+    assert "the leakage of each of its 64 input states are left to the two Liberty files" in text
+    assert "The bench times the selects of mu_mux4_1 only, so it gives no select spread for sg13g2_mux4_1." in text
+    assert ("The figures were made at commit def5678 on 2026-12-21 at 11:00 UTC by `signoff sim signoff/muxlet.toml "
+            "mux4_reads --corner typ,slow --out build/compare/mux4_reads`") in text
+    assert lines[lines.index("### Read bench") + 6:] == [
+        "| figure | corner | mu_mux4_1 (ours, bench) | sg13g2_mux4_1 (bench) |",
+        "|---|---|---|---|",
+        "| read spread (%) | typ | 4.18 (`mux4_read_spread`) | 5.59 (`kit_mux4_read_spread`) |",
+        "| read spread (%) | slow | 4.37 (`mux4_read_spread`) | 6.49 (`kit_mux4_read_spread`) |",
+        "| select spread (%) | typ | 2.94 (`mux4_select_spread`) | not timed by the bench |",
+        "| select spread (%) | slow | 2.97 (`mux4_select_spread`) | not timed by the bench |",
+    ]
+    with pytest.raises(compare.ComparisonError, match="no run of the bench mux4_reads"):
+        compare.document(tables, "abc1234", "today", (pair,))
+
+
+def test_document_without_kit_names_or_bench_has_neither():
+    pair = ("mu_inv_1", INVERTER)
+    text = compare.document({"typ": {pair: pair_rows(0.9)}}, "abc1234", "today", (pair,), {pair: bench_run()})
+    assert "### Read bench" not in text and "The kit's pins" not in text and "read cell" not in text

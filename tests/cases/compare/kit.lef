@@ -32,4 +32,9 @@ MACRO sg13g2_mux2_1
   SIZE 3.36 BY 3.78 ;
 END sg13g2_mux2_1
 
+MACRO sg13g2_mux4_1
+  CLASS CORE ;
+  SIZE 10.08 BY 3.78 ;
+END sg13g2_mux4_1
+
 END LIBRARY

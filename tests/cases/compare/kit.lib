@@ -606,15 +606,55 @@ library (nokit_typ) {
     }
   }
   cell (sg13g2_mux4_1) {
-    area : 25.4016;
+    area : 38.1024;
+    cell_leakage_power : 465;
     pin (X) {
       direction : "output";
       function : "(A0*(!S0*!S1))+(A1*(S0*!S1))+(A2*(!S0*S1))+(A3*(S0*S1))";
+      timing () {
+        related_pin : "A0";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("1.100, 1.101, 1.102", "1.110, 1.111, 1.112", "1.120, 1.121, 1.122");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("1.150, 1.151, 1.152", "1.160, 1.161, 1.162", "1.170, 1.171, 1.172");
+        }
+      }
+      timing () {
+        related_pin : "A1";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("1.200, 1.201, 1.202", "1.210, 1.211, 1.212", "1.220, 1.221, 1.222");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("1.250, 1.251, 1.252", "1.260, 1.261, 1.262", "1.270, 1.271, 1.272");
+        }
+      }
+      timing () {
+        related_pin : "A2";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("1.300, 1.301, 1.302", "1.310, 1.311, 1.312", "1.320, 1.321, 1.322");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("1.350, 1.351, 1.352", "1.360, 1.361, 1.362", "1.370, 1.371, 1.372");
+        }
+      }
+      timing () {
+        related_pin : "A3";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("1.400, 1.401, 1.402", "1.410, 1.411, 1.412", "1.420, 1.421, 1.422");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("1.450, 1.451, 1.452", "1.460, 1.461, 1.462", "1.470, 1.471, 1.472");
+        }
+      }
       timing () {
         related_pin : "S0";
         when : "(!A2 * A3 * S1)";
         cell_rise (TIMING_DELAY_3x3) {
           values ("0.100, 0.101, 0.102", "0.110, 0.111, 0.112", "0.120, 0.121, 0.122");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.150, 0.151, 0.152", "0.160, 0.161, 0.162", "0.170, 0.171, 0.172");
         }
       }
       timing () {
@@ -623,11 +663,17 @@ library (nokit_typ) {
         cell_rise (TIMING_DELAY_3x3) {
           values ("0.200, 0.201, 0.202", "0.210, 0.211, 0.212", "0.220, 0.221, 0.222");
         }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.250, 0.251, 0.252", "0.260, 0.261, 0.262", "0.270, 0.271, 0.272");
+        }
       }
       timing () {
         related_pin : "S0";
         cell_rise (TIMING_DELAY_3x3) {
           values ("0.300, 0.301, 0.302", "0.310, 0.311, 0.312", "0.320, 0.321, 0.322");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.350, 0.351, 0.352", "0.360, 0.361, 0.362", "0.370, 0.371, 0.372");
         }
       }
       timing () {
@@ -636,6 +682,9 @@ library (nokit_typ) {
         cell_rise (TIMING_DELAY_3x3) {
           values ("0.400, 0.401, 0.402", "0.410, 0.411, 0.412", "0.420, 0.421, 0.422");
         }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.450, 0.451, 0.452", "0.460, 0.461, 0.462", "0.470, 0.471, 0.472");
+        }
       }
       timing () {
         related_pin : "S0";
@@ -643,31 +692,83 @@ library (nokit_typ) {
         cell_rise (TIMING_DELAY_3x3) {
           values ("0.500, 0.501, 0.502", "0.510, 0.511, 0.512", "0.520, 0.521, 0.522");
         }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.550, 0.551, 0.552", "0.560, 0.561, 0.562", "0.570, 0.571, 0.572");
+        }
+      }
+      timing () {
+        related_pin : "S1";
+        when : "(!A1 * A3 * S0)";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("0.600, 0.601, 0.602", "0.610, 0.611, 0.612", "0.620, 0.621, 0.622");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.650, 0.651, 0.652", "0.660, 0.661, 0.662", "0.670, 0.671, 0.672");
+        }
+      }
+      timing () {
+        related_pin : "S1";
+        when : "(!A0 * A2 * !S0)";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("0.700, 0.701, 0.702", "0.710, 0.711, 0.712", "0.720, 0.721, 0.722");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.750, 0.751, 0.752", "0.760, 0.761, 0.762", "0.770, 0.771, 0.772");
+        }
+      }
+      timing () {
+        related_pin : "S1";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("0.800, 0.801, 0.802", "0.810, 0.811, 0.812", "0.820, 0.821, 0.822");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.850, 0.851, 0.852", "0.860, 0.861, 0.862", "0.870, 0.871, 0.872");
+        }
+      }
+      timing () {
+        related_pin : "S1";
+        when : "(A1 * !A3 * S0)";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("0.900, 0.901, 0.902", "0.910, 0.911, 0.912", "0.920, 0.921, 0.922");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("0.950, 0.951, 0.952", "0.960, 0.961, 0.962", "0.970, 0.971, 0.972");
+        }
+      }
+      timing () {
+        related_pin : "S1";
+        when : "(A0 * !A2 * !S0)";
+        cell_rise (TIMING_DELAY_3x3) {
+          values ("1.000, 1.001, 1.002", "1.010, 1.011, 1.012", "1.020, 1.021, 1.022");
+        }
+        cell_fall (TIMING_DELAY_3x3) {
+          values ("1.050, 1.051, 1.052", "1.060, 1.061, 1.062", "1.070, 1.071, 1.072");
+        }
       }
     }
     pin (A0) {
       direction : "input";
-      capacitance : 0.003;
+      capacitance : 0.0031;
     }
     pin (A1) {
       direction : "input";
-      capacitance : 0.003;
+      capacitance : 0.0032;
     }
     pin (A2) {
       direction : "input";
-      capacitance : 0.003;
+      capacitance : 0.0033;
     }
     pin (A3) {
       direction : "input";
-      capacitance : 0.003;
+      capacitance : 0.0034;
     }
     pin (S0) {
       direction : "input";
-      capacitance : 0.003;
+      capacitance : 0.0035;
     }
     pin (S1) {
       direction : "input";
-      capacitance : 0.003;
+      capacitance : 0.0036;
     }
   }
 }

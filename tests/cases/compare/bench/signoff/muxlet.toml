@@ -1,0 +1,12 @@
+include = "signoff/muxlet.limits.toml"
+
+[[bench]]
+name = "mux4_reads"
+deck = "benches/mux4_reads.sp"
+post = "python3 benches/mux4_reads.py"
+
+[[spec]]
+name = "mux4_select_spread"
+figure = "mux4_reads.select_spread_pct"
+max = 5
+unit = "%"
