@@ -1,11 +1,13 @@
 Design review
 =============
 
-This note lists every finding of the plan's design review (R1 to R10) and every case of a second
-review of the plan (S1 to S3), each with the test or run that holds its fix. A test whose part is not
-built yet is owed by the issue that builds that part, and the row names the part. The second review's
-cases were found by reading the plan and the specification, with no simulation, so their figures are
-hand estimates. Anything not met or not built yet stands in ``signoff/pending``.
+This note lists every finding of the plan's design review (R1 to R10), every case of a second
+review of the plan (S1 to S3) and every finding of the review of the plan's change for those cases
+(R11 to R15), each with the test or run that holds its fix. A test whose part is not built yet is
+owed by the issue that builds that part, and the row names the part. The second review's cases and
+the findings of the review of its change were found by reading the plan and the specification, with
+no simulation, so their figures are hand estimates. Figures of ``mu_mux4_1`` measured since come from
+the runs listed at the end. Anything not met or not built yet stands in ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -72,8 +74,13 @@ Findings of the design review
      - The bench prints ``d0_shift_pct`` to ``d3_shift_pct``, each input against the mean of the
        other three, and each is held to 5 %. Our own command finds D0, D1 and D3 at their clean
        values under the fault. The cell is drawn symmetric for the lightest load.
-     - Spec rows ``mux4_d0_shift`` to ``mux4_d3_shift`` and the ``mux4_narrow_d2_pmos`` fault. Owed
-       by the mux4 bench.
+     - Spec rows ``mux4_d0_shift`` to ``mux4_d3_shift`` and the ``mux4_narrow_d2_pmos`` fault, built
+       now. In the clean bench run the shifts of D0 to D3 were 3.33, 0.54, 1.11 and 2.28 % at
+       ``typ_1p20V_25C`` and 3.56, 0.60, 1.05 and 2.31 % at ``slow_1p08V_125C``. The kit's
+       ``sg13g2_mux4_1`` spread 5.60 and 6.49 % on the same bench. In the narrowed-D2 run the shift
+       of D2 rose to 5.14 and 5.70 %, past the row's 5 %. The shift of D3 rose as well, by 1.38 and
+       1.58 points (to 3.66 and 3.89 %), that of D1 by 0.88 points at both corners, and that of D0
+       fell by under 0.2 points. D1 and D3 therefore did not stay at their clean values in this run.
    * - R6
      - A push-out of G-to-Q at the closing edge can be negative and is not monotone, and a late D
        gives no Q edge, which stopped the build.
@@ -130,6 +137,83 @@ Findings of the design review
        its NWell tie.
      - signoff ``lvs``, ``drc`` and ``abutment`` on ``mu_tap``, which pass now.
 
+Findings of the review of the change for S1 to S3
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 31 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - Every read passes the receiving inverter of ``mu_rdbit_1``, skewed to 0.35 V at 1.08 V, so
+       its pull-up is at least three times weaker than its pull-down. The restorer fight slows the
+       falling pass node (4.1 RC against about 1.75 RC rising). A read of a 1 and a read of a 0
+       differ by about 50 ps, 13 % of a 380 ps read, before any word differs from another, so no
+       sizing could meet a spread over both data values.
+     - high
+     - The spread is taken over the 16 words for each RD edge and each start kind, and the
+       difference between rise and fall is printed as ``rise_fall_ps``.
+     - Spec row ``regfile_read_spread`` at both corners. Owed by ``benches/regfile_reads.sp``, which
+       is not built.
+   * - R12
+     - The delay of a read started by RA depended on words that the bench left free. For N = 5
+       read from 1010, RA[3] reaches the mux2 first, and RD shows word 2, then word 6 once the
+       rdbit switches, and word 5 only when the mux4 selects settle. If word 2 already holds word
+       5's value, RD crosses at about 170 ps instead of 380 ps. With every RA bit flipping, the
+       rdbit and mux2 selects settle about 150 ps before the mux4 data arrives, so a 30 ps skew of
+       the rdbit select passes unseen.
+     - high
+     - Word N holds the value and the other 15 words its complement, and the read is the last RD
+       crossing. Each pattern is read from N with one of RA[0] to RA[3] flipped as well as from the
+       complement of N, so each select stage is the critical path in some read.
+     - Spec row ``regfile_read_spread``, whose worst is over the start kinds and RD edges. Owed by
+       ``benches/regfile_reads.sp``, which is not built.
+   * - R13
+     - In the read from the complement, bypassing S0's matched pair makes S1 critical in every
+       read, so all 32 reads lose about 15 ps and a 12 ps spread moves from 3.2 % to 3.3 %. The mux4
+       bench held the selects still, so the fault's entry would fail CI. The 5 ps match of an
+       always-on transmission gate (linear region) against an inverter (saturation) was never
+       measured across corners.
+     - medium
+     - ``benches/mux4_reads.sp`` times S0-to-Z and S1-to-Z over both select edges and the branch
+       states and prints ``select_spread_pct``, which the row ``mux4_select_spread`` holds to 5 %.
+       The fault ``mux4_unmatched_s0`` is aimed at that row, and at ``regfile_read_spread`` once
+       that bench exists.
+     - Spec row ``mux4_select_spread`` at both corners and the fault ``mux4_unmatched_s0``, built
+       now. The select spread was 2.93 % at ``typ_1p20V_25C`` and 2.97 % at ``slow_1p08V_125C`` in
+       the clean bench run, and 36.42 and 39.48 % in the unmatched-S0 run. The fault's part in
+       ``regfile_read_spread`` is owed by ``benches/regfile_reads.sp``, which is not built.
+   * - R14
+     - ``make`` builds the block and its timing before ``signoff run`` runs the restorer bench, so
+       the block carried the driver margin of an earlier build. A change that moves the pass
+       node's end value from 0.24 V to 0.31 V raises its crossing from 4.1 RC to 5.9 RC (18 ps at
+       RC = 10 ps) and nothing fails. One output delay also cannot differ by corner, though the
+       margin roughly doubles at ss.
+     - medium
+     - The characteriser measures ``driver_margin_ps`` for each corner during ``make`` and writes it
+       beside that corner's Liberty. The block's timing at each corner reads it and stops when it
+       is missing.
+     - A test that the block's timing stops without the margin file, and the margin printed by the
+       restorer bench in the report beside the one that the block used. Owed by the restorer study
+       and the driver margin of ``mu_rdbit_1``, which are not built.
+   * - R15
+     - The rows of the CI estimate summed to 54 minutes, past the plan's own line of 50. The
+       RA-read bench (about 450 transistors, 32 reads at two corners and again on a fault copy,
+       128 transients at about 3 s) needs about 3.2 minutes on 2 cores against the 2 budgeted.
+     - medium
+     - The rows use the measured times of the venv, the drawing and pytest, and give the bench 3
+       minutes, for 52.5 minutes, still past 50. The characteriser and the sign-off with faults are
+       measured first. If the measured projection stays above 50 minutes, the slowest step is made
+       faster before the next cell. The bench runs all reads of a corner in one transient and is
+       timed before it lands.
+     - The CI budget note (``doc/ci_budget.md``), with the measured time of each part as it lands.
+       The RA-read bench is not built, so its time is still the plan's estimate there.
+
 Second review
 -------------
 
@@ -155,9 +239,15 @@ Second review
        selects inside the cell with matched delays, for example from a select buffer of two
        inverters beside the single inverter or from one balanced pair. Select arcs are
        characterised per side state, not only the slowest.
-     - The read cells and their characterisation for the per-side-state select arcs. A read bench
-       with the register file block times RA-to-output for all 16 words and both data values, and
-       holds the spread to 5 %.
+     - ``mu_mux4_1`` is built with a matched pair for each select. Its select arcs are written per
+       data pair with a ``when``, each holding the slowest state within its pair, and not one arc
+       for each full side state (Characterisation, section Side states). Spec row
+       ``mux4_select_spread`` holds the match. The select spread was 2.93 % at ``typ_1p20V_25C``
+       and 2.97 % at ``slow_1p08V_125C`` in the clean bench run, and 36.42 and 39.48 % in the
+       unmatched-S0 run. ``mu_mux2_1`` and ``mu_rdbit_1`` and their characterisation are not built
+       and owe the same. A read bench with the register file block times RA-to-output for all 16
+       words and both data values, and holds the spread to 5 %. It is owed by the register file
+       block.
    * - S2
      - The routed spread of the 16 read delays has no limit, and OpenROAD places the 128 latches
        and 32 mux4 cells freely. In a block about 90 um wide, an 80 um latch-to-mux4 net against a
@@ -186,3 +276,32 @@ Second review
      - The rdbit restorer study, on the extracted cell with the driver in place, and the
        characterisation of ``mu_rdbit_1``. The margin is carried by the register file block's timing
        and the ``mu_rdbit_1`` datasheet.
+
+Runs of the read bench
+----------------------
+
+The figures of ``mu_mux4_1`` above come from three runs of ``signoff sim signoff/muxlet.toml
+mux4_reads --corner typ_1p20V_25C,slow_1p08V_125C`` on 2026-12-21, on the cells extracted from their
+layouts. Each figure is read from the ``spec/values.csv`` that its run left, and is the bench's worst
+over both edges and its three loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Run
+     - Where and when
+     - Layout
+   * - clean bench run
+     - The project at commit df2f65c, started at 10:25 UTC.
+     - As committed.
+   * - narrowed-D2 run
+     - A copy of the project at df2f65c outside the repository, started at 10:26 UTC.
+     - ``tests/faults/mux4_narrow_d2_pmos.patch`` applied with ``patch -p1``, then drawn again
+       with ``.venv/bin/python -m muxlet draw --build build`` in the copy.
+   * - unmatched-S0 run
+     - A second copy in the same way, started at 10:27 UTC.
+     - ``tests/faults/mux4_unmatched_s0.patch``, applied and drawn in the same way.
+
+The narrowed-D2 and unmatched-S0 runs are ``signoff sim`` runs of the faulted copy. They are not
+the fault entries of the sign-off run, which simulate only the row that each fault names.
