@@ -346,8 +346,9 @@ def as_ours(kit, names):
     """The kit cell's description with our pin names, so that its arcs are listed as ours.
     names: {our pin: the kit's}."""
     back = {theirs: mine for mine, theirs in names.items()}
-    return SimpleNamespace(NAME=kit.NAME, PINS={back.get(pin, pin): direction for pin, direction in kit.PINS.items()},
-                           FUNCTION={back[output]: renamed(function, back) for output, function in kit.FUNCTION.items()},
+    return SimpleNamespace(NAME=kit.NAME,
+                           PINS={back.get(pin, pin): direction for pin, direction in kit.PINS.items()},
+                           FUNCTION={back[output]: renamed(text, back) for output, text in kit.FUNCTION.items()},
                            WHEN_PINS=tuple(back[pin] for pin in getattr(kit, "WHEN_PINS", ())))
 
 
