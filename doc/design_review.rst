@@ -81,6 +81,9 @@ Findings of the design review
        of D2 rose to 5.14 and 5.70 %, past the row's 5 %. The shift of D3 rose as well, by 1.38 and
        1.58 points (to 3.66 and 3.89 %), that of D1 by 0.88 points at both corners, and that of D0
        fell by under 0.2 points. D1 and D3 therefore did not stay at their clean values in this run.
+       Our own command, the fault study of ``mu_mux4_1`` that ``make check`` runs, was run at commit
+       d934b39 on 2026-12-21 at 10:55 UTC on the same layouts and failed: D3 moved by 1.380 and
+       1.583 points, more than the 1 point it allows another input.
    * - R6
      - A push-out of G-to-Q at the closing edge can be negative and is not monotone, and a late D
        gives no Q edge, which stopped the build.
