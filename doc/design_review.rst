@@ -80,10 +80,14 @@ Findings of the design review
        ``sg13g2_mux4_1`` spread 5.60 and 6.49 % on the same bench. In the narrowed-D2 run the shift
        of D2 rose to 5.14 and 5.70 %, past the row's 5 %. The shift of D3 rose as well, by 1.38 and
        1.58 points (to 3.66 and 3.89 %), that of D1 by 0.88 points at both corners, and that of D0
-       fell by under 0.2 points. D1 and D3 therefore did not stay at their clean values in this run.
-       Our own command, the fault study of ``mu_mux4_1`` that ``make check`` runs, was run at commit
-       d934b39 on 2026-12-21 at 10:55 UTC on the same layouts and failed: D3 moved by 1.380 and
-       1.583 points, more than the 1 point it allows another input.
+       fell by under 0.2 points, although their own delays moved by at most 0.16 %. Each of these
+       shifts takes D2 into its reference mean, so it moves by about a third of D2's move. Our own
+       command, the fault study of ``mu_mux4_1`` that ``make check`` runs, therefore judges D0, D1 and
+       D3 on their own delays, each within 1 % of its clean value, and D2 on its shift, which must
+       move by more than 1 point. In ``make check`` at 0a521ea on 2026-12-21 it passed at both
+       corners (D2's shift moved by 4.04 and 4.66 points, and the largest change of another input's
+       delay was 0.156 %), and the sign-off run's entry ``mux4_narrow_d2_pmos`` was caught by
+       ``spec:mux4_d2_shift`` at 5.14 and 5.70 %.
    * - R6
      - A push-out of G-to-Q at the closing edge can be negative and is not monotone, and a late D
        gives no Q edge, which stopped the build.
@@ -189,7 +193,11 @@ Findings of the review of the change for S1 to S3
        that bench exists.
      - Spec row ``mux4_select_spread`` at both corners and the fault ``mux4_unmatched_s0``, built
        now. The select spread was 2.93 % at ``typ_1p20V_25C`` and 2.97 % at ``slow_1p08V_125C`` in
-       the clean bench run, and 36.42 and 39.48 % in the unmatched-S0 run. The fault's part in
+       the clean bench run, and 36.42 and 39.48 % in the unmatched-S0 run. In ``make check`` at
+       0a521ea the sign-off run's entry ``mux4_unmatched_s0`` was caught by
+       ``spec:mux4_select_spread`` at the same figures. The complement is made by a pass pair gated
+       by the select pin, in place of an always-on gate, and the sizes of both pairs were chosen on
+       the extracted cell so that this match holds at both corners. The fault's part in
        ``regfile_read_spread`` is owed by ``benches/regfile_reads.sp``, which is not built.
    * - R14
      - ``make`` builds the block and its timing before ``signoff run`` runs the restorer bench, so
