@@ -1,6 +1,4 @@
 import argparse
-import csv
-import io
 import math
 import os
 import re
@@ -8,12 +6,14 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "signoff/muxlet.toml"
+sys.path.insert(0, str(ROOT))  # the script is run by its path, from the project's root or elsewhere
+from muxlet import spec_values  # noqa: E402
+
+CONFIG = str(spec_values.CONFIG)
 BENCH = "mux4_reads"
 PATCH = "tests/faults/mux4_narrow_d2_pmos.patch"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -30,7 +30,6 @@ EDGES = ("rise", "fall")  # of Z
 LOADS = (2, 10, 30)  # fF
 
 # signoff sim output
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 ROW_LINE = re.compile(r"row (\w+), ([a-z ]+?)(?: \([a-z ]+\))?: .*")
 OTHER_LINES = ("Not a sign-off.", "note: ")
 
@@ -171,51 +170,18 @@ def compare(clean, faulted, corners=CORNERS, faulted_pin=FAULTED, limit=LIMIT_PO
 def rows_of(root, bench):
     """The specification rows that judge each figure of the bench, {figure: row}, from the configuration
     and the files it includes."""
-    found, queue, seen = {}, [root / CONFIG], set()
-    while queue:
-        path = queue.pop()
-        if path in seen:
-            continue
-        seen.add(path)
-        try:
-            table = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise StudyError(f"can't read {path.name}: {error}") from None
-        included = table.get("include", [])
-        queue += [root / name for name in ([included] if isinstance(included, str) else included)]
-        for row in table.get("spec", []):
-            figure = row.get("figure", "")
-            if figure.startswith(bench + "."):
-                found.setdefault(figure.removeprefix(bench + "."), []).append(row.get("name"))
-    rows = {}
-    for name in FIGURES.values():
-        if len(found.get(name, [])) != 1:
-            raise StudyError(f"{len(found.get(name, []))} rows of the specification judge {bench}.{name}, not one")
-        rows[name] = found[name][0]
-    return rows
+    try:
+        return spec_values.bench_rows(root, bench, FIGURES.values())
+    except spec_values.SpecValuesError as error:
+        raise StudyError(str(error)) from None
 
 
 def read_values(text, rows, corners):
     """The figures of spec/values.csv as {corner: {figure: text}}, for the rows that judge them."""
-    figures = {corner: {} for corner in corners}
-    by_row = {row: name for name, row in rows.items()}
-    lines = list(csv.reader(io.StringIO(text)))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise StudyError(f"values.csv begins with {lines[0] if lines else 'nothing'}, not {VALUES_HEADER}")
-    for line in lines[1:]:
-        if len(line) != len(VALUES_HEADER):
-            raise StudyError(f"garbled line of values.csv: {line}")
-        row, corner, value, unit, netlist = line
-        if row not in by_row or corner not in corners:
-            continue
-        if netlist != "layout":
-            raise StudyError(f"{row} at {corner} was simulated on the {netlist}, not the layout")
-        if unit != "%":
-            raise StudyError(f"{row} at {corner} is in {unit}, not %")
-        if by_row[row] in figures[corner]:
-            raise StudyError(f"{row} has two values at {corner}")
-        figures[corner][by_row[row]] = value
-    return figures
+    try:
+        return spec_values.bench_values(text, rows, corners)
+    except spec_values.SpecValuesError as error:
+        raise StudyError(str(error)) from None
 
 
 def read_delays(text, where):
