@@ -55,6 +55,22 @@ Both sign-off runs ended in SIGNOFF OPEN, and pytest passed all 86 tests.
 
 ## Latest whole run
 
+At commit 9596807 (1038 tests and 2 expected failures, both configurations, mu_mux4_1 drawn and characterised with its read bench `mux4_reads`, its two faults, the mux4 fault study and a mux4 stage in the block) the whole script took 1609 s (26.8 minutes) on 2 cores, started on 2026-12-21 at 10:59:44 UTC in a fresh clone as `env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, and ended with exit 0. Both sign-off runs ended in SIGNOFF OPEN and the fault study printed PASS. Other work ran on the machine's other cores at the same time. The steps, from the script's output and the times of the files that each step wrote:
+
+| step | seconds on 2 cores |
+|---|---|
+| venv | 20 |
+| draw, pictures and extraction | 18 |
+| characterise six cells, `typ_1p20V_25C` | 586.7 (the characteriser's figure) |
+| characterise six cells, `slow_1p08V_125C` | 611.7 (the characteriser's figure) |
+| block | 10 |
+| pytest | 103.7 |
+| lock and `signoff run signoff/muxlet.toml` | 174 |
+| `signoff run signoff/template.toml` | 11 |
+| mux4 fault study (two draws and two `signoff sim` runs of `mux4_reads` at both corners) | 70 |
+
+In the library's sign-off the checks run side by side; the longest were `arcs` 94.9 s, `faults` 79.6 s (five faults), `logic` 73.2 s, `routed` 61.5 s and `spec` 60.1 s, which runs the benches `mux4_reads`, `xnor2_levels` and `template_vm`. One run of the bench `mux4_reads` at both corners on 2 workers (the cell, the kit's sg13g2_mux4_1 and the reads driven by mu_inv_1) took about 35 s in the fault study, half of its 70 s.
+
 At commit fc3475a (718 tests and 2 expected failures, both configurations, mu_dlhq_1 drawn and characterised with its faults, the kit comparison of the latch and a latch stage in the block) the whole script took 680 s on 2 cores, started on 2026-12-21 at 06:12 UTC in a fresh clone in the same way, and both sign-off runs ended in SIGNOFF OPEN. pytest took 153 s of it, and the characterisation of five cells took 188 s at `typ_1p20V_25C` and 160 s at `slow_1p08V_125C` on the 2 workers. The three faults of the latch took 20 s of the library's sign-off.
 
 At commit 03f578b (536 tests, both configurations, mu_xnor2_1 on 7 sites with the kit comparison, its level bench and the compare stage in the block) the whole script took 302 s on 2 cores, started on 2026-12-21 at 04:02 UTC in a fresh clone in the same way, and both sign-off runs ended in SIGNOFF OPEN. pytest took 71 s of it, and the characterisation of four cells took 47 s at `typ_1p20V_25C` and 60 s at `slow_1p08V_125C` on the 2 workers.
@@ -105,6 +121,8 @@ The characteriser sweeps one select table for each data pair that makes Z switch
 
 In run 1 the two corners ran side by side on cores 0 and 1 and cores 2 and 3, while the other cells of the library were characterised on cores 4 to 7 for its first 3 minutes. Both runs wrote the same Liberty. A table deck of mu_mux4_1 takes about 21 s on one idle core, so a transient costs about 0.43 s against the inverter's 0.11 s, because the cell holds 28 devices. The cell alone therefore takes about 16 minutes for both corners, where the projection above counted its transients at the inverter's cost, and the netlist extracted from its layout will add the wiring capacitances.
 
+mu_mux4_1 drawn and extracted: in the whole run at 9596807 above, the six cells took 586.7 s at `typ_1p20V_25C` and 611.7 s at `slow_1p08V_125C` on 2 workers. The five cells before it took 188 s and 160 s in the whole run at fc3475a, so mu_mux4_1 from its extracted netlist takes about 400 s and 450 s a corner, about 14 minutes for both corners on 2 cores; this is a difference of two runs, not a run of the cell alone. It is a little less than the 16 minutes of the stand-in netlist above, whose runs shared the machine with the library's characterisation.
+
 ## Block
 
 `make -C block` was timed on 2 cores (`taskset -c 0,1`) in the fresh clone of commit 14b7e88 on 2026-12-21, after `rm -rf build/block`, twice: 11.3 s (00:35 UTC) and 9.5 s (00:36 UTC). The step generates the netlist, places and routes 64 `mu_inv_1` with OpenROAD on one thread, writes the GDS and the layout picture with KLayout, runs OpenSTA at both corners and writes the note of figures. In the same clone pytest took 71.6 s on 2 cores.
@@ -123,14 +141,15 @@ A measured figure replaces the plan's estimate where the step is built. Every ot
 
 | step | plan's estimate (min) | measured on 2 cores (min) | projection (min) |
 |---|---|---|---|
-| venv, draw and pictures | 1 | 0.5, with 3 cells | 1.0, with 12 pictures |
-| extract | 1 | under 0.1, with 3 cells | 1 |
-| characterise, 12 cells, 2 corners | 10 | 5.8, with five cells at both corners | 11 |
-| block, Icarus and OpenROAD | 8 | 0.2, with 64 `mu_inv_1` and no Icarus run | 2 |
-| pytest | 0.5 | 2.6 | 4 |
-| `signoff run`, with faults | 25 | 1.5, with 5 cells, 3 faults, the block and both configurations | 5 |
+| venv, draw and pictures | 1 | 0.6, with 7 layouts, extraction included | 1.0, with 12 pictures |
+| extract | 1 | in the row above | 0.5 |
+| characterise, 12 cells, 2 corners | 10 | 20.0, with six cells at both corners | 24 |
+| block, Icarus and OpenROAD | 8 | 0.2, with the chains block (inverter chains and a compare, latch and mux4 stage) and no Icarus run | 2 |
+| pytest | 0.5 | 1.7 | 4 |
+| `signoff run`, with faults | 25 | 3.1, with 6 cells, 5 faults, the block, the benches and both configurations | 6 |
 | TG ladder and restorer corner configurations | 4 | not built | 4 |
-| read benches and routed spread | 3 | not built | 3 |
-| total | 52.5 | 11.3 (the whole script at fc3475a) | 31 |
+| read benches and routed spread | 3 | `mux4_reads` inside the sign-off row; the others not built | 3 |
+| mux4 fault study | not in the plan | 1.2 | 1.2 |
+| total | 52.5 | 26.8 (the whole script at 9596807) | 46 |
 
-The characterise, pytest and total rows of the measured column come from the whole script at fc3475a, the sign-off row was timed on its own on the same build under `taskset -c 0,1` on 2026-12-21: 77.7 s for the library (06:27 UTC) and 15.0 s for the template structures (06:28 UTC), and the other rows are as measured before. The projection for the full library is 31 minutes, within the 60-minute limit and under the 50-minute line at which a part must be made faster before more is added. The sign-off run with faults is now measured, and its 1.5 minutes replace the plan's 25: the checks that take its time (drc, abutment, logic and arcs) grow with the drawn cells, 5 of 12 today, and the latch's three faults took 20 s, so we project 5 minutes with every cell and the two faults of the read cells. The characterisation grows from 9 to 11 minutes, because the latch takes 3.5 minutes at both corners where its count of transients gave 1.8 (Characterisation, above). pytest took 2.6 minutes with five cells, and the latch's searches on the kit cell and on its own extraction alone took 51 s on 8 cores at 059b1cf, so we project 4 minutes with every cell. The largest estimate that is not measured is now the characterisation of the read cells, whose select arcs per side state are the next to time.
+Every measured figure in the table comes from the whole script at 9596807 (Latest whole run, above). The projection for the full library is 46 minutes: within the 60-minute limit, but only 4 minutes under the 50-minute line at which a part must be made faster before more is added. The characterisation is 20 of the 26.8 measured minutes, and mu_mux4_1 takes about 14 of them (Characterisation, above). The projection adds about 4 minutes for the cells not yet characterised: mu_mux2_1 and mu_rdbit_1 at 440 transients a corner each and about 0.3 s of a core a transient, between the inverter's 0.11 s and mu_mux4_1's 0.47 s, and mu_inv_4 and mu_buf_2 at the inverter's 106 transients. The sign-off run grows from 3.1 to a projected 6 minutes with six more cells and the restorer's fault. The first part to make faster is the characterisation of mu_mux4_1, whose 384 probe and 128 capacitance transients a corner are 30 % of its count; the fast corner (plan, section Characterisation) cannot be added to CI at the present cost, since it would add about 12 minutes.
