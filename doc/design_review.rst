@@ -223,9 +223,9 @@ Findings of the review of the change for S1 to S3
        faster before the next cell. The bench runs all reads of a corner in one transient and is
        timed before it lands.
      - The CI budget note (``doc/ci_budget.md``), with the measured time of each part as it lands.
-       The RA-read bench is not built, so its time is still the plan's estimate there. Two whole
-       runs of the CI script on 2 cores with ``mu_mux4_1``, at 9596807 and 136b067, put the
-       projection at 47 and 53 minutes. The second is past the 50-minute line, so
+       The RA-read bench is not built, so its time is still the plan's estimate there. Three whole
+       runs of the CI script on 2 cores with ``mu_mux4_1``, at 9596807, 136b067 and 64851e3, put
+       the projection at 47, 53 and 58 minutes. The last two are past the 50-minute line, so
        ``target:ci_budget`` in ``signoff/pending`` holds the characterisation as the step to make
        faster before the next cell.
 

@@ -55,27 +55,28 @@ Both sign-off runs ended in SIGNOFF OPEN, and pytest passed all 86 tests.
 
 ## Latest whole run
 
-The whole script ran twice with mu_mux4_1 (1038 tests and 2 expected failures, both configurations, mu_mux4_1 drawn and characterised with its read bench `mux4_reads`, its two faults, the mux4 fault study and a mux4 stage in the block), each on 2 cores in a fresh clone as `env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, on 2026-12-21:
+The whole script ran three times with mu_mux4_1 (1038 tests and 2 expected failures, both configurations, mu_mux4_1 drawn and characterised with its read bench `mux4_reads`, its two faults, the mux4 fault study and a mux4 stage in the block), each on 2 cores in a fresh clone as `env -i PATH=$PATH PDK_ROOT=$PDK_ROOT HOME=<empty folder> CI=true taskset -c 0,1 bash .ci/run`, on 2026-12-21:
 
 - run A, at commit 9596807, started at 10:59:44 UTC: 1609 s (26.8 minutes). No copy of the shared folder lay beside the clone, so `signoff lock` printed N/A.
 - run B, at commit 136b067 (9596807 with a shared reader of the bench's values and this note's run A), started at 11:29:05 UTC: 1995 s (33.3 minutes). A read-only copy of the shared folder lay beside the clone, and the lock item passed.
+- run C, at commit 64851e3 (136b067 with this note's run B), started at 12:05:11 UTC: 2223 s (37.1 minutes), with the shared folder beside the clone as in run B.
 
-Both ended with exit 0, both sign-off runs of each ended in SIGNOFF OPEN, and the fault study printed PASS. The machine's other cores were partly busy during run A and nearly idle during run B (load average 1.5 to 1.8), yet the characterisation took 26 % longer in run B. The 2-core figures therefore vary by about a quarter from run to run. The steps, from the script's output and the times of the files that each step wrote, in seconds:
+All three ended with exit 0, both sign-off runs of each ended in SIGNOFF OPEN, and the fault study printed PASS. The machine's other cores were partly busy during run A and nearly idle during runs B and C (load average 1.4 to 1.9). Yet the characterisation took 26 % longer in run B than in run A, and 44 % longer in run C, while pytest and the sign-off took nearly the same time in B and C. The characterisation's 2-core figure therefore varies by up to half from run to run on this machine, and the step is the only one that does. The steps, from the script's output and the times of the files that each step wrote, in seconds:
 
-| step | run A | run B |
-|---|---|---|
-| venv | 20 | 23 |
-| draw, pictures and extraction | 18 | 19 |
-| characterise six cells, `typ_1p20V_25C` (the characteriser's figure) | 586.7 | 758.9 |
-| characterise six cells, `slow_1p08V_125C` (the characteriser's figure) | 611.7 | 746.2 |
-| block | 10 | 10 |
-| pytest | 103.7 | 140.1 |
-| lock and `signoff run signoff/muxlet.toml` | 174 | 184 |
-| `signoff run signoff/template.toml` | 11 | 16 |
-| mux4 fault study (two draws and two `signoff sim` runs of `mux4_reads` at both corners) | 70 | 87 |
-| whole script | 1609 | 1995 |
+| step | run A | run B | run C |
+|---|---|---|---|
+| venv | 20 | 23 | 33 |
+| draw, pictures and extraction | 18 | 19 | 25 |
+| characterise six cells, `typ_1p20V_25C` (the characteriser's figure) | 586.7 | 758.9 | 827.9 |
+| characterise six cells, `slow_1p08V_125C` (the characteriser's figure) | 611.7 | 746.2 | 897.2 |
+| block | 10 | 10 | 9 |
+| pytest | 103.7 | 140.1 | 138.1 |
+| lock and `signoff run signoff/muxlet.toml` | 174 | 184 | 184 |
+| `signoff run signoff/template.toml` | 11 | 16 | 17 |
+| mux4 fault study (two draws and two `signoff sim` runs of `mux4_reads` at both corners) | 70 | 87 | 81 |
+| whole script | 1609 | 1995 | 2223 |
 
-In the library's sign-off the checks run side by side. The longest in run A were `arcs` at 94.9 s, `faults` at 79.6 s (five faults), `logic` at 73.2 s, `routed` at 61.5 s and `spec` at 60.1 s. `spec` runs the benches `mux4_reads`, `xnor2_levels` and `template_vm`. In run B the longest were `arcs` at 99.9 s, `faults` at 84.2 s and `spec` at 75.8 s. One run of the bench `mux4_reads` at both corners on 2 workers (the cell, the kit's sg13g2_mux4_1, and the reads driven by mu_inv_1) took about 35 s in run A's fault study, half of that study's 70 s.
+In the library's sign-off the checks run side by side. The longest in run A were `arcs` at 94.9 s, `faults` at 79.6 s (five faults), `logic` at 73.2 s, `routed` at 61.5 s and `spec` at 60.1 s. `spec` runs the benches `mux4_reads`, `xnor2_levels` and `template_vm`. In run B the longest were `arcs` at 99.9 s, `faults` at 84.2 s and `spec` at 75.8 s, and in run C `arcs` at 97.2 s, `faults` at 86.2 s and `spec` at 73.7 s. One run of the bench `mux4_reads` at both corners on 2 workers (the cell, the kit's sg13g2_mux4_1, and the reads driven by mu_inv_1) took about 35 s in run A's fault study, half of that study's 70 s.
 
 At commit fc3475a (718 tests and 2 expected failures, both configurations, mu_dlhq_1 drawn and characterised with its faults, the kit comparison of the latch and a latch stage in the block) the whole script took 680 s on 2 cores, started on 2026-12-21 at 06:12 UTC in a fresh clone in the same way, and both sign-off runs ended in SIGNOFF OPEN. pytest took 153 s of it, and the characterisation of five cells took 188 s at `typ_1p20V_25C` and 160 s at `slow_1p08V_125C` on the 2 workers. The three faults of the latch took 20 s of the library's sign-off.
 
@@ -127,7 +128,7 @@ The characteriser sweeps one select table for each data pair that makes Z switch
 
 In run 1 the two corners ran side by side on cores 0 and 1 and cores 2 and 3, while the other cells of the library were characterised on cores 4 to 7 for its first 3 minutes. Both runs wrote the same Liberty. A table deck of mu_mux4_1 takes about 21 s on one idle core, so a transient costs about 0.43 s against the inverter's 0.11 s, because the cell holds 28 devices. The cell alone therefore takes about 16 minutes for both corners, where the projection above counted its transients at the inverter's cost, and the netlist extracted from its layout will add the wiring capacitances.
 
-mu_mux4_1 drawn and extracted: the six cells took 586.7 s at `typ_1p20V_25C` and 611.7 s at `slow_1p08V_125C` on 2 workers in run A, and 758.9 s and 746.2 s in run B (Latest whole run, above). The five cells before it took 188 s and 160 s in the whole run at fc3475a. mu_mux4_1 from its extracted netlist therefore takes about 400 to 570 s a corner, or 14 to 19 minutes for both corners on 2 cores. These figures are differences between whole runs; the cell was not run alone. Run A's 14 minutes are a little under the 16 minutes of the stand-in netlist above.
+mu_mux4_1 drawn and extracted: the six cells took 586.7 s at `typ_1p20V_25C` and 611.7 s at `slow_1p08V_125C` on 2 workers in run A, 758.9 s and 746.2 s in run B, and 827.9 s and 897.2 s in run C (Latest whole run, above). The five cells before it took 188 s and 160 s in the whole run at fc3475a. mu_mux4_1 from its extracted netlist therefore takes about 400 to 740 s a corner, or 14 to 23 minutes for both corners on 2 cores. These figures are differences between whole runs; the cell was not run alone. Run A's 14 minutes are a little under the 16 minutes of the stand-in netlist above.
 
 ## Block
 
@@ -145,20 +146,20 @@ The register file has about 200 cells with more pins each, and adds a gate-level
 
 A measured figure replaces the plan's estimate where the step is built. Every other row is still the plan's estimate.
 
-| step | plan's estimate (min) | measured on 2 cores, run A / run B (min) | projection, at run A / run B (min) |
+| step | plan's estimate (min) | measured on 2 cores, run A / B / C (min) | projection, at run A / B / C (min) |
 |---|---|---|---|
-| venv, draw and pictures | 1 | 0.6 / 0.7, with 7 layouts, extraction included | 1.0 |
+| venv, draw and pictures | 1 | 0.6 / 0.7 / 1.0, with 7 layouts, extraction included | 1.0 |
 | extract | 1 | in the row above | 0.5 |
-| characterise, 12 cells, 2 corners | 10 | 20.0 / 25.1, with six cells at both corners | 24 / 30 |
-| block, Icarus and OpenROAD | 8 | 0.2 / 0.2, with the chains block (inverter chains and a compare, latch and mux4 stage) and no Icarus run | 2 |
-| pytest | 0.5 | 1.7 / 2.3 | 4 |
-| `signoff run`, with faults | 25 | 3.1 / 3.3, with 6 cells, 5 faults, the block, the benches and both configurations | 6 |
+| characterise, 12 cells, 2 corners | 10 | 20.0 / 25.1 / 28.8, with six cells at both corners | 24 / 30 / 35 |
+| block, Icarus and OpenROAD | 8 | 0.2 / 0.2 / 0.2, with the chains block (inverter chains and a compare, latch and mux4 stage) and no Icarus run | 2 |
+| pytest | 0.5 | 1.7 / 2.3 / 2.3 | 4 |
+| `signoff run`, with faults | 25 | 3.1 / 3.3 / 3.4, with 6 cells, 5 faults, the block, the benches and both configurations | 6 |
 | TG ladder and restorer corner configurations | 4 | not built | 4 |
 | read benches and routed spread | 3 | `mux4_reads` inside the sign-off row; the others not built | 3 |
 | mismatch bench, 30 samples at two corners | 1 | not built | 1 |
-| mux4 fault study | not in the plan | 1.2 / 1.5 | 1.2 / 1.5 |
-| total | 53.5 | 26.8 / 33.3 (the whole script) | 47 / 53 |
+| mux4 fault study | not in the plan | 1.2 / 1.5 / 1.4 | 1.2 / 1.5 / 1.4 |
+| total | 53.5 | 26.8 / 33.3 / 37.1 (the whole script) | 47 / 53 / 58 |
 
-The measured figures come from runs A and B of the whole script (Latest whole run, above). The projection for the full library is 47 minutes at run A's pace and 53 minutes at run B's. Both are within the 60-minute limit, but run B's is past the plan's 50-minute line. By design review R15, the slowest step is therefore made faster before the next cell, and signoff/pending holds this as `target:ci_budget`. The characterisation is 20 to 25 of the measured minutes, and mu_mux4_1 takes 14 to 19 of them (Characterisation, above). It is the step to make faster: its 384 probe and 128 capacitance transients a corner are 30 % of its count.
+The measured figures come from runs A, B and C of the whole script (Latest whole run, above). The projection for the full library is 47 minutes at run A's pace, 53 at run B's and 58 at run C's. All three are within the 60-minute limit, but runs B and C are past the plan's 50-minute line, and run C's leaves 2 minutes to spare. By design review R15, the slowest step is therefore made faster before the next cell, and signoff/pending holds this as `target:ci_budget`. The characterisation is 20 to 29 of the measured minutes, and mu_mux4_1 takes 14 to 23 of them (Characterisation, above). It is the step to make faster: its 384 probe and 128 capacitance transients a corner are 30 % of its count.
 
-The projection adds the cells not yet characterised: mu_mux2_1 and mu_rdbit_1 at 440 transients a corner each, and mu_inv_4 and mu_buf_2 at the inverter's 106. This is about 4 minutes at run A's pace and 5 at run B's. The cost of a transient is taken as about 0.3 s of a core, between the inverter's 0.11 s and the 0.47 s of mu_mux4_1 in run A. The sign-off run grows from about 3 minutes to a projected 6, with six more cells and the restorer's fault. The fast corner (plan, section Characterisation) would add 12 to 15 minutes at the present cost, so it cannot join CI until the characterisation is faster.
+The projection adds the cells not yet characterised: mu_mux2_1 and mu_rdbit_1 at 440 transients a corner each, and mu_inv_4 and mu_buf_2 at the inverter's 106. This is about 4 minutes at run A's pace, 5 at run B's and 6 at run C's. The cost of a transient is taken as about 0.3 s of a core, between the inverter's 0.11 s and the 0.47 s of mu_mux4_1 in run A. The sign-off run grows from about 3 minutes to a projected 6, with six more cells and the restorer's fault. The fast corner (plan, section Characterisation) would add 12 to 18 minutes at the present cost, so it cannot join CI until the characterisation is faster.
