@@ -10,7 +10,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))  # the script is run by its path, from the project's root or elsewhere
+# The script is run by its path, so the muxlet package one folder up and the bench's post script
+# beside it are put on the path.
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mux4_reads  # noqa: E402
 from muxlet import spec_values  # noqa: E402
 
 CONFIG = str(spec_values.CONFIG)
@@ -22,16 +26,9 @@ FAULTED = "D2"  # the input whose branch the patch narrows
 LIMIT_POINTS = 1.0  # least move of the faulted input's shift, percentage points
 LIMIT_DELAY = 1.0  # largest change of another input's delay, %
 SEED = 0
-QUIET_ROWS = {"met", "measured"}  # row states that never make signoff sim exit 1
 
-# delays of the read bench, in its run folder
-READS = "reads.txt"
-EDGES = ("rise", "fall")  # of Z
-LOADS = (2, 10, 30)  # fF
-
-# signoff sim output
-ROW_LINE = re.compile(r"row (\w+), ([a-z ]+?)(?: \([a-z ]+\))?: .*")
-OTHER_LINES = ("Not a sign-off.", "note: ")
+# delays of the read bench, in its run folder, as its post script reads them
+READS, EDGES, LOADS = mux4_reads.READS, mux4_reads.EDGES, mux4_reads.LOADS
 
 # copy of the project, by folder
 TOP_LEFT_OUT = {".git", ".venv", "build"}  # build is copied on its own
@@ -185,22 +182,14 @@ def read_values(text, rows, corners):
 
 
 def read_delays(text, where):
-    """The delays of D0 to D3 in reads.txt as {name: text}. Its lines are 'name = value', and a line that
-    starts with * is a comment."""
+    """The delays of D0 to D3 in reads.txt as {name: value in s}, read as the bench's post script reads
+    the file: a garbled or repeated line fails."""
+    try:
+        found = mux4_reads.parse(text, where)
+    except mux4_reads.ReadsError as error:
+        raise StudyError(str(error)) from None
     wanted = {name for pin in FIGURES for name in delay_names(pin)}
-    delays = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.startswith("*"):
-            continue
-        name, equals, value = (field.strip() for field in line.partition("="))
-        if not equals or not name or " " in name:
-            raise StudyError(f"garbled line {number} of {where}: {line!r}")
-        if name not in wanted:
-            continue
-        if name in delays:
-            raise StudyError(f"{name} a second time in {where}, line {number}")
-        delays[name] = value
-    return delays
+    return {name: value for name, value in found.items() if name in wanted}
 
 
 def read_run(root, out, bench, corners):
@@ -218,23 +207,6 @@ def read_run(root, out, bench, corners):
     return found
 
 
-def row_states(text, bench):
-    """The state of each row that signoff sim printed, with every other line of its output known."""
-    states = []
-    for line in text.splitlines():
-        line = line.rstrip()
-        if not line or line.startswith(OTHER_LINES):
-            continue
-        if line.startswith("row "):
-            found = ROW_LINE.fullmatch(line)
-            if not found:
-                raise StudyError(f"unread row line of signoff sim: {line!r}")
-            states.append((found[1], found[2]))
-        elif not line.startswith(f"{bench} "):
-            raise StudyError(f"unread line of signoff sim: {line!r}")
-    return states
-
-
 # STEPS IN THE COPY
 def run(command, cwd):
     print("+ " + " ".join(command), flush=True)
@@ -245,27 +217,19 @@ def run(command, cwd):
         raise StudyError(f"{command[0]} could not start: {error}") from None
 
 
-def tail(result, lines=20):
-    return "\n".join((result.stdout + result.stderr).strip().splitlines()[-lines:])
-
-
 def step(command, cwd):
     result = run(command, cwd)
     if result.returncode != 0:
-        raise StudyError(f"{' '.join(command)} exited {result.returncode}:\n{tail(result)}")
+        raise StudyError(f"{' '.join(command)} exited {result.returncode}:\n{spec_values.tail(result)}")
     return result
 
 
 def check_sim(command, result, bench):
     """The row states of a finished signoff sim, or the reason its run can't be taken."""
-    # signoff sim exits 1 when a row is missed, which the faulted layout is meant to do, so exit 1 is
-    # taken only with a row that is not met and with every line of its output read.
-    if result.returncode not in (0, 1) or result.stderr.strip():
-        raise StudyError(f"{' '.join(command)} exited {result.returncode}:\n{tail(result)}")
-    states = row_states(result.stdout, bench)
-    if result.returncode == 1 and all(state in QUIET_ROWS for _, state in states):
-        raise StudyError(f"{' '.join(command)} exited 1 with no row missed:\n{tail(result)}")
-    return states
+    try:
+        return spec_values.sim_rows(command, result, bench)
+    except spec_values.SpecValuesError as error:
+        raise StudyError(str(error)) from None
 
 
 def simulate(copy, out, bench, corners, jobs):

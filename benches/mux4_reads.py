@@ -48,8 +48,13 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise ReadsError(f"{path}: not written")
+    return parse(path.read_text(), path)
+
+
+def parse(text, path):
+    """{name: value} of the text of the deck's file, which path names in an error."""
     found = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.startswith("*"):
             continue
         name, equals, value = (field.strip() for field in line.partition("="))

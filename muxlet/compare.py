@@ -32,7 +32,7 @@ KIT_PINS = {("mu_mux4_1", "sg13g2_mux4_1"): {"D0": "A0", "D1": "A1", "D2": "A2",
 # Read cells are compared by area, pin capacitance, delay and mean leakage, and their section adds
 # the spreads of their read bench, a [[bench]] of the configuration.
 BENCHES = {("mu_mux4_1", "sg13g2_mux4_1"): "mux4_reads"}
-CONFIG = Path("signoff") / "muxlet.toml"
+CONFIG = spec_values.CONFIG
 # (figure of the bench, cell it is of, what it is)
 BENCH_FIGURES = (
     ("spread_pct", "ours", "read spread"),
@@ -864,11 +864,10 @@ def run_bench(bench, corner_names, out):
     shutil.rmtree(ROOT / out, ignore_errors=True)
     commit, date = run_name()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    # A missed row makes signoff sim exit 1 with every figure measured, so exit 1 is taken only with one.
-    missed = re.search(r"^row \S+, missed", result.stdout, re.MULTILINE)
-    if result.returncode not in (0, 1) or (result.returncode == 1 and not missed):
-        output = "\n".join((result.stdout + result.stderr).strip().splitlines()[-20:])
-        raise ComparisonError(f"{' '.join(command)} exited {result.returncode}:\n{output}")
+    try:
+        spec_values.sim_rows(command, result, bench)
+    except spec_values.SpecValuesError as error:
+        raise ComparisonError(str(error)) from None
     values = ROOT / out / "spec" / "values.csv"
     if not values.is_file():
         raise ComparisonError(f"{' '.join(command)} left no {values.relative_to(ROOT)}")

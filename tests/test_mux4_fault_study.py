@@ -366,14 +366,14 @@ def run_of(layout):
 def test_read_delays():
     found = study.read_delays(reads_text("clean", TYPICAL), "reads.txt")
     assert len(found) == 24
-    assert found["read_d0_rise_2"] == "2.0591040000e-10"
-    assert found["read_d3_fall_30"] == "2.6024110000e-10"
+    assert found["read_d0_rise_2"] == 2.059104e-10
+    assert found["read_d3_fall_30"] == 2.602411e-10
     assert "supply" not in found and "kit_a0_rise_2" not in found
 
 
 def test_read_delays_skips_comments_and_blank_lines():
     assert study.read_delays("* made by hand\n\nread_d1_fall_2 = 1e-10\n   \n", "reads.txt") == {
-        "read_d1_fall_2": "1e-10"}
+        "read_d1_fall_2": 1e-10}
 
 
 def test_real_run_passes():
@@ -407,10 +407,6 @@ def test_row_not_measured_is_missing():
 
 @pytest.mark.parametrize("old, new, problem", [
     ("read_d3_rise_10 = 2.2662620000e-10\n", "", "faulted read_d3_rise_10 missing"),
-    ("read_d3_rise_10 = 2.2662620000e-10", "read_d3_rise_10 = 2.26626200.00e-10",
-     "faulted read_d3_rise_10 garbled '2.26626200.00e-10'"),
-    ("read_d3_rise_10 = 2.2662620000e-10", "read_d3_rise_10 = nan", "faulted read_d3_rise_10 not finite (nan)"),
-    ("read_d3_rise_10 = 2.2662620000e-10", "read_d3_rise_10 =", "faulted read_d3_rise_10 garbled ''"),
 ])
 def test_bad_delay_of_the_real_run_fails(old, new, problem):
     text = reads_text("faulted", TYPICAL)
@@ -424,11 +420,14 @@ def test_bad_delay_of_the_real_run_fails(old, new, problem):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("read_d1_fall_10 = ", "read_d1_fall_10 ", "garbled line 24 of reads.txt"),
-    ("read_d1_fall_10 = ", "read d1_fall_10 = ", "garbled line 24 of reads.txt"),
-    ("read_d1_fall_10 = ", " = ", "garbled line 24 of reads.txt"),
-    ("supply = ", "Error: no such vector\nsupply = ", "garbled line 2 of reads.txt"),
-    ("read_d1_end_30 = ", "read_d1_fall_10 = ", "read_d1_fall_10 a second time in reads.txt, line 32"),
+    ("read_d1_fall_10 = ", "read_d1_fall_10 ", "reads.txt:24: garbled line"),
+    ("read_d1_fall_10 = ", "read d1_fall_10 = ", "reads.txt:24: garbled line"),
+    ("read_d1_fall_10 = ", " = ", "reads.txt:24: garbled line"),
+    ("supply = ", "Error: no such vector\nsupply = ", "reads.txt:2: garbled line"),
+    ("read_d1_end_30 = ", "read_d1_fall_10 = ", "reads.txt:32: read_d1_fall_10 a second time"),
+    ("read_d1_fall_10 = 3.5220220000e-10", "read_d1_fall_10 = 3.52202200.00e-10", "reads.txt:24: garbled line"),
+    ("read_d1_fall_10 = ", "read_d1_fall_10 = nan\nx = ", "reads.txt:24: read_d1_fall_10 is nan"),
+    ("read_d1_fall_10 = ", "read_d1_fall_10 =\nx = ", "reads.txt:24: garbled line"),
 ])
 def test_bad_reads_fail(old, new, message):
     text = reads_text("clean", SLOW)
