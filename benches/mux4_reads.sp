@@ -66,79 +66,79 @@ ckit_a3_30 kit_a3_30 0 30f
 
 * DRIVEN READS
 * Every D pin is driven by its own mu_inv_1. The moving pin's inverter takes ramp_n and the others
-* are held at VDD, so the held inputs stay at 0. These delays run from the inverter's input to Z,
-* so they take in the inverter as the pass input loads it.
-xdriven_d0_2 drive_d0_2_0 drive_d0_2_1 drive_d0_2_2 drive_d0_2_3 low low driven_d0_2 vdd vss mu_mux4_1
-xdriver_d0_2_0 ramp_n drive_d0_2_0 vdd vss mu_inv_1
+* are held at VDD, so the held inputs stay at 0. The moving pin is named pin_<input>_<load>, and
+* these delays run from it to Z, so its edge follows the load that the pass input puts on it.
+xdriven_d0_2 pin_d0_2 drive_d0_2_1 drive_d0_2_2 drive_d0_2_3 low low driven_d0_2 vdd vss mu_mux4_1
+xdriver_d0_2_0 ramp_n pin_d0_2 vdd vss mu_inv_1
 xdriver_d0_2_1 high drive_d0_2_1 vdd vss mu_inv_1
 xdriver_d0_2_2 high drive_d0_2_2 vdd vss mu_inv_1
 xdriver_d0_2_3 high drive_d0_2_3 vdd vss mu_inv_1
 cdriven_d0_2 driven_d0_2 0 2f
-xdriven_d0_10 drive_d0_10_0 drive_d0_10_1 drive_d0_10_2 drive_d0_10_3 low low driven_d0_10 vdd vss mu_mux4_1
-xdriver_d0_10_0 ramp_n drive_d0_10_0 vdd vss mu_inv_1
+xdriven_d0_10 pin_d0_10 drive_d0_10_1 drive_d0_10_2 drive_d0_10_3 low low driven_d0_10 vdd vss mu_mux4_1
+xdriver_d0_10_0 ramp_n pin_d0_10 vdd vss mu_inv_1
 xdriver_d0_10_1 high drive_d0_10_1 vdd vss mu_inv_1
 xdriver_d0_10_2 high drive_d0_10_2 vdd vss mu_inv_1
 xdriver_d0_10_3 high drive_d0_10_3 vdd vss mu_inv_1
 cdriven_d0_10 driven_d0_10 0 10f
-xdriven_d0_30 drive_d0_30_0 drive_d0_30_1 drive_d0_30_2 drive_d0_30_3 low low driven_d0_30 vdd vss mu_mux4_1
-xdriver_d0_30_0 ramp_n drive_d0_30_0 vdd vss mu_inv_1
+xdriven_d0_30 pin_d0_30 drive_d0_30_1 drive_d0_30_2 drive_d0_30_3 low low driven_d0_30 vdd vss mu_mux4_1
+xdriver_d0_30_0 ramp_n pin_d0_30 vdd vss mu_inv_1
 xdriver_d0_30_1 high drive_d0_30_1 vdd vss mu_inv_1
 xdriver_d0_30_2 high drive_d0_30_2 vdd vss mu_inv_1
 xdriver_d0_30_3 high drive_d0_30_3 vdd vss mu_inv_1
 cdriven_d0_30 driven_d0_30 0 30f
-xdriven_d1_2 drive_d1_2_0 drive_d1_2_1 drive_d1_2_2 drive_d1_2_3 high low driven_d1_2 vdd vss mu_mux4_1
+xdriven_d1_2 drive_d1_2_0 pin_d1_2 drive_d1_2_2 drive_d1_2_3 high low driven_d1_2 vdd vss mu_mux4_1
 xdriver_d1_2_0 high drive_d1_2_0 vdd vss mu_inv_1
-xdriver_d1_2_1 ramp_n drive_d1_2_1 vdd vss mu_inv_1
+xdriver_d1_2_1 ramp_n pin_d1_2 vdd vss mu_inv_1
 xdriver_d1_2_2 high drive_d1_2_2 vdd vss mu_inv_1
 xdriver_d1_2_3 high drive_d1_2_3 vdd vss mu_inv_1
 cdriven_d1_2 driven_d1_2 0 2f
-xdriven_d1_10 drive_d1_10_0 drive_d1_10_1 drive_d1_10_2 drive_d1_10_3 high low driven_d1_10 vdd vss mu_mux4_1
+xdriven_d1_10 drive_d1_10_0 pin_d1_10 drive_d1_10_2 drive_d1_10_3 high low driven_d1_10 vdd vss mu_mux4_1
 xdriver_d1_10_0 high drive_d1_10_0 vdd vss mu_inv_1
-xdriver_d1_10_1 ramp_n drive_d1_10_1 vdd vss mu_inv_1
+xdriver_d1_10_1 ramp_n pin_d1_10 vdd vss mu_inv_1
 xdriver_d1_10_2 high drive_d1_10_2 vdd vss mu_inv_1
 xdriver_d1_10_3 high drive_d1_10_3 vdd vss mu_inv_1
 cdriven_d1_10 driven_d1_10 0 10f
-xdriven_d1_30 drive_d1_30_0 drive_d1_30_1 drive_d1_30_2 drive_d1_30_3 high low driven_d1_30 vdd vss mu_mux4_1
+xdriven_d1_30 drive_d1_30_0 pin_d1_30 drive_d1_30_2 drive_d1_30_3 high low driven_d1_30 vdd vss mu_mux4_1
 xdriver_d1_30_0 high drive_d1_30_0 vdd vss mu_inv_1
-xdriver_d1_30_1 ramp_n drive_d1_30_1 vdd vss mu_inv_1
+xdriver_d1_30_1 ramp_n pin_d1_30 vdd vss mu_inv_1
 xdriver_d1_30_2 high drive_d1_30_2 vdd vss mu_inv_1
 xdriver_d1_30_3 high drive_d1_30_3 vdd vss mu_inv_1
 cdriven_d1_30 driven_d1_30 0 30f
-xdriven_d2_2 drive_d2_2_0 drive_d2_2_1 drive_d2_2_2 drive_d2_2_3 low high driven_d2_2 vdd vss mu_mux4_1
+xdriven_d2_2 drive_d2_2_0 drive_d2_2_1 pin_d2_2 drive_d2_2_3 low high driven_d2_2 vdd vss mu_mux4_1
 xdriver_d2_2_0 high drive_d2_2_0 vdd vss mu_inv_1
 xdriver_d2_2_1 high drive_d2_2_1 vdd vss mu_inv_1
-xdriver_d2_2_2 ramp_n drive_d2_2_2 vdd vss mu_inv_1
+xdriver_d2_2_2 ramp_n pin_d2_2 vdd vss mu_inv_1
 xdriver_d2_2_3 high drive_d2_2_3 vdd vss mu_inv_1
 cdriven_d2_2 driven_d2_2 0 2f
-xdriven_d2_10 drive_d2_10_0 drive_d2_10_1 drive_d2_10_2 drive_d2_10_3 low high driven_d2_10 vdd vss mu_mux4_1
+xdriven_d2_10 drive_d2_10_0 drive_d2_10_1 pin_d2_10 drive_d2_10_3 low high driven_d2_10 vdd vss mu_mux4_1
 xdriver_d2_10_0 high drive_d2_10_0 vdd vss mu_inv_1
 xdriver_d2_10_1 high drive_d2_10_1 vdd vss mu_inv_1
-xdriver_d2_10_2 ramp_n drive_d2_10_2 vdd vss mu_inv_1
+xdriver_d2_10_2 ramp_n pin_d2_10 vdd vss mu_inv_1
 xdriver_d2_10_3 high drive_d2_10_3 vdd vss mu_inv_1
 cdriven_d2_10 driven_d2_10 0 10f
-xdriven_d2_30 drive_d2_30_0 drive_d2_30_1 drive_d2_30_2 drive_d2_30_3 low high driven_d2_30 vdd vss mu_mux4_1
+xdriven_d2_30 drive_d2_30_0 drive_d2_30_1 pin_d2_30 drive_d2_30_3 low high driven_d2_30 vdd vss mu_mux4_1
 xdriver_d2_30_0 high drive_d2_30_0 vdd vss mu_inv_1
 xdriver_d2_30_1 high drive_d2_30_1 vdd vss mu_inv_1
-xdriver_d2_30_2 ramp_n drive_d2_30_2 vdd vss mu_inv_1
+xdriver_d2_30_2 ramp_n pin_d2_30 vdd vss mu_inv_1
 xdriver_d2_30_3 high drive_d2_30_3 vdd vss mu_inv_1
 cdriven_d2_30 driven_d2_30 0 30f
-xdriven_d3_2 drive_d3_2_0 drive_d3_2_1 drive_d3_2_2 drive_d3_2_3 high high driven_d3_2 vdd vss mu_mux4_1
+xdriven_d3_2 drive_d3_2_0 drive_d3_2_1 drive_d3_2_2 pin_d3_2 high high driven_d3_2 vdd vss mu_mux4_1
 xdriver_d3_2_0 high drive_d3_2_0 vdd vss mu_inv_1
 xdriver_d3_2_1 high drive_d3_2_1 vdd vss mu_inv_1
 xdriver_d3_2_2 high drive_d3_2_2 vdd vss mu_inv_1
-xdriver_d3_2_3 ramp_n drive_d3_2_3 vdd vss mu_inv_1
+xdriver_d3_2_3 ramp_n pin_d3_2 vdd vss mu_inv_1
 cdriven_d3_2 driven_d3_2 0 2f
-xdriven_d3_10 drive_d3_10_0 drive_d3_10_1 drive_d3_10_2 drive_d3_10_3 high high driven_d3_10 vdd vss mu_mux4_1
+xdriven_d3_10 drive_d3_10_0 drive_d3_10_1 drive_d3_10_2 pin_d3_10 high high driven_d3_10 vdd vss mu_mux4_1
 xdriver_d3_10_0 high drive_d3_10_0 vdd vss mu_inv_1
 xdriver_d3_10_1 high drive_d3_10_1 vdd vss mu_inv_1
 xdriver_d3_10_2 high drive_d3_10_2 vdd vss mu_inv_1
-xdriver_d3_10_3 ramp_n drive_d3_10_3 vdd vss mu_inv_1
+xdriver_d3_10_3 ramp_n pin_d3_10 vdd vss mu_inv_1
 cdriven_d3_10 driven_d3_10 0 10f
-xdriven_d3_30 drive_d3_30_0 drive_d3_30_1 drive_d3_30_2 drive_d3_30_3 high high driven_d3_30 vdd vss mu_mux4_1
+xdriven_d3_30 drive_d3_30_0 drive_d3_30_1 drive_d3_30_2 pin_d3_30 high high driven_d3_30 vdd vss mu_mux4_1
 xdriver_d3_30_0 high drive_d3_30_0 vdd vss mu_inv_1
 xdriver_d3_30_1 high drive_d3_30_1 vdd vss mu_inv_1
 xdriver_d3_30_2 high drive_d3_30_2 vdd vss mu_inv_1
-xdriver_d3_30_3 ramp_n drive_d3_30_3 vdd vss mu_inv_1
+xdriver_d3_30_3 ramp_n pin_d3_30 vdd vss mu_inv_1
 cdriven_d3_30 driven_d3_30 0 30f
 
 * SELECT READS
@@ -212,11 +212,11 @@ foreach label read_d0 read_d1 read_d2 read_d3 kit_a0 kit_a1 kit_a2 kit_a3 s0_d0d
   end
 end
 
-* Z rises as the driving inverter's input falls
-foreach label driven_d0 driven_d1 driven_d2 driven_d3
+* Z rises with the driven D pin
+foreach pin d0 d1 d2 d3
   foreach load 2 10 30
-    meas tran {$label}_rise_{$load} trig v(ramp_n) val=$&half fall=1 targ v({$label}_{$load}) val=$&half rise=1
-    meas tran {$label}_fall_{$load} trig v(ramp_n) val=$&half rise=1 targ v({$label}_{$load}) val=$&half fall=1
+    meas tran driven_{$pin}_rise_{$load} trig v(pin_{$pin}_{$load}) val=$&half rise=1 targ v(driven_{$pin}_{$load}) val=$&half rise=1
+    meas tran driven_{$pin}_fall_{$load} trig v(pin_{$pin}_{$load}) val=$&half fall=1 targ v(driven_{$pin}_{$load}) val=$&half fall=1
   end
 end
 

@@ -208,6 +208,8 @@ def test_every_read_moves_z_from_its_start():
         moving = [pin for pin in inputs if level(pins[pin], 0, drivers) != level(pins[pin], 1, drivers)]
         named = label.split("_")[1] if label[0] != "s" else label[:2]
         assert moving == [named.upper().replace("A", "D")], f"{name} moves {moving}"
+        if label.startswith("driven_"):
+            assert pins[named.upper()] == f"pin_{named}_{load}", f"{name} times its read from another net"
         for ramp, expected in ((0, starts[label]), (1, 1 - starts[label])):
             assert function({pin: level(pins[pin], ramp, drivers) for pin in inputs}) == expected, name
         seen.add((label, int(load)))
@@ -234,6 +236,14 @@ def test_measures_follow_the_edges():
             for name in names:
                 assert (edge == "rise") == (ramp_rises != bool(starts[name])), f"{name} {edge}"
         delays += names
+    driven = re.search(r"^foreach pin (.+)\n((?:  .*\n)+)end$", text, re.MULTILINE)
+    assert driven, "no driven reads"
+    measures = re.findall(r"meas tran driven_\{\$pin\}_(rise|fall)_\{\$load\} trig v\(pin_\{\$pin\}_\{\$load\}\) "
+                          r"val=\$&half (rise|fall)=1 targ v\(driven_\{\$pin\}_\{\$load\}\) val=\$&half (rise|fall)=1",
+                          driven.group(2))
+    assert sorted(edge for edge, *_ in measures) == ["fall", "rise"]
+    assert all(edge == sense == target for edge, sense, target in measures)  # Z follows D
+    delays += [f"driven_{pin}" for pin in driven.group(1).split()]
     assert sorted(delays) == sorted(starts)
 
 
