@@ -1,13 +1,14 @@
 Design review
 =============
 
-This note lists every finding of the plan's design review (R1 to R10), every case of a second
-review of the plan (S1 to S3) and every finding of the review of the plan's change for those cases
-(R11 to R15), each with the test or run that holds its fix. A test whose part is not built yet is
-owed by the issue that builds that part, and the row names the part. The second review's cases and
-the findings of the review of its change were found by reading the plan and the specification, with
-no simulation, so their figures are hand estimates. Figures of ``mu_mux4_1`` measured since come from
-the runs listed at the end. Anything not met or not built yet stands in ``signoff/pending``.
+This note lists every finding of the plan's design review (R1 to R10), every case of a second review
+of the plan (S1 to S3), every finding of the review of the plan's change for those cases (R11 to
+R15) and the findings made after a part landed (R16), each with the test or run that holds its fix.
+A test whose part is not built yet is owed by the issue that builds that part, and the row names the
+part. The second review's cases and the findings of the review of its change were found by reading
+the plan and the specification, with no simulation, so their figures are hand estimates. Figures of
+``mu_mux4_1`` measured since come from the runs listed at the end. Anything not met or not built yet
+stands in ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -228,6 +229,25 @@ Findings of the review of the change for S1 to S3
        the projection at 47, 53 and 58 minutes. The last two are past the 50-minute line, so
        ``target:ci_budget`` in ``signoff/pending`` holds the characterisation as the step to make
        faster before the next cell.
+
+Findings after landing
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 31 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R16
+     - Driven reads of ``mu_mux4_1`` spread 5.69 %, because the D0 and D2 strips lay beside select
+       strips.
+     - high
+     - Every D pin lies between its own node and the neighbouring pin.
+     - Spec row ``mux4_driven_read_spread``.
 
 Second review
 -------------

@@ -70,47 +70,67 @@ DEVICES = SELECTS + TREE + OUTPUT
 # Every device sits against its outer edge, NMOS on the VSS side and PMOS on the VDD side, with
 # one contact in each column there. The space between the rows holds six Metal1 levels that run
 # the length of the cell, and each gate has its pad on the level of its net. A column joins its
-# two contacts either by a Metal1 column, where no level has to pass it, or by a Metal2 strip,
-# and then reaches its level from one contact, across free levels on that side only. The pins
-# are Metal2 strips, reached from Metal3 anywhere along them.
+# two contacts by a Metal1 column, where no level has to pass it, or else by a Metal2 strip. The
+# strip reaches its level from one contact across free levels on that side only, or drops onto
+# it. Where Metal1 from both contacts can cross every level but a few, a short Metal2 jumper over
+# those stands in for the strip. The pins are Metal2 strips, reached from Metal3 anywhere along
+# them.
 #
-# Groups, left to right: the S0 pair, the first-stage gates of D0 and D1, the second stage, the
-# first-stage gates of D2 and D3, the S1 pair and the output stage. The three tree groups are
-# mirror images about the column of M, the second-stage node: D0 and D1 about N01, and the D2 and
-# D3 group is the image of the D0 and D1 group. Each transmission gate takes opposite selects on
-# its NMOS and PMOS from one poly column split between the levels. Where the NMOS part must reach
-# a higher level than the PMOS part, one part runs round the other through the field beside it.
+# Groups, left to right: the S0 pair, the first-stage gates of D0, of D1 to D3 with the second
+# stage between them, of D2, then the S1 pair and the output stage. Every D pin lies at the end of
+# a diffusion between a column of its own first-stage node and the pin of its neighbour across the
+# break, so the four pins see alike wiring and no select strip. The tree is a mirror image about
+# the column of M, the second-stage node. Each transmission gate takes opposite selects on its NMOS
+# and PMOS from one poly column split between the levels. Where the NMOS part must reach a higher
+# level than the PMOS part, one part runs round the other through the field beside it, or for the
+# second stage over the column of M.
 LEVEL_OF = {"N01": 1, "N23": 1, "S0T": 2, "S1C": 3, "S0C": 4, "S1T": 5, "M": 6,
             "S0N": 1, "S1N": 1, "ZN": 3, "S0": 4, "S1": 3}
 
 # Extra space in nm, in a group or before an item, keeps apart two Metal1 islands where strips meet
-# contacts, each as long as M1.d needs, or keeps a pad clear of a stub.
+# contacts, each as long as M1.d needs, or makes room for a part run round.
 GROUPS = [  # (name, extra space between each contact and gate, row items, how each contact column is joined)
     ("S0 pair", 0,
      [("contact", "S0T"), ("gate", "MN1"), ("contact", "SUP"), ("gate", "MN0"), ("contact", "S0N"),
       ("gate", "MN2"), ("contact", "S0C")],
-     {"S0T": "strip P", "S0N": "strip N", "S0C": "strip P N1", "SUP": "pin S0"}),
-    ("D0 and D1", 15,
-     [("contact", "D0"), ("gate", "MN6"), ("contact", "N01"), ("gate", "MN7"), ("contact", "D1")],
-     {"D0": "pin D0", "N01": "strip N P6", "D1": "pin D1"}),
-    ("second stage", 0,
-     [("contact", "N01", 30), ("gate", "MN10"), ("contact", "M"), ("gate", "MN11"), ("contact", "N23")],
-     {"N01": "strip N P6", "M": "strip P N1", "N23": "strip N"}),
-    ("D2 and D3", 15,
-     [("contact", "D3", 30), ("gate", "MN9"), ("contact", "N23"), ("gate", "MN8"), ("contact", "D2")],
-     {"D3": "pin D3", "N23": "strip N", "D2": "pin D2"}),
+     {"S0T": "strip P", "S0N": "strip N", "S0C": "jumper N1 P4", "SUP": "pin S0"}),
+    ("N01 and D0", 15,
+     [("contact", "N01"), ("gate", "MN6"), ("contact", "D0", 5)],
+     {"N01": "strip N", "D0": "pin D0"}),
+    ("D1 to D3", 0,
+     [("contact", "D1"), ("gate", "MN7", 15), ("contact", "N01", 20), ("gate", "MN10"), ("contact", "M", 55),
+      ("gate", "MN11", 55), ("contact", "N23"), ("gate", "MN9", 20), ("contact", "D3", 15)],
+     {"D1": "pin D1", "N01": "strip N", "M": "strip P N1", "N23": "strip N", "D3": "pin D3"}),
+    ("D2 and N23", 15,
+     [("contact", "D2"), ("gate", "MN8", 5), ("contact", "N23")],
+     {"D2": "pin D2", "N23": "strip N"}),
     ("S1 pair", 0,
      [("contact", "S1C", 30), ("gate", "MN5"), ("shared", None), ("gate", "MN14"), ("contact", "S1N"),
       ("gate", "MN3"), ("contact", "SUP"),
-      ("gate", "MN4"), ("contact", "S1T", 140)],  # S1N's pad on MN4 clear of the stub of S1T
-     {"S1C": "strip N", "S1N": "strip N", "SUP": "pin S1", "S1T": "strip N"}),
+      ("gate", "MN4"), ("contact", "S1T")],
+     {"S1C": "jumper N3", "S1N": "strip N", "SUP": "pin S1", "S1T": "strip V"}),
     ("output", 0,
      [("contact", "ZN", 30), ("gate", "MN12"), ("contact", "SUP"), ("gate", "MN13"), ("contact", "Z")],
      {"ZN": "strip N", "Z": "pin Z"}),
 ]
-# split columns whose parts cross: the side to run round on, and the part that runs round
-ROUND = {"MN6": (-1, "P"), "MN8": (1, "P"), "MN11": (1, "N")}
-ROUND_DISTANCE = 400  # nm from the column to the part that runs round
+# Islands moved along x, away from the islands of the pins across each break between the tree's
+# diffusions, where two islands of full length would stand closer than M1.b allows.
+ISLAND_SHIFT = {  # (group, net, side): nm
+    ("N01 and D0", "N01", "P"): -15, ("N01 and D0", "D0", "N"): -35, ("N01 and D0", "D0", "P"): -15,
+    ("D1 to D3", "D1", "N"): 35, ("D1 to D3", "D1", "P"): 15, ("D1 to D3", "N01", "P"): 15,
+    ("D1 to D3", "N23", "P"): -15, ("D1 to D3", "D3", "N"): -35, ("D1 to D3", "D3", "P"): -15,
+    ("D2 and N23", "D2", "N"): 35, ("D2 and N23", "D2", "P"): 15, ("D2 and N23", "N23", "P"): 15,
+    ("S1 pair", "S1C", "P"): 15,
+}
+# split columns whose parts cross: the side to run round on, the part that runs round, and its
+# distance in nm from the column
+ROUND = {"MN6": (-1, "P", 400), "MN8": (1, "P", 400), "MN11": (-1, "N", 310)}
+# S1C's pads on the second stage moved off their columns to make room for MN11's part between them,
+# and the pads of the first-stage gates beside them moved away in turn
+PART_SHIFT = {"MN7": {"N": -40, "P": -40}, "MN10": {"N": -85}, "MN11": {"P": 85}, "MN9": {"N": 40, "P": 40}}
+# a part run round that ends on a neighbour's pad of the same net and level, because Gat.b leaves
+# no room for a pad of its own
+PAD_JOINS = {"MN11": "MN10"}
 BRIDGES = {"MN2": "MN0", "MN5": "MN3", "MN14": "MN3"}  # pass pair gates, joined in poly to the input inverter's
 PAD_LEVEL = {"MN12": 5}  # M's pad, one level under M because the PMOS leaves no room on level 6
 PAD_SHIFT = {"MN1": -5, "MN4": 5, "MN12": -10}  # nm, keeping Cnt.e to a wider neighbour
@@ -205,14 +225,14 @@ def draw():
         return p_top - nm(pmos(key).w)
 
     # ACTIVES
-    # Each gate's diffusion runs Act.c past it, so a wider device steps down to a narrower
-    # neighbour inside the contact column between them.
+    # Each gate's diffusion runs Act.c past it, and at least halfway to the next gate, so a wider
+    # device steps down to a narrower neighbour inside the contact column between them.
     for group in groups.values():
         order = [item[1] for item in group["items"] if item[0] == "gate"]
         for index, key in enumerate(order):
             g0, g1 = gate_at[key]
-            x0 = group["start"] if index == 0 else g0 - extension
-            x1 = group["end"] if index == len(order) - 1 else g1 + extension
+            x0 = group["start"] if index == 0 else min(g0 - extension, (gate_at[order[index - 1]][1] + g0) // 2)
+            x1 = group["end"] if index == len(order) - 1 else max(g1 + extension, (g1 + gate_at[order[index + 1]][0]) // 2)
             cell.rect(ACTIV, Rect(x0, n_bottom, x1, n_top(key)))
             cell.rect(ACTIV, Rect(x0, p_bottom(key), x1, p_top))
 
@@ -248,25 +268,32 @@ def draw():
     island_n = (nm(tp.RAIL_WIDTH) // 2 + space, first - space)
     island_p = (level_y[6] + wire + space, cell.height - nm(tp.RAIL_WIDTH) // 2 - space)
 
-    def island(net, x_centre, y, side):
-        """A Via1 on a contact's Metal1, widened along x to M1.d within the free height."""
+    def island(net, x_centre, y, side, shift=0):
+        """A Via1 on a contact's Metal1, widened along x to M1.d within the free height, and moved
+        along x by shift."""
         low, high = island_n if side == "N" else island_p
         height = high - low
         length = max(via + 2 * via_end, -(-area // height))
         length = -(-length // 10) * 10  # whole 5 nm steps on each side
         half = via // 2
         cell.rect(VIA1, Rect(x_centre - half, y - half, x_centre + half, y + half))
-        return cell.wire(net, Rect(x_centre - length // 2, low, x_centre + length // 2, high))
+        if abs(shift) > length // 2 - half - via_end:
+            raise ValueError(f"{NAME}: an island of {net} moved by {shift} nm leaves its Via1")
+        return cell.wire(net, Rect(x_centre + shift - length // 2, low, x_centre + shift + length // 2, high))
 
-    def via1_on_stub(net, x_centre, side):
-        """A Via1 on a stub, end caps along y, as near the contact as M1.b to the rail allows."""
+    tall = via // 2 + via_end  # half height of a Via1 landing with its end caps along y
+
+    def via1_upright(net, x_centre, y):
+        """A Via1 whose Metal1 landing has its end caps along y."""
         half = via // 2
-        tall = half + via_end
-        y = island_n[0] + tall if side == "N" else island_p[1] - tall
         cell.rect(VIA1, Rect(x_centre - half, y - half, x_centre + half, y + half))
         cell.wire(net, Rect(x_centre - half - via_side, y - tall, x_centre + half + via_side, y + tall))
 
-    for group in groups.values():
+    def via1_on_stub(net, x_centre, side):
+        """A Via1 on a stub as near the contact as M1.b to the rail allows."""
+        via1_upright(net, x_centre, island_n[0] + tall if side == "N" else island_p[1] - tall)
+
+    for group_name, group in groups.items():
         for net, span in group["columns"].items():
             join = group["joins"].get(net, "metal1").split()
             x_centre = mid(span)
@@ -288,6 +315,36 @@ def draw():
                 if k:
                     reach(net, span[0] - endcap, span[1] + endcap)
                 continue
+            if join[0] == "jumper":
+                # Metal1 from the contacts across every level that is free here, and Metal2 only over
+                # the levels between, which keeps the column short beside its neighbours' strips
+                reaches = {entry[0]: int(entry[1:]) for entry in join[1:]}
+                ends = []
+                for side, y_via, contact_y in (("N", n_via, n_contact), ("P", p_via, p_contact)):
+                    if side not in reaches:
+                        island(net, x_centre, y_via, side, ISLAND_SHIFT.get((group_name, net, side), 0))
+                        ends.append(y_via)
+                        continue
+                    k_stub = reaches[side]
+                    if side == "N":
+                        y0, y1, y = contact_y[0], level(k_stub)[1], level(k_stub)[1] - tall
+                    else:
+                        y0, y1, y = level(k_stub)[0], contact_y[1], level(k_stub)[0] + tall
+                    half = via // 2 + via_side if k_stub in (1, 6) else wire // 2
+                    cell.wire(net, Rect(x_centre - half, y0, x_centre + half, y1))
+                    via1_upright(net, x_centre, y)
+                    ends.append(y)
+                low = reaches.get("N", 0)
+                high = reaches.get("P", 7)
+                if not (k <= low or k >= high):
+                    raise ValueError(f"{NAME}: the jumper of {net} leaves its level {k} in Metal2")
+                shape = Rect(x_centre - metal2_width // 2, ends[0] - via // 2 - metal2_end,
+                             x_centre + metal2_width // 2, ends[1] + via // 2 + metal2_end)
+                cell.rect(METAL2, shape)
+                cell.metal2.append((net, shape))
+                strips.append(x_centre)
+                reach(net, span[0] - endcap, span[1] + endcap)
+                continue
             # stubs: the column's own level, and any extra one that only keeps a side from being an island
             stubs = {}
             if join[0] == "strip" and len(join) > 1 and join[1] in ("N", "P"):
@@ -306,9 +363,14 @@ def draw():
                     if k_stub == k:
                         reach(net, span[0] - endcap, span[1] + endcap)
                 else:
-                    found = island(net, x_centre, y_via, side)
+                    found = island(net, x_centre, y_via, side, ISLAND_SHIFT.get((group_name, net, side), 0))
                     if join[0] == "pin" and side == "N":
                         pin_strips[net] = (shape, found)
+            if join[1:] == ["V"]:
+                # the strip drops onto its own level, the Via1's landing hanging below it into the
+                # level under, which is free here
+                via1_upright(net, x_centre, level(k)[1] - tall)
+                reach(net, span[0] - endcap, span[1] + endcap)
     ordered = sorted(strips)
     if any(b - a < metal2_pitch for a, b in zip(ordered, ordered[1:])):
         raise ValueError(f"{NAME}: two Metal2 strips closer than Mn.a and Mn.b allow")
@@ -316,6 +378,11 @@ def draw():
     # GATES
     def line(x0, y0, y1):
         return cell.rect(GATPOLY, Rect(x0, y0, x0 + poly, y1))
+
+    def pad_span(k):
+        """Bottom and top of the poly of a pad on level k."""
+        y_cut = centre(k) - contact // 2
+        return y_cut - poly_enclose, y_cut + contact + poly_enclose
 
     def pad(net, x_centre, k):
         """A poly pad with one contact on level k; returns its poly's bottom and top."""
@@ -346,16 +413,17 @@ def draw():
                                       level(LEVEL_OF[n_net])[1]))
             continue
         n_level, p_level = LEVEL_OF[n_net], LEVEL_OF[p_net]
+        shift = PART_SHIFT.get(key, {})
         if key not in ROUND:
             if p_level < n_level + 2:
                 raise ValueError(f"{NAME}: the pads of {key} on levels {n_level} and {p_level} clash")
-            low = pad(n_net, g_mid, n_level)
-            high = pad(p_net, g_mid, p_level)
+            low = pad(n_net, g_mid + shift.get("N", 0), n_level)
+            high = pad(p_net, g_mid + shift.get("P", 0), p_level)
             line(g0, bottom, low[1])
             line(g0, high[0], top)
             continue
-        side_sign, part = ROUND[key]
-        x_round = g_mid + side_sign * ROUND_DISTANCE
+        side_sign, part, distance = ROUND[key]
+        x_round = g_mid + side_sign * distance
         if part == "P":
             # the PMOS part comes down over the NMOS pad and round it to its own level
             low = pad(n_net, g_mid, n_level)
@@ -368,17 +436,27 @@ def draw():
             line(x_round - poly // 2, side[0], jog[1])
         else:
             # the NMOS part leaves its column under the PMOS pad and rises beside it
-            high = pad(p_net, g_mid, p_level)
+            high = pad(p_net, g_mid + shift.get("P", 0), p_level)
             jog = (n_top(key) + poly_active, n_top(key) + poly_active + poly)
             if jog[1] + poly_space > high[0]:
                 raise ValueError(f"{NAME}: no room for the jog of {key} over its NMOS")
-            side = pad(n_net, x_round, n_level)
+            if key in PAD_JOINS:
+                side = pad_span(n_level)
+                other = mid(gate_at[PAD_JOINS[key]])
+                cell.rect(GATPOLY, Rect(min(other, x_round - poly // 2), side[0],
+                                        max(other, x_round + poly // 2), side[1]))
+            else:
+                side = pad(n_net, x_round, n_level)
             line(g0, bottom, jog[1])
             line(g0, high[0], top)
             line(x_round - poly // 2, jog[0], side[1])
         cell.rect(GATPOLY, Rect(min(g0, x_round - poly // 2), jog[0], max(g1, x_round + poly // 2), jog[1]))
 
     # METAL1 ALONG THE LEVELS
+    # M's level runs on over the D0 and D1 half of the tree as it runs over the other half on its
+    # way to the output stage, so that both halves' pins and nodes cross it alike
+    outer = mid(groups["N01 and D0"]["columns"]["N01"])
+    reach("M", outer - metal2_width, outer)
     for net, (x0, x1) in spans.items():
         y0, y1 = level(LEVEL_OF[net])
         cell.wire(net, Rect(x0, y0, x1, y1))
