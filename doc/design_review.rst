@@ -76,19 +76,20 @@ Findings of the design review
        other three, and each is held to 5 %. Our own command finds D0, D1 and D3 at their clean
        values under the fault. The cell is drawn symmetric for the lightest load.
      - Spec rows ``mux4_d0_shift`` to ``mux4_d3_shift`` and the ``mux4_narrow_d2_pmos`` fault, built
-       now. In the clean bench run the shifts of D0 to D3 were 3.33, 0.54, 1.11 and 2.28 % at
-       ``typ_1p20V_25C`` and 3.56, 0.60, 1.05 and 2.31 % at ``slow_1p08V_125C``. The kit's
-       ``sg13g2_mux4_1`` spread 5.60 and 6.49 % on the same bench. In the narrowed-D2 run the shift
-       of D2 rose to 5.14 and 5.70 %, past the row's 5 %. The shift of D3 rose as well, by 1.38 and
-       1.58 points (to 3.66 and 3.89 %), that of D1 by 0.88 points at both corners, and that of D0
-       fell by under 0.2 points, although their own delays moved by at most 0.16 %. Each of these
-       shifts takes D2 into its reference mean, so it moves by about a third of D2's move. Our own
-       command, the fault study of ``mu_mux4_1`` that ``make check`` runs, therefore judges D0, D1 and
-       D3 on their own delays, each within 1 % of its clean value, and D2 on its shift, which must
-       move by more than 1 point. In ``make check`` at 0a521ea on 2026-12-21 it passed at both
-       corners (D2's shift moved by 4.04 and 4.66 points, and the largest change of another input's
-       delay was 0.156 %), and the sign-off run's entry ``mux4_narrow_d2_pmos`` was caught by
-       ``spec:mux4_d2_shift`` at 5.14 and 5.70 %.
+       now. In the clean bench run the shifts of D0 to D3 were 1.00, 0.29, 0.34 and 0.45 % at
+       ``typ_1p20V_25C`` and 1.07, 0.43, 0.38 and 0.41 % at ``slow_1p08V_125C``. The kit's
+       ``sg13g2_mux4_1`` spread 5.60 and 6.49 % on the same bench. In the narrowed-D2 run (MP8
+       drawn 0.37 um wide) the shift of D2 rose to 5.94 and 6.78 %, past the row's 5 %. The shifts
+       of D0, D1 and D3 rose as well, by 1.75, 1.22 and 1.12 points at ``typ_1p20V_25C`` and by
+       2.02, 1.20 and 1.51 points at ``slow_1p08V_125C``, although their own delays moved by at most
+       0.26 %. Each of these shifts takes D2 into its reference mean, so it moves by about a third
+       of D2's move. Our own command, the fault study of ``mu_mux4_1`` that ``make check`` runs,
+       therefore judges D0, D1 and D3 on their own delays, each within 1 % of its clean value, and
+       D2 on its shift, which must move by more than 1 point. Run with ``make mux4-fault-study`` at
+       524dbac on 2026-12-21 it passed at both corners (D2's shift moved by 5.61 and 6.40 points,
+       and the largest change of another input's delay was 0.263 %), and the sign-off entry
+       ``mux4_narrow_d2_pmos``, run with ``signoff run signoff/muxlet.toml --only faults`` at the
+       same commit, was caught by ``spec:mux4_d2_shift`` at 5.94 and 6.78 %.
    * - R6
      - A push-out of G-to-Q at the closing edge can be negative and is not monotone, and a late D
        gives no Q edge, which stopped the build.
@@ -193,10 +194,10 @@ Findings of the review of the change for S1 to S3
        The fault ``mux4_unmatched_s0`` is aimed at that row, and at ``regfile_read_spread`` once
        that bench exists.
      - Spec row ``mux4_select_spread`` at both corners and the fault ``mux4_unmatched_s0``, built
-       now. The select spread was 2.93 % at ``typ_1p20V_25C`` and 2.97 % at ``slow_1p08V_125C`` in
-       the clean bench run, and 36.42 and 39.48 % in the unmatched-S0 run. In ``make check`` at
-       0a521ea the sign-off run's entry ``mux4_unmatched_s0`` was caught by
-       ``spec:mux4_select_spread`` at the same figures. The complement is made by a pass pair gated
+       now. The select spread was 2.58 % at ``typ_1p20V_25C`` and 2.94 % at ``slow_1p08V_125C`` in
+       the clean bench run, and 39.13 and 41.98 % in the unmatched-S0 run. In the faults run at
+       524dbac the sign-off entry ``mux4_unmatched_s0`` was caught by ``spec:mux4_select_spread`` at
+       the same figures. The complement is made by a pass pair gated
        by the select pin, in place of an always-on gate, and the sizes of both pairs were chosen on
        the extracted cell so that this match holds at both corners. The fault's part in
        ``regfile_read_spread`` is owed by ``benches/regfile_reads.sp``, which is not built.
@@ -277,8 +278,8 @@ Second review
      - ``mu_mux4_1`` is built with a matched pair for each select. Its select arcs are written per
        data pair with a ``when``, each holding the slowest state within its pair, and not one arc
        for each full side state (Characterisation, section Side states). Spec row
-       ``mux4_select_spread`` holds the match. The select spread was 2.93 % at ``typ_1p20V_25C``
-       and 2.97 % at ``slow_1p08V_125C`` in the clean bench run, and 36.42 and 39.48 % in the
+       ``mux4_select_spread`` holds the match. The select spread was 2.58 % at ``typ_1p20V_25C``
+       and 2.94 % at ``slow_1p08V_125C`` in the clean bench run, and 39.13 and 41.98 % in the
        unmatched-S0 run. ``mu_mux2_1`` and ``mu_rdbit_1`` and their characterisation are not built
        and owe the same. A read bench with the register file block times RA-to-output for all 16
        words and both data values, and holds the spread to 5 %. It is owed by the register file
@@ -328,15 +329,15 @@ over both edges and its three loads.
      - Where and when
      - Layout
    * - clean bench run
-     - The project at commit df2f65c, started at 10:25 UTC.
-     - As committed.
+     - A clone of the project at commit 524dbac outside the repository, started at 20:43 UTC.
+     - As committed, drawn with ``.venv/bin/python -m muxlet draw --build build`` in the clone.
    * - narrowed-D2 run
-     - A copy of the project at df2f65c outside the repository, started at 10:26 UTC.
-     - ``tests/faults/mux4_narrow_d2_pmos.patch`` applied with ``patch -p1``, then drawn again
-       with ``.venv/bin/python -m muxlet draw --build build`` in the copy.
+     - A second clone at 524dbac, started at 20:43 UTC.
+     - ``tests/faults/mux4_narrow_d2_pmos.patch`` applied with ``patch -p1``, then drawn in the
+       same way.
    * - unmatched-S0 run
-     - A second copy in the same way, started at 10:27 UTC.
+     - A third clone at 524dbac, started at 20:43 UTC.
      - ``tests/faults/mux4_unmatched_s0.patch``, applied and drawn in the same way.
 
-The narrowed-D2 and unmatched-S0 runs are ``signoff sim`` runs of the faulted copy. They are not
+The narrowed-D2 and unmatched-S0 runs are ``signoff sim`` runs of the faulted clone. They are not
 the fault entries of the sign-off run, which simulate only the row that each fault names.
