@@ -7,7 +7,7 @@ Each input has a default arc, without a `when`. An input of `WHEN_PINS` also has
 
 Delays run from 50 % of the input to 50 % of the output, and the input slew is taken from 20 to 80 %. A simulated figure at an index point of the 7x7 tables is the table entry. A load off the index (100 fF) is simulated as a transient of its own for each state of the other inputs in which the output follows the input, measured as the tables are; a `when` arc takes the slowest state that its condition allows and a default arc the slowest of all. The kit's Liberty figure there is interpolated linearly in load between the two index loads beside it, as a timing tool reads the table. Internal energy is the supply's energy over the transition, less VDD times the charge that the load took on an output rise; the kit's Liberty column gives its rise_power and fall_power entries. Our characteriser books the charge that the cell's own capacitances draw from VDD to the output rise, so a fall can come out below zero, while the kit's Liberty splits the energy more evenly between the edges. The split is a convention of the characteriser, so the per-edge Liberty figures are not comparable with the simulated ones; the sum of a rise and a fall does not depend on it and is compared in its own row, the only energy row of a `when` arc. A simulated input capacitance is the larger of the rise and fall values over the states of the other inputs in which the pin reaches the output, so a pass input is taken conducting, while the kit's Liberty column gives its `capacitance` attribute. Leakage is given as the mean over the input states and for each state. The ratio is that of our cell to the kit cell as both were simulated here.
 
-The figures were made at commit ee766c1 on 2026-12-21 at 10:47 UTC by `python -m muxlet.compare`.
+The figures were made at commit b93f6f5 on 2026-12-21 at 21:10 UTC by `python -m muxlet.compare`.
 
 ## mu_inv_1 against sg13g2_inv_1
 
@@ -237,103 +237,103 @@ The kit's pins A0, A1, A2, A3 and X are our D0, D1, D2, D3 and Z. Each pin is ma
 
 A read cell is compared by its area, pin capacitances, delays and mean leakage. Its internal energy and the leakage of each of its 64 input states are left to the two Liberty files. The select arcs with a `when` are those of the data pairs, and each takes the slowest state of its pair (Characterisation, section Side states).
 
-The kit's Liberty delays of sg13g2_mux4_1 differ from our simulation of the same cell by -12.9 to +7.2 % on the arcs of one state, and by -31.3 to +1.0 % on the default arcs. Our delays over the kit cell's, both simulated here, over both edges, every arc and both corners: at 1 fF 0.97 to 4.03; at 23.4 fF 0.90 to 2.53; at 100 fF 0.92 to 1.67.
+The kit's Liberty delays of sg13g2_mux4_1 differ from our simulation of the same cell by -12.9 to +7.2 % on the arcs of one state, and by -31.3 to +1.0 % on the default arcs. Our delays over the kit cell's, both simulated here, over both edges, every arc and both corners: at 1 fF 1.03 to 4.15; at 23.4 fF 0.94 to 2.59; at 100 fF 0.94 to 1.69.
 
 ### typ_1p20V_25C
 
 | figure | mu_mux4_1 (ours, simulated) | sg13g2_mux4_1 (simulated) | sg13g2_mux4_1 (kit Liberty) | ratio ours/kit simulated |
 |---|---|---|---|---|
 | area (um2) | 37.0944 | 38.1024 | 38.1024 | 0.97 |
-| input capacitance of D0 (kit A0) (fF) | 10.389 | 2.689 | 2.782 | 3.86 |
-| input capacitance of D1 (kit A1) (fF) | 9.307 | 2.943 | 2.760 | 3.16 |
-| input capacitance of D2 (kit A2) (fF) | 10.113 | 2.845 | 2.781 | 3.55 |
-| input capacitance of D3 (kit A3) (fF) | 9.061 | 3.012 | 2.843 | 3.01 |
-| input capacitance of S0 (fF) | 5.484 | 8.955 | 8.249 | 0.61 |
-| input capacitance of S1 (fF) | 6.098 | 5.972 | 5.018 | 1.02 |
-| D0 -> Z (kit A0 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 213.6 | 168.8 | 170.4 | 1.26 |
-| D0 -> Z (kit A0 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 205.8 | 195.0 | 192.0 | 1.06 |
-| D0 -> Z (kit A0 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 282.4 | 248.5 | 250.3 | 1.14 |
-| D0 -> Z (kit A0 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 265.9 | 275.2 | 271.5 | 0.97 |
-| D0 -> Z (kit A0 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 493.8 | 462.7 | 465.6 | 1.07 |
-| D0 -> Z (kit A0 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 435.0 | 454.1 | 449.9 | 0.96 |
-| D1 -> Z (kit A1 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 210.8 | 166.8 | 168.6 | 1.26 |
-| D1 -> Z (kit A1 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 200.7 | 196.6 | 192.3 | 1.02 |
-| D1 -> Z (kit A1 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 279.7 | 246.2 | 248.2 | 1.14 |
-| D1 -> Z (kit A1 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 260.8 | 276.8 | 271.9 | 0.94 |
-| D1 -> Z (kit A1 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 491.1 | 460.2 | 463.3 | 1.07 |
-| D1 -> Z (kit A1 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 429.9 | 455.8 | 450.5 | 0.94 |
-| D2 -> Z (kit A2 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 212.9 | 172.5 | 176.4 | 1.23 |
-| D2 -> Z (kit A2 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 200.8 | 202.6 | 201.8 | 0.99 |
-| D2 -> Z (kit A2 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 281.8 | 253.2 | 257.1 | 1.11 |
-| D2 -> Z (kit A2 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 260.9 | 284.0 | 282.9 | 0.92 |
-| D2 -> Z (kit A2 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 493.2 | 467.7 | 472.7 | 1.05 |
-| D2 -> Z (kit A2 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 430.0 | 464.0 | 462.6 | 0.93 |
-| D3 -> Z (kit A3 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 207.6 | 170.4 | 174.0 | 1.22 |
-| D3 -> Z (kit A3 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 198.1 | 204.5 | 202.2 | 0.97 |
-| D3 -> Z (kit A3 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 276.5 | 250.9 | 254.6 | 1.10 |
-| D3 -> Z (kit A3 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 258.2 | 285.9 | 283.0 | 0.90 |
-| D3 -> Z (kit A3 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 487.9 | 465.2 | 470.1 | 1.05 |
-| D3 -> Z (kit A3 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 427.3 | 465.9 | 462.9 | 0.92 |
-| S0 -> Z (kit S0 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 390.0 | 219.6 | 158.6 | 1.78 |
-| S0 -> Z (kit S0 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 362.3 | 249.5 | 181.9 | 1.45 |
-| S0 -> Z (kit S0 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 458.8 | 300.4 | 239.5 | 1.53 |
-| S0 -> Z (kit S0 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 422.5 | 330.9 | 263.1 | 1.28 |
-| S0 -> Z (kit S0 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 670.2 | 514.9 | 455.1 | 1.30 |
-| S0 -> Z (kit S0 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 591.6 | 510.9 | 442.8 | 1.16 |
-| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), rise delay, 96.6 ps slew, 1 fF (ps) | 385.0 | 153.3 | 150.3 | 2.51 |
-| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), fall delay, 96.6 ps slew, 1 fF (ps) | 362.3 | 185.9 | 168.3 | 1.95 |
-| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 453.8 | 236.5 | 230.3 | 1.92 |
-| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 422.5 | 267.9 | 248.0 | 1.58 |
-| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), rise delay, 96.6 ps slew, 100 fF (ps) | 665.2 | 451.4 | 445.5 | 1.47 |
-| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), fall delay, 96.6 ps slew, 100 fF (ps) | 591.6 | 447.2 | 426.6 | 1.32 |
-| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), rise delay, 96.6 ps slew, 1 fF (ps) | 390.0 | 215.2 | 207.5 | 1.81 |
-| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), fall delay, 96.6 ps slew, 1 fF (ps) | 361.0 | 241.4 | 223.3 | 1.50 |
-| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 458.8 | 295.0 | 287.2 | 1.56 |
-| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 421.1 | 321.7 | 303.0 | 1.31 |
-| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), rise delay, 96.6 ps slew, 100 fF (ps) | 670.2 | 509.2 | 502.4 | 1.32 |
-| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), fall delay, 96.6 ps slew, 100 fF (ps) | 590.3 | 500.6 | 481.6 | 1.18 |
-| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), rise delay, 96.6 ps slew, 1 fF (ps) | 379.2 | 160.7 | 158.6 | 2.36 |
-| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), fall delay, 96.6 ps slew, 1 fF (ps) | 356.0 | 197.5 | 181.9 | 1.80 |
-| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 448.1 | 244.8 | 239.5 | 1.83 |
-| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 416.1 | 279.9 | 263.1 | 1.49 |
-| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), rise delay, 96.6 ps slew, 100 fF (ps) | 659.5 | 459.8 | 455.1 | 1.43 |
-| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), fall delay, 96.6 ps slew, 100 fF (ps) | 585.2 | 460.1 | 442.8 | 1.27 |
-| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), rise delay, 96.6 ps slew, 1 fF (ps) | 384.5 | 219.6 | 213.1 | 1.75 |
-| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), fall delay, 96.6 ps slew, 1 fF (ps) | 359.7 | 249.5 | 234.4 | 1.44 |
-| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 453.4 | 300.4 | 294.0 | 1.51 |
-| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 419.8 | 330.9 | 315.2 | 1.27 |
-| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), rise delay, 96.6 ps slew, 100 fF (ps) | 664.8 | 514.9 | 509.9 | 1.29 |
-| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), fall delay, 96.6 ps slew, 100 fF (ps) | 588.9 | 510.9 | 495.2 | 1.15 |
-| S1 -> Z (kit S1 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 344.2 | 124.6 | 103.2 | 2.76 |
-| S1 -> Z (kit S1 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 341.9 | 137.7 | 116.1 | 2.48 |
-| S1 -> Z (kit S1 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 413.1 | 203.2 | 183.2 | 2.03 |
-| S1 -> Z (kit S1 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 402.1 | 217.9 | 194.6 | 1.85 |
-| S1 -> Z (kit S1 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 624.6 | 416.8 | 398.3 | 1.50 |
-| S1 -> Z (kit S1 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 571.3 | 397.2 | 372.6 | 1.44 |
-| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), rise delay, 96.6 ps slew, 1 fF (ps) | 344.2 | 97.1 | 103.2 | 3.55 |
-| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), fall delay, 96.6 ps slew, 1 fF (ps) | 341.9 | 110.0 | 116.1 | 3.11 |
-| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 413.1 | 175.6 | 183.2 | 2.35 |
-| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 402.1 | 187.6 | 194.6 | 2.14 |
-| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), rise delay, 96.6 ps slew, 100 fF (ps) | 624.6 | 389.5 | 398.3 | 1.60 |
-| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), fall delay, 96.6 ps slew, 100 fF (ps) | 571.3 | 365.6 | 372.6 | 1.56 |
-| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), rise delay, 96.6 ps slew, 1 fF (ps) | 344.2 | 124.5 | 128.6 | 2.76 |
-| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), fall delay, 96.6 ps slew, 1 fF (ps) | 329.5 | 137.7 | 141.8 | 2.39 |
-| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 412.9 | 203.0 | 206.9 | 2.03 |
-| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 389.5 | 217.9 | 220.7 | 1.79 |
-| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), rise delay, 96.6 ps slew, 100 fF (ps) | 624.4 | 416.7 | 421.6 | 1.50 |
-| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), fall delay, 96.6 ps slew, 100 fF (ps) | 558.7 | 397.2 | 399.5 | 1.41 |
-| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), rise delay, 96.6 ps slew, 1 fF (ps) | 344.2 | 97.1 | 103.3 | 3.54 |
-| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), fall delay, 96.6 ps slew, 1 fF (ps) | 341.8 | 110.1 | 116.2 | 3.10 |
-| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 413.1 | 175.6 | 183.3 | 2.35 |
-| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 402.0 | 187.7 | 194.7 | 2.14 |
-| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), rise delay, 96.6 ps slew, 100 fF (ps) | 624.6 | 389.5 | 398.4 | 1.60 |
-| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), fall delay, 96.6 ps slew, 100 fF (ps) | 571.1 | 365.6 | 372.7 | 1.56 |
-| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), rise delay, 96.6 ps slew, 1 fF (ps) | 343.8 | 124.6 | 128.7 | 2.76 |
-| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), fall delay, 96.6 ps slew, 1 fF (ps) | 330.0 | 137.6 | 141.6 | 2.40 |
-| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 412.6 | 203.2 | 206.9 | 2.03 |
-| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 390.0 | 217.8 | 220.6 | 1.79 |
-| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), rise delay, 96.6 ps slew, 100 fF (ps) | 624.0 | 416.8 | 421.7 | 1.50 |
-| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), fall delay, 96.6 ps slew, 100 fF (ps) | 559.2 | 397.1 | 399.5 | 1.41 |
+| input capacitance of D0 (kit A0) (fF) | 10.803 | 2.689 | 2.782 | 4.02 |
+| input capacitance of D1 (kit A1) (fF) | 10.798 | 2.943 | 2.760 | 3.67 |
+| input capacitance of D2 (kit A2) (fF) | 10.807 | 2.845 | 2.781 | 3.80 |
+| input capacitance of D3 (kit A3) (fF) | 10.803 | 3.012 | 2.843 | 3.59 |
+| input capacitance of S0 (fF) | 5.486 | 8.955 | 8.249 | 0.61 |
+| input capacitance of S1 (fF) | 6.093 | 5.972 | 5.018 | 1.02 |
+| D0 -> Z (kit A0 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 220.6 | 168.8 | 170.4 | 1.31 |
+| D0 -> Z (kit A0 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 211.1 | 195.0 | 192.0 | 1.08 |
+| D0 -> Z (kit A0 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 289.5 | 248.5 | 250.3 | 1.17 |
+| D0 -> Z (kit A0 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 271.3 | 275.2 | 271.5 | 0.99 |
+| D0 -> Z (kit A0 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 500.9 | 462.7 | 465.6 | 1.08 |
+| D0 -> Z (kit A0 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 440.4 | 454.1 | 449.9 | 0.97 |
+| D1 -> Z (kit A1 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 222.3 | 166.8 | 168.6 | 1.33 |
+| D1 -> Z (kit A1 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 209.6 | 196.6 | 192.3 | 1.07 |
+| D1 -> Z (kit A1 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 291.3 | 246.2 | 248.2 | 1.18 |
+| D1 -> Z (kit A1 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 269.8 | 276.8 | 271.9 | 0.97 |
+| D1 -> Z (kit A1 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 502.7 | 460.2 | 463.3 | 1.09 |
+| D1 -> Z (kit A1 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 438.9 | 455.8 | 450.5 | 0.96 |
+| D2 -> Z (kit A2 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 222.5 | 172.5 | 176.4 | 1.29 |
+| D2 -> Z (kit A2 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 209.6 | 202.6 | 201.8 | 1.03 |
+| D2 -> Z (kit A2 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 291.6 | 253.2 | 257.1 | 1.15 |
+| D2 -> Z (kit A2 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 269.7 | 284.0 | 282.9 | 0.95 |
+| D2 -> Z (kit A2 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 503.0 | 467.7 | 472.7 | 1.08 |
+| D2 -> Z (kit A2 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 438.8 | 464.0 | 462.6 | 0.95 |
+| D3 -> Z (kit A3 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 222.7 | 170.4 | 174.0 | 1.31 |
+| D3 -> Z (kit A3 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 209.7 | 204.5 | 202.2 | 1.03 |
+| D3 -> Z (kit A3 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 291.8 | 250.9 | 254.6 | 1.16 |
+| D3 -> Z (kit A3 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 269.9 | 285.9 | 283.0 | 0.94 |
+| D3 -> Z (kit A3 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 503.2 | 465.2 | 470.1 | 1.08 |
+| D3 -> Z (kit A3 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 439.0 | 465.9 | 462.9 | 0.94 |
+| S0 -> Z (kit S0 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 399.1 | 219.6 | 158.6 | 1.82 |
+| S0 -> Z (kit S0 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 371.2 | 249.5 | 181.9 | 1.49 |
+| S0 -> Z (kit S0 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 468.1 | 300.4 | 239.5 | 1.56 |
+| S0 -> Z (kit S0 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 431.4 | 330.9 | 263.1 | 1.30 |
+| S0 -> Z (kit S0 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 679.5 | 514.9 | 455.1 | 1.32 |
+| S0 -> Z (kit S0 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 600.5 | 510.9 | 442.8 | 1.18 |
+| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), rise delay, 96.6 ps slew, 1 fF (ps) | 398.3 | 153.3 | 150.3 | 2.60 |
+| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), fall delay, 96.6 ps slew, 1 fF (ps) | 371.2 | 185.9 | 168.3 | 2.00 |
+| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 467.3 | 236.5 | 230.3 | 1.98 |
+| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 431.4 | 267.9 | 248.0 | 1.61 |
+| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), rise delay, 96.6 ps slew, 100 fF (ps) | 678.7 | 451.4 | 445.5 | 1.50 |
+| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), fall delay, 96.6 ps slew, 100 fF (ps) | 600.5 | 447.2 | 426.6 | 1.34 |
+| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), rise delay, 96.6 ps slew, 1 fF (ps) | 397.5 | 215.2 | 207.5 | 1.85 |
+| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), fall delay, 96.6 ps slew, 1 fF (ps) | 362.8 | 241.4 | 223.3 | 1.50 |
+| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 466.4 | 295.0 | 287.2 | 1.58 |
+| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 422.9 | 321.7 | 303.0 | 1.31 |
+| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), rise delay, 96.6 ps slew, 100 fF (ps) | 677.9 | 509.2 | 502.4 | 1.33 |
+| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), fall delay, 96.6 ps slew, 100 fF (ps) | 592.1 | 500.6 | 481.6 | 1.18 |
+| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), rise delay, 96.6 ps slew, 1 fF (ps) | 390.5 | 160.7 | 158.6 | 2.43 |
+| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), fall delay, 96.6 ps slew, 1 fF (ps) | 363.9 | 197.5 | 181.9 | 1.84 |
+| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 459.6 | 244.8 | 239.5 | 1.88 |
+| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 424.0 | 279.9 | 263.1 | 1.51 |
+| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), rise delay, 96.6 ps slew, 100 fF (ps) | 671.0 | 459.8 | 455.1 | 1.46 |
+| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), fall delay, 96.6 ps slew, 100 fF (ps) | 593.2 | 460.1 | 442.8 | 1.29 |
+| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), rise delay, 96.6 ps slew, 1 fF (ps) | 399.1 | 219.6 | 213.1 | 1.82 |
+| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), fall delay, 96.6 ps slew, 1 fF (ps) | 370.0 | 249.5 | 234.4 | 1.48 |
+| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 468.1 | 300.4 | 294.0 | 1.56 |
+| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 430.2 | 330.9 | 315.2 | 1.30 |
+| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), rise delay, 96.6 ps slew, 100 fF (ps) | 679.5 | 514.9 | 509.9 | 1.32 |
+| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), fall delay, 96.6 ps slew, 100 fF (ps) | 599.3 | 510.9 | 495.2 | 1.17 |
+| S1 -> Z (kit S1 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 353.9 | 124.6 | 103.2 | 2.84 |
+| S1 -> Z (kit S1 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 348.6 | 137.7 | 116.1 | 2.53 |
+| S1 -> Z (kit S1 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 422.9 | 203.2 | 183.2 | 2.08 |
+| S1 -> Z (kit S1 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 408.8 | 217.9 | 194.6 | 1.88 |
+| S1 -> Z (kit S1 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 634.3 | 416.8 | 398.3 | 1.52 |
+| S1 -> Z (kit S1 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 577.9 | 397.2 | 372.6 | 1.46 |
+| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), rise delay, 96.6 ps slew, 1 fF (ps) | 353.4 | 97.1 | 103.2 | 3.64 |
+| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), fall delay, 96.6 ps slew, 1 fF (ps) | 348.6 | 110.0 | 116.1 | 3.17 |
+| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 422.5 | 175.6 | 183.2 | 2.41 |
+| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 408.8 | 187.6 | 194.6 | 2.18 |
+| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), rise delay, 96.6 ps slew, 100 fF (ps) | 633.9 | 389.5 | 398.3 | 1.63 |
+| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), fall delay, 96.6 ps slew, 100 fF (ps) | 577.9 | 365.6 | 372.6 | 1.58 |
+| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), rise delay, 96.6 ps slew, 1 fF (ps) | 353.9 | 124.5 | 128.6 | 2.84 |
+| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), fall delay, 96.6 ps slew, 1 fF (ps) | 337.0 | 137.7 | 141.8 | 2.45 |
+| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 422.9 | 203.0 | 206.9 | 2.08 |
+| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 397.1 | 217.9 | 220.7 | 1.82 |
+| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), rise delay, 96.6 ps slew, 100 fF (ps) | 634.3 | 416.7 | 421.6 | 1.52 |
+| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), fall delay, 96.6 ps slew, 100 fF (ps) | 566.3 | 397.2 | 399.5 | 1.43 |
+| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), rise delay, 96.6 ps slew, 1 fF (ps) | 353.5 | 97.1 | 103.3 | 3.64 |
+| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), fall delay, 96.6 ps slew, 1 fF (ps) | 348.3 | 110.1 | 116.2 | 3.16 |
+| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 422.6 | 175.6 | 183.3 | 2.41 |
+| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 408.6 | 187.7 | 194.7 | 2.18 |
+| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), rise delay, 96.6 ps slew, 100 fF (ps) | 634.0 | 389.5 | 398.4 | 1.63 |
+| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), fall delay, 96.6 ps slew, 100 fF (ps) | 577.7 | 365.6 | 372.7 | 1.58 |
+| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), rise delay, 96.6 ps slew, 1 fF (ps) | 353.8 | 124.6 | 128.7 | 2.84 |
+| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), fall delay, 96.6 ps slew, 1 fF (ps) | 337.2 | 137.6 | 141.6 | 2.45 |
+| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 422.8 | 203.2 | 206.9 | 2.08 |
+| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 397.3 | 217.8 | 220.6 | 1.82 |
+| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), rise delay, 96.6 ps slew, 100 fF (ps) | 634.2 | 416.8 | 421.7 | 1.52 |
+| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), fall delay, 96.6 ps slew, 100 fF (ps) | 566.4 | 397.1 | 399.5 | 1.43 |
 | leakage, mean of the states (pW) | 300.1 | 416.1 | 465.0 | 0.72 |
 
 ### slow_1p08V_125C
@@ -341,107 +341,107 @@ The kit's Liberty delays of sg13g2_mux4_1 differ from our simulation of the same
 | figure | mu_mux4_1 (ours, simulated) | sg13g2_mux4_1 (simulated) | sg13g2_mux4_1 (kit Liberty) | ratio ours/kit simulated |
 |---|---|---|---|---|
 | area (um2) | 37.0944 | 38.1024 | 38.1024 | 0.97 |
-| input capacitance of D0 (kit A0) (fF) | 10.408 | 2.576 | 2.561 | 4.04 |
-| input capacitance of D1 (kit A1) (fF) | 9.326 | 2.834 | 2.540 | 3.29 |
-| input capacitance of D2 (kit A2) (fF) | 10.132 | 2.735 | 2.561 | 3.70 |
-| input capacitance of D3 (kit A3) (fF) | 9.079 | 2.904 | 2.623 | 3.13 |
-| input capacitance of S0 (fF) | 5.320 | 8.642 | 7.816 | 0.62 |
-| input capacitance of S1 (fF) | 5.888 | 5.763 | 4.726 | 1.02 |
-| D0 -> Z (kit A0 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 341.1 | 263.2 | 257.1 | 1.30 |
-| D0 -> Z (kit A0 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 326.6 | 299.0 | 284.6 | 1.09 |
-| D0 -> Z (kit A0 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 449.0 | 388.6 | 381.4 | 1.16 |
-| D0 -> Z (kit A0 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 424.6 | 427.6 | 411.3 | 0.99 |
-| D0 -> Z (kit A0 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 780.2 | 724.3 | 718.1 | 1.08 |
-| D0 -> Z (kit A0 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 707.0 | 723.2 | 705.4 | 0.98 |
-| D1 -> Z (kit A1 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 337.4 | 259.2 | 252.4 | 1.30 |
-| D1 -> Z (kit A1 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 317.5 | 302.2 | 286.1 | 1.05 |
-| D1 -> Z (kit A1 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 445.2 | 384.2 | 376.3 | 1.16 |
-| D1 -> Z (kit A1 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 415.6 | 431.0 | 412.9 | 0.96 |
-| D1 -> Z (kit A1 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 776.4 | 719.6 | 713.0 | 1.08 |
-| D1 -> Z (kit A1 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 698.0 | 726.7 | 707.2 | 0.96 |
-| D2 -> Z (kit A2 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 340.2 | 270.8 | 267.9 | 1.26 |
-| D2 -> Z (kit A2 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 317.6 | 312.9 | 302.6 | 1.02 |
-| D2 -> Z (kit A2 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 448.1 | 398.0 | 394.0 | 1.13 |
-| D2 -> Z (kit A2 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 415.6 | 443.7 | 431.7 | 0.94 |
-| D2 -> Z (kit A2 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 779.3 | 734.2 | 731.2 | 1.06 |
-| D2 -> Z (kit A2 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 698.0 | 740.9 | 727.8 | 0.94 |
-| D3 -> Z (kit A3 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 331.7 | 267.0 | 262.9 | 1.24 |
-| D3 -> Z (kit A3 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 313.5 | 316.5 | 303.2 | 0.99 |
-| D3 -> Z (kit A3 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 439.7 | 393.7 | 388.6 | 1.12 |
-| D3 -> Z (kit A3 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 411.5 | 447.3 | 432.5 | 0.92 |
-| D3 -> Z (kit A3 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 770.8 | 729.7 | 725.7 | 1.06 |
-| D3 -> Z (kit A3 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 693.9 | 744.6 | 728.5 | 0.93 |
-| S0 -> Z (kit S0 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 625.3 | 343.7 | 236.2 | 1.82 |
-| S0 -> Z (kit S0 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 580.4 | 385.7 | 268.1 | 1.51 |
-| S0 -> Z (kit S0 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 733.1 | 471.0 | 362.0 | 1.56 |
-| S0 -> Z (kit S0 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 678.5 | 516.6 | 397.5 | 1.31 |
-| S0 -> Z (kit S0 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 1064.3 | 807.2 | 699.0 | 1.32 |
-| S0 -> Z (kit S0 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 960.9 | 813.8 | 693.4 | 1.18 |
-| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), rise delay, 96.6 ps slew, 1 fF (ps) | 621.3 | 235.4 | 222.0 | 2.64 |
-| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), fall delay, 96.6 ps slew, 1 fF (ps) | 575.4 | 281.6 | 245.4 | 2.04 |
-| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 729.1 | 366.5 | 346.1 | 1.99 |
-| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 673.5 | 413.6 | 372.2 | 1.63 |
-| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), rise delay, 96.6 ps slew, 100 fF (ps) | 1060.3 | 703.1 | 682.4 | 1.51 |
-| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), fall delay, 96.6 ps slew, 100 fF (ps) | 955.9 | 709.7 | 666.6 | 1.35 |
-| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), rise delay, 96.6 ps slew, 1 fF (ps) | 625.3 | 334.8 | 312.1 | 1.87 |
-| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), fall delay, 96.6 ps slew, 1 fF (ps) | 580.4 | 371.2 | 333.0 | 1.56 |
-| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 733.1 | 460.3 | 436.6 | 1.59 |
-| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 678.5 | 500.0 | 460.0 | 1.36 |
-| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), rise delay, 96.6 ps slew, 100 fF (ps) | 1064.3 | 796.1 | 773.4 | 1.34 |
-| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), fall delay, 96.6 ps slew, 100 fF (ps) | 960.9 | 795.6 | 754.3 | 1.21 |
-| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), rise delay, 96.6 ps slew, 1 fF (ps) | 611.3 | 250.2 | 236.2 | 2.44 |
-| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), fall delay, 96.6 ps slew, 1 fF (ps) | 564.2 | 302.6 | 268.1 | 1.86 |
-| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 719.2 | 382.5 | 362.0 | 1.88 |
-| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 662.3 | 435.1 | 397.5 | 1.52 |
-| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), rise delay, 96.6 ps slew, 100 fF (ps) | 1050.4 | 719.3 | 699.0 | 1.46 |
-| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), fall delay, 96.6 ps slew, 100 fF (ps) | 944.7 | 732.6 | 693.4 | 1.29 |
-| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), rise delay, 96.6 ps slew, 1 fF (ps) | 616.3 | 343.7 | 322.9 | 1.79 |
-| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), fall delay, 96.6 ps slew, 1 fF (ps) | 577.6 | 385.7 | 352.7 | 1.50 |
-| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 724.2 | 471.0 | 449.5 | 1.54 |
-| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 675.7 | 516.6 | 481.9 | 1.31 |
-| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), rise delay, 96.6 ps slew, 100 fF (ps) | 1055.4 | 807.2 | 786.3 | 1.31 |
-| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), fall delay, 96.6 ps slew, 100 fF (ps) | 958.1 | 813.8 | 778.0 | 1.18 |
-| S1 -> Z (kit S1 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 555.8 | 184.2 | 147.8 | 3.02 |
-| S1 -> Z (kit S1 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 537.4 | 204.1 | 206.2 | 2.63 |
-| S1 -> Z (kit S1 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 663.7 | 307.9 | 272.3 | 2.16 |
-| S1 -> Z (kit S1 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 635.6 | 333.4 | 333.5 | 1.91 |
-| S1 -> Z (kit S1 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 995.0 | 642.6 | 608.1 | 1.55 |
-| S1 -> Z (kit S1 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 918.0 | 629.6 | 629.1 | 1.46 |
-| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), rise delay, 96.6 ps slew, 1 fF (ps) | 555.8 | 137.9 | 147.8 | 4.03 |
-| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), fall delay, 96.6 ps slew, 1 fF (ps) | 537.4 | 158.5 | 165.7 | 3.39 |
-| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 663.7 | 262.1 | 272.3 | 2.53 |
-| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 635.6 | 284.4 | 291.1 | 2.23 |
-| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), rise delay, 96.6 ps slew, 100 fF (ps) | 995.0 | 597.1 | 608.1 | 1.67 |
-| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), fall delay, 96.6 ps slew, 100 fF (ps) | 918.0 | 578.6 | 584.0 | 1.59 |
-| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), rise delay, 96.6 ps slew, 1 fF (ps) | 548.9 | 184.0 | 187.2 | 2.98 |
-| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), fall delay, 96.6 ps slew, 1 fF (ps) | 526.4 | 204.1 | 206.2 | 2.58 |
-| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 656.7 | 307.6 | 310.2 | 2.13 |
-| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 624.4 | 333.4 | 333.5 | 1.87 |
-| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), rise delay, 96.6 ps slew, 100 fF (ps) | 987.8 | 642.4 | 645.6 | 1.54 |
-| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), fall delay, 96.6 ps slew, 100 fF (ps) | 906.8 | 629.6 | 629.1 | 1.44 |
-| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), rise delay, 96.6 ps slew, 1 fF (ps) | 555.7 | 138.0 | 147.9 | 4.03 |
-| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), fall delay, 96.6 ps slew, 1 fF (ps) | 537.2 | 158.7 | 166.0 | 3.38 |
-| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 663.7 | 262.2 | 272.5 | 2.53 |
-| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 635.4 | 284.6 | 290.8 | 2.23 |
-| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), rise delay, 96.6 ps slew, 100 fF (ps) | 994.9 | 597.2 | 608.3 | 1.67 |
-| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), fall delay, 96.6 ps slew, 100 fF (ps) | 917.9 | 578.6 | 584.1 | 1.59 |
-| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), rise delay, 96.6 ps slew, 1 fF (ps) | 548.2 | 184.2 | 187.5 | 2.98 |
-| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), fall delay, 96.6 ps slew, 1 fF (ps) | 527.3 | 204.0 | 206.1 | 2.58 |
-| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 656.0 | 307.9 | 310.4 | 2.13 |
-| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 625.3 | 333.3 | 334.0 | 1.88 |
-| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), rise delay, 96.6 ps slew, 100 fF (ps) | 987.2 | 642.6 | 645.8 | 1.54 |
-| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), fall delay, 96.6 ps slew, 100 fF (ps) | 907.7 | 629.4 | 628.9 | 1.44 |
+| input capacitance of D0 (kit A0) (fF) | 10.834 | 2.576 | 2.561 | 4.21 |
+| input capacitance of D1 (kit A1) (fF) | 10.829 | 2.834 | 2.540 | 3.82 |
+| input capacitance of D2 (kit A2) (fF) | 10.838 | 2.735 | 2.561 | 3.96 |
+| input capacitance of D3 (kit A3) (fF) | 10.834 | 2.904 | 2.623 | 3.73 |
+| input capacitance of S0 (fF) | 5.321 | 8.642 | 7.816 | 0.62 |
+| input capacitance of S1 (fF) | 5.884 | 5.763 | 4.726 | 1.02 |
+| D0 -> Z (kit A0 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 355.1 | 263.2 | 257.1 | 1.35 |
+| D0 -> Z (kit A0 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 337.0 | 299.0 | 284.6 | 1.13 |
+| D0 -> Z (kit A0 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 463.1 | 388.6 | 381.4 | 1.19 |
+| D0 -> Z (kit A0 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 435.1 | 427.6 | 411.3 | 1.02 |
+| D0 -> Z (kit A0 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 794.3 | 724.3 | 718.1 | 1.10 |
+| D0 -> Z (kit A0 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 717.5 | 723.2 | 705.4 | 0.99 |
+| D1 -> Z (kit A1 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 358.6 | 259.2 | 252.4 | 1.38 |
+| D1 -> Z (kit A1 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 334.1 | 302.2 | 286.1 | 1.11 |
+| D1 -> Z (kit A1 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 466.7 | 384.2 | 376.3 | 1.21 |
+| D1 -> Z (kit A1 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 432.2 | 431.0 | 412.9 | 1.00 |
+| D1 -> Z (kit A1 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 797.9 | 719.6 | 713.0 | 1.11 |
+| D1 -> Z (kit A1 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 714.6 | 726.7 | 707.2 | 0.98 |
+| D2 -> Z (kit A2 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 358.6 | 270.8 | 267.9 | 1.32 |
+| D2 -> Z (kit A2 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 334.1 | 312.9 | 302.6 | 1.07 |
+| D2 -> Z (kit A2 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 466.7 | 398.0 | 394.0 | 1.17 |
+| D2 -> Z (kit A2 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 432.2 | 443.7 | 431.7 | 0.97 |
+| D2 -> Z (kit A2 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 797.9 | 734.2 | 731.2 | 1.09 |
+| D2 -> Z (kit A2 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 714.6 | 740.9 | 727.8 | 0.96 |
+| D3 -> Z (kit A3 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 358.9 | 267.0 | 262.9 | 1.34 |
+| D3 -> Z (kit A3 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 334.5 | 316.5 | 303.2 | 1.06 |
+| D3 -> Z (kit A3 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 467.1 | 393.7 | 388.6 | 1.19 |
+| D3 -> Z (kit A3 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 432.7 | 447.3 | 432.5 | 0.97 |
+| D3 -> Z (kit A3 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 798.2 | 729.7 | 725.7 | 1.09 |
+| D3 -> Z (kit A3 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 715.0 | 744.6 | 728.5 | 0.96 |
+| S0 -> Z (kit S0 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 644.1 | 343.7 | 236.2 | 1.87 |
+| S0 -> Z (kit S0 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 596.0 | 385.7 | 268.1 | 1.55 |
+| S0 -> Z (kit S0 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 752.2 | 471.0 | 362.0 | 1.60 |
+| S0 -> Z (kit S0 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 694.1 | 516.6 | 397.5 | 1.34 |
+| S0 -> Z (kit S0 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 1083.4 | 807.2 | 699.0 | 1.34 |
+| S0 -> Z (kit S0 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 976.5 | 813.8 | 693.4 | 1.20 |
+| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), rise delay, 96.6 ps slew, 1 fF (ps) | 644.1 | 235.4 | 222.0 | 2.74 |
+| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), fall delay, 96.6 ps slew, 1 fF (ps) | 591.3 | 281.6 | 245.4 | 2.10 |
+| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 752.2 | 366.5 | 346.1 | 2.05 |
+| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 689.4 | 413.6 | 372.2 | 1.67 |
+| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), rise delay, 96.6 ps slew, 100 fF (ps) | 1083.4 | 703.1 | 682.4 | 1.54 |
+| S0 -> Z when !D0&D1&!S1 (kit S0 -> X when !A0&A1&!S1), fall delay, 96.6 ps slew, 100 fF (ps) | 971.8 | 709.7 | 666.6 | 1.37 |
+| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), rise delay, 96.6 ps slew, 1 fF (ps) | 638.9 | 334.8 | 312.1 | 1.91 |
+| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), fall delay, 96.6 ps slew, 1 fF (ps) | 584.1 | 371.2 | 333.0 | 1.57 |
+| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 747.0 | 460.3 | 436.6 | 1.62 |
+| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 682.3 | 500.0 | 460.0 | 1.36 |
+| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), rise delay, 96.6 ps slew, 100 fF (ps) | 1078.1 | 796.1 | 773.4 | 1.35 |
+| S0 -> Z when D0&!D1&!S1 (kit S0 -> X when A0&!A1&!S1), fall delay, 96.6 ps slew, 100 fF (ps) | 964.7 | 795.6 | 754.3 | 1.21 |
+| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), rise delay, 96.6 ps slew, 1 fF (ps) | 630.5 | 250.2 | 236.2 | 2.52 |
+| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), fall delay, 96.6 ps slew, 1 fF (ps) | 578.5 | 302.6 | 268.1 | 1.91 |
+| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 738.7 | 382.5 | 362.0 | 1.93 |
+| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 676.7 | 435.1 | 397.5 | 1.56 |
+| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), rise delay, 96.6 ps slew, 100 fF (ps) | 1069.8 | 719.3 | 699.0 | 1.49 |
+| S0 -> Z when !D2&D3&S1 (kit S0 -> X when !A2&A3&S1), fall delay, 96.6 ps slew, 100 fF (ps) | 959.0 | 732.6 | 693.4 | 1.31 |
+| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), rise delay, 96.6 ps slew, 1 fF (ps) | 641.7 | 343.7 | 322.9 | 1.87 |
+| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), fall delay, 96.6 ps slew, 1 fF (ps) | 596.0 | 385.7 | 352.7 | 1.55 |
+| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), rise delay, 96.6 ps slew, 23.4 fF (ps) | 749.9 | 471.0 | 449.5 | 1.59 |
+| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), fall delay, 96.6 ps slew, 23.4 fF (ps) | 694.1 | 516.6 | 481.9 | 1.34 |
+| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), rise delay, 96.6 ps slew, 100 fF (ps) | 1081.0 | 807.2 | 786.3 | 1.34 |
+| S0 -> Z when D2&!D3&S1 (kit S0 -> X when A2&!A3&S1), fall delay, 96.6 ps slew, 100 fF (ps) | 976.5 | 813.8 | 778.0 | 1.20 |
+| S1 -> Z (kit S1 -> X), rise delay, 96.6 ps slew, 1 fF (ps) | 571.6 | 184.2 | 147.8 | 3.10 |
+| S1 -> Z (kit S1 -> X), fall delay, 96.6 ps slew, 1 fF (ps) | 549.1 | 204.1 | 206.2 | 2.69 |
+| S1 -> Z (kit S1 -> X), rise delay, 96.6 ps slew, 23.4 fF (ps) | 679.9 | 307.9 | 272.3 | 2.21 |
+| S1 -> Z (kit S1 -> X), fall delay, 96.6 ps slew, 23.4 fF (ps) | 647.3 | 333.4 | 333.5 | 1.94 |
+| S1 -> Z (kit S1 -> X), rise delay, 96.6 ps slew, 100 fF (ps) | 1011.0 | 642.6 | 608.1 | 1.57 |
+| S1 -> Z (kit S1 -> X), fall delay, 96.6 ps slew, 100 fF (ps) | 929.7 | 629.6 | 629.1 | 1.48 |
+| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), rise delay, 96.6 ps slew, 1 fF (ps) | 571.5 | 137.9 | 147.8 | 4.15 |
+| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), fall delay, 96.6 ps slew, 1 fF (ps) | 549.1 | 158.5 | 165.7 | 3.46 |
+| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 679.7 | 262.1 | 272.3 | 2.59 |
+| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 647.3 | 284.4 | 291.1 | 2.28 |
+| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), rise delay, 96.6 ps slew, 100 fF (ps) | 1010.9 | 597.1 | 608.1 | 1.69 |
+| S1 -> Z when !D0&D2&!S0 (kit S1 -> X when !A0&A2&!S0), fall delay, 96.6 ps slew, 100 fF (ps) | 929.7 | 578.6 | 584.0 | 1.61 |
+| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), rise delay, 96.6 ps slew, 1 fF (ps) | 565.4 | 184.0 | 187.2 | 3.07 |
+| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), fall delay, 96.6 ps slew, 1 fF (ps) | 539.9 | 204.1 | 206.2 | 2.64 |
+| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 673.4 | 307.6 | 310.2 | 2.19 |
+| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 638.0 | 333.4 | 333.5 | 1.91 |
+| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), rise delay, 96.6 ps slew, 100 fF (ps) | 1004.6 | 642.4 | 645.6 | 1.56 |
+| S1 -> Z when D0&!D2&!S0 (kit S1 -> X when A0&!A2&!S0), fall delay, 96.6 ps slew, 100 fF (ps) | 920.4 | 629.6 | 629.1 | 1.46 |
+| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), rise delay, 96.6 ps slew, 1 fF (ps) | 571.6 | 138.0 | 147.9 | 4.14 |
+| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), fall delay, 96.6 ps slew, 1 fF (ps) | 548.7 | 158.7 | 166.0 | 3.46 |
+| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 679.9 | 262.2 | 272.5 | 2.59 |
+| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 647.0 | 284.6 | 290.8 | 2.27 |
+| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), rise delay, 96.6 ps slew, 100 fF (ps) | 1011.0 | 597.2 | 608.3 | 1.69 |
+| S1 -> Z when !D1&D3&S0 (kit S1 -> X when !A1&A3&S0), fall delay, 96.6 ps slew, 100 fF (ps) | 929.4 | 578.6 | 584.1 | 1.61 |
+| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), rise delay, 96.6 ps slew, 1 fF (ps) | 565.3 | 184.2 | 187.5 | 3.07 |
+| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), fall delay, 96.6 ps slew, 1 fF (ps) | 540.1 | 204.0 | 206.1 | 2.65 |
+| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), rise delay, 96.6 ps slew, 23.4 fF (ps) | 673.3 | 307.9 | 310.4 | 2.19 |
+| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), fall delay, 96.6 ps slew, 23.4 fF (ps) | 638.2 | 333.3 | 334.0 | 1.91 |
+| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), rise delay, 96.6 ps slew, 100 fF (ps) | 1004.5 | 642.6 | 645.8 | 1.56 |
+| S1 -> Z when D1&!D3&S0 (kit S1 -> X when A1&!A3&S0), fall delay, 96.6 ps slew, 100 fF (ps) | 920.6 | 629.4 | 628.9 | 1.46 |
 | leakage, mean of the states (pW) | 1806.7 | 2322.7 | 2353.5 | 0.78 |
 
 ### Read bench
 
 The read and select spreads come from the matched-read bench `mux4_reads` (Muxlet architecture, section Studies), which signoff sim runs on both cells as extracted from their layouts. It reads each input at its own loads and input slew, not at the points of the tables above. A read spread is the worst (max - min) / mean of the four data-to-output delays over both edges and every load of the bench, and the select spread the worst over S0 and S1 and both Z edges of (max - min) / mean of the select-to-Z delays over both select edges and the branch states. The bench times the selects of mu_mux4_1 only, so it gives no select spread for sg13g2_mux4_1.
 
-The figures were made at commit ee766c1 on 2026-12-21 at 10:47 UTC by `signoff sim signoff/muxlet.toml mux4_reads --corner typ_1p20V_25C,slow_1p08V_125C --out build/compare/mux4_reads`, and are read from the `spec/values.csv` that it leaves, where each is named by its specification row, given beside it.
+The figures were made at commit b93f6f5 on 2026-12-21 at 21:10 UTC by `signoff sim signoff/muxlet.toml mux4_reads --corner typ_1p20V_25C,slow_1p08V_125C --out build/compare/mux4_reads`, and are read from the `spec/values.csv` that it leaves, where each is named by its specification row, given beside it.
 
 | figure | corner | mu_mux4_1 (ours, bench) | sg13g2_mux4_1 (bench) |
 |---|---|---|---|
-| read spread (%) | typ_1p20V_25C | 4.18 (`mux4_read_spread`) | 5.60 (`kit_mux4_read_spread`) |
-| read spread (%) | slow_1p08V_125C | 4.37 (`mux4_read_spread`) | 6.49 (`kit_mux4_read_spread`) |
-| select spread (%) | typ_1p20V_25C | 2.93 (`mux4_select_spread`) | not timed by the bench |
-| select spread (%) | slow_1p08V_125C | 2.97 (`mux4_select_spread`) | not timed by the bench |
+| read spread (%) | typ_1p20V_25C | 1.09 (`mux4_read_spread`) | 5.60 (`kit_mux4_read_spread`) |
+| read spread (%) | slow_1p08V_125C | 1.13 (`mux4_read_spread`) | 6.49 (`kit_mux4_read_spread`) |
+| select spread (%) | typ_1p20V_25C | 2.58 (`mux4_select_spread`) | not timed by the bench |
+| select spread (%) | slow_1p08V_125C | 2.94 (`mux4_select_spread`) | not timed by the bench |
