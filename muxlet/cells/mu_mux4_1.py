@@ -335,7 +335,7 @@ def draw():
                     via1_upright(net, x_centre, y)
                     ends.append(y)
                 low = reaches.get("N", 0)
-                high = reaches.get("P", 7)
+                high = reaches.get("P", len(level_y) + 1)
                 if not (k <= low or k >= high):
                     raise ValueError(f"{NAME}: the jumper of {net} leaves its level {k} in Metal2")
                 shape = Rect(x_centre - metal2_width // 2, ends[0] - via // 2 - metal2_end,
