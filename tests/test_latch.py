@@ -10,7 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from muxlet.cells import NAMES, module
-from muxlet.characterise import corners, deck, make_cell, pool, waveform
+from muxlet.characterise import corners, deck, latch, make_cell, pool, waveform
 from muxlet.characterise.cell import Cell, CharacterisationError
 from muxlet.characterise.deck import DeckError, Edge, LeakageDeck, Sequence, SequenceDeck, State
 from muxlet.characterise.latch import (HELD, PUSH_OUT, RESOLUTION, LatchCell, Search, grid, hold_passes, judge,
@@ -423,3 +423,55 @@ def test_setup_does_not_follow_the_load(tmp_path, corner_name, edge):
     light, heavy = R1_FOUND[corner_name][edge]
     print(f"setup {edge}: {light * 1000:.1f} ps at 1 fF, {heavy * 1000:.1f} ps at 300 fF")
     assert abs(heavy - light) <= R1_SHARE * abs(light)
+
+
+# THE SEARCH'S TIME STEP
+# In the slowest G column, D-to-Q reaches the push-out along a flat curve, so a small error in
+# D-to-Q moves setup by many picoseconds, and a coarse time step gives that error. Setup and hold
+# of the extracted mu_dlhq_1 at one point of that column, for both D edges at both corners, are
+# searched with the characteriser's own time step and again with a largest step of 1 ps, and must
+# agree within 5 % of the fine-step figure or 2 ps, the specification's re-simulation bar. Both
+# searches bisect the same windows, so they differ only by the time step.
+STEP_NETLIST = ROOT / "build" / "extracted" / "mu_dlhq_1.spice"
+STEP_POINT = (0.0186, 2.5074)  # (D slew, G slew) in ns
+FINE_STEP = 0.001  # ns
+STEP_SHARE = 0.05
+STEP_MARGIN = 0.002  # ns
+STEP_FOUND = {}  # (corner, step) -> {(kind, edge): limit in ns}
+
+STEP_MISSES = {
+    ("typ_1p20V_25C", "setup", "rise"): "-42.6 ps against -31.2 ps with the fine step",
+    ("slow_1p08V_125C", "setup", "rise"): "-93.6 ps against -107.8 ps with the fine step",
+    ("typ_1p20V_25C", "hold", "fall"): "8.5 ps against 2.8 ps with the fine step",
+}
+
+
+def step_limits(corner_name, step, build):
+    """{(kind, edge): setup or hold in ns} of the extracted mu_dlhq_1 at STEP_POINT, searched
+    with `step` as the largest time step."""
+    if (corner_name, step) not in STEP_FOUND:
+        (build / "extracted").mkdir(parents=True, exist_ok=True)
+        shutil.copy(STEP_NETLIST, build / "extracted" / "mu_dlhq_1.spice")
+        with pytest.MonkeyPatch.context() as patch:
+            patch.setattr(latch, "SEARCH_STEP", step)
+            found = limits(module("mu_dlhq_1"), corners()[corner_name], build, ("setup", "hold"), [STEP_POINT],
+                           jobs=3)
+        STEP_FOUND[(corner_name, step)] = {(kind, edge): values[0] for (kind, edge, _), values in found.items()}
+    return STEP_FOUND[(corner_name, step)]
+
+
+@pytest.mark.parametrize("corner_name, kind, edge", [
+    pytest.param(*case, marks=pytest.mark.xfail(reason=STEP_MISSES[case], strict=True)) if case in STEP_MISSES
+    else case
+    for case in [(corner_name, kind, edge) for corner_name in ("typ_1p20V_25C", "slow_1p08V_125C")
+                 for kind in ("setup", "hold") for edge in ("rise", "fall")]])
+def test_search_step_at_the_slowest_gate_edge(tmp_path, corner_name, kind, edge):
+    if "mu_dlhq_1" not in NAMES:
+        pytest.xfail("mu_dlhq_1 is not drawn yet, so make extracts no netlist of it")
+    if not STEP_NETLIST.is_file():
+        pytest.fail(f"no {STEP_NETLIST.relative_to(ROOT)}, which make extracts")
+    value = step_limits(corner_name, latch.SEARCH_STEP, tmp_path / "own")[(kind, edge)]
+    reference = step_limits(corner_name, FINE_STEP, tmp_path / "fine")[(kind, edge)]
+    print(f"{kind} {edge}: {value * 1000:.2f} ps with a {latch.SEARCH_STEP * 1000:g} ps step, "
+          f"{reference * 1000:.2f} ps with a {FINE_STEP * 1000:g} ps step")
+    assert abs(value - reference) <= max(STEP_SHARE * abs(reference), STEP_MARGIN)
