@@ -15,8 +15,8 @@ module mu_dlhq_1 (D, G, Q);
     (D => Q) = (0.1783, 0.1975);
     (posedge G => (Q +: D)) = (0.2530, 0.2600);
     $setuphold(negedge G, posedge D, 0.0146, 0.0008);
-    $setuphold(negedge G, negedge D, 0.0698, -0.0341);
-    $width(posedge G, 0.1326);
+    $setuphold(negedge G, negedge D, 0.0698, -0.0333);
+    $width(posedge G, 0.1287);
   endspecify
 endmodule
 `endcelldefine
