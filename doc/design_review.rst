@@ -3,12 +3,12 @@ Design review
 
 This note lists every finding of the plan's design review (R1 to R10), every case of a second review
 of the plan (S1 to S3), every finding of the review of the plan's change for those cases (R11 to
-R15) and the findings made after a part landed (R16), each with the test or run that holds its fix.
-A test whose part is not built yet is owed by the issue that builds that part, and the row names the
-part. The second review's cases and the findings of the review of its change were found by reading
-the plan and the specification, with no simulation, so their figures are hand estimates. Figures of
-``mu_mux4_1`` measured since come from the runs listed at the end. Anything not met or not built yet
-stands in ``signoff/pending``.
+R15) and the findings made after a part landed (R16 and R17), each with the test or run that holds
+its fix. A test whose part is not built yet is owed by the issue that builds that part, and the row
+names the part. The second review's cases and the findings of the review of its change were found by
+reading the plan and the specification, with no simulation, so their figures are hand estimates.
+Figures of ``mu_mux4_1`` measured since come from the runs listed at the end. Anything not met or
+not built yet stands in ``signoff/pending``.
 
 Findings of the design review
 -----------------------------
@@ -32,10 +32,10 @@ Findings of the design review
        inverters (16 devices).
      - signoff ``logic`` and ``arcs`` on ``mu_dlhq_1`` at both corners, and
        ``tests/test_latch.py``, which holds setup at 1 fF and at 0.3 pF on Q within 5 % of each
-       other on the extracted cell. In the sign-off run at 059b1cf all 4 ``logic`` and 44 ``arcs``
-       items of ``mu_dlhq_1`` passed. In pytest at 059b1cf setup for D falling moved by 1.1 % at
-       ``typ_1p20V_25C`` (69.8 and 70.6 ps) and 1.4 % at ``slow_1p08V_125C`` (112.0 and 113.6 ps).
-       For D rising it moved by 11 % (14.6 and 13.0 ps) and 9 % (26.8 and 24.3 ps), a miss that
+       other on the extracted cell. In the sign-off run at cc0cfd6 all 4 ``logic`` and 44 ``arcs``
+       items of ``mu_dlhq_1`` passed. In pytest at cc0cfd6 setup for D falling moved by 0.0 % at
+       ``typ_1p20V_25C`` (69.8 and 69.8 ps) and 1.4 % at ``slow_1p08V_125C`` (112.0 and 113.6 ps).
+       For D rising it moved by 17 % (14.6 and 12.2 ps) and 7 % (25.2 and 23.5 ps), a miss that
        stands in ``signoff/pending``: the load still reaches X through the gate-drain capacitance
        of Q's inverter, though by under 3 ps.
    * - R2
@@ -249,6 +249,11 @@ Findings after landing
      - high
      - Every D pin lies between its own node and the neighbouring pin.
      - Spec row ``mux4_driven_read_spread``.
+   * - R17
+     - Setup and hold searched with a 20 ps time step lay up to 14 ps off in the slowest G column.
+     - medium
+     - The search's largest time step is 5 ps.
+     - ``test_search_step_at_the_slowest_gate_edge``.
 
 Second review
 -------------

@@ -103,7 +103,7 @@ At commit 9fdbe94 (215 tests, both configurations, mu_inv_1 characterised at bot
 
 mu_inv_1 takes 106 transients and 2 operating points at each corner: 6 at the probe and check points, 2 for the pin capacitance and 98 in its two tables. Each table is one deck of 49 transients that runs on one worker in about 5.5 s, so a transient costs about 0.11 s of one core, and the two tables run side by side. mu_tap and mu_fill_1 take no simulation.
 
-The latch `mu_dlhq_1` alone was characterised at commit 059b1cf on 2026-12-21 under `taskset -c 0,1` with `--jobs 2`, twice at each corner, while other work ran on the machine (load average 2 to 3). It took 125.3 s (06:02 UTC, with the kit comparison running on the other six cores) and 103.0 s (06:06 UTC) at `typ_1p20V_25C`, and 91.1 s (06:04 UTC) and 109.0 s (06:08 UTC) at `slow_1p08V_125C`. It runs 956 transients and one deck of operating points at each corner: 196 in its four 7 x 7 tables, 640 in the 10 bisection steps of setup and hold, 64 in the 8 steps of the pulse width, and the rest for the references of the setup search, the passive input energy and the states of the leakage. The count is close to the 1010 that the projection below counted, but the time is not: at 0.11 s a transient on two workers the latch would take about 53 s a corner, and it takes about 105 s. A third run at `typ_1p20V_25C` (06:25 UTC, 106.7 s) used 209 s of CPU in 107 s, so both workers were busy nearly all the time and a latch transient costs about 0.22 s, twice a table's. A search transient holds a quick set-up sequence and a window of up to about 5 ns with a largest step of 0.02 ns. The projection below counts the latch at its measured 3.5 minutes for both corners in place of 1.8.
+The latch `mu_dlhq_1` alone was characterised at commit 059b1cf on 2026-12-21 under `taskset -c 0,1` with `--jobs 2`, twice at each corner, while other work ran on the machine (load average 2 to 3). It took 125.3 s (06:02 UTC, with the kit comparison running on the other six cores) and 103.0 s (06:06 UTC) at `typ_1p20V_25C`, and 91.1 s (06:04 UTC) and 109.0 s (06:08 UTC) at `slow_1p08V_125C`. It runs 956 transients and one deck of operating points at each corner: 196 in its four 7 x 7 tables, 640 in the 10 bisection steps of setup and hold, 64 in the 8 steps of the pulse width, and the rest for the references of the setup search, the passive input energy and the states of the leakage. The count is close to the 1010 that the projection below counted, but the time is not: at 0.11 s a transient on two workers the latch would take about 53 s a corner, and it takes about 105 s. A third run at `typ_1p20V_25C` (06:25 UTC, 106.7 s) used 209 s of CPU in 107 s, so both workers were busy nearly all the time and a latch transient costs about 0.22 s, twice a table's. A search transient holds a quick set-up sequence and a window of up to about 5 ns, and in those runs its largest step was 0.02 ns. From commit cc0cfd6 the largest step is 0.005 ns (Characterisation, section Accuracy). The latch alone was timed again on 2026-12-21 at 23:03 UTC, four runs side by side, each under `taskset` on two cores of its own with `--jobs 2` and `--cells mu_dlhq_1`: 53.4 s at `typ_1p20V_25C` and 53.2 s at `slow_1p08V_125C` with the step set to 0.02 ns by hand, and 86.8 s at both corners with the 0.005 ns step. The finer step therefore adds about 34 s a corner, 1.1 minutes for both corners on 2 cores. The projection below counts the latch at its measured 3.5 minutes for both corners in place of 1.8, and adds the 1.1 minutes of the finer step to runs A, B and C, which ran with the 0.02 ns step.
 
 The projection for the twelve cells counts the transients that the present method needs for each cell at one corner. The counts for the read cells and the latch follow the plan's arcs, and the latch's searches are estimated at 12 probes per constraint point.
 
@@ -150,16 +150,16 @@ A measured figure replaces the plan's estimate where the step is built. Every ot
 |---|---|---|---|
 | venv, draw and pictures | 1 | 0.6 / 0.7 / 1.0, with 7 layouts, extraction included | 1.0 |
 | extract | 1 | in the row above | 0.5 |
-| characterise, 12 cells, 2 corners | 10 | 20.0 / 25.1 / 28.8, with six cells at both corners | 24 / 30 / 35 |
+| characterise, 12 cells, 2 corners | 10 | 20.0 / 25.1 / 28.8, with six cells at both corners and the latch's 0.02 ns search step | 25 / 31 / 36, with the 0.005 ns step |
 | block, Icarus and OpenROAD | 8 | 0.2 / 0.2 / 0.2, with the chains block (inverter chains and a compare, latch and mux4 stage) and no Icarus run | 2 |
-| pytest | 0.5 | 1.7 / 2.3 / 2.3 | 4 |
+| pytest | 0.5 | 1.7 / 2.3 / 2.3, before the search step test | 4.7, with the search step test's 0.7 |
 | `signoff run`, with faults | 25 | 3.1 / 3.3 / 3.4, with 6 cells, 5 faults, the block, the benches and both configurations | 6 |
 | TG ladder and restorer corner configurations | 4 | not built | 4 |
 | read benches and routed spread | 3 | `mux4_reads` inside the sign-off row; the others not built | 3 |
 | mismatch bench, 30 samples at two corners | 1 | not built | 1 |
 | mux4 fault study | not in the plan | 1.2 / 1.5 / 1.4 | 1.2 / 1.5 / 1.4 |
-| total | 53.5 | 26.8 / 33.3 / 37.1 (the whole script) | 47 / 53 / 58 |
+| total | 53.5 | 26.8 / 33.3 / 37.1 (the whole script) | 49 / 55 / 60 |
 
-The measured figures come from runs A, B and C of the whole script (Latest whole run, above). The projection for the full library is 47 minutes at run A's pace, 53 at run B's and 58 at run C's. All three are within the 60-minute limit, but runs B and C are past the plan's 50-minute line, and run C's leaves 2 minutes to spare. By design review R15, the slowest step is therefore made faster before the next cell, and signoff/pending holds this as `target:ci_budget`. The characterisation is 20 to 29 of the measured minutes, and mu_mux4_1 takes 14 to 23 of them (Characterisation, above). It is the step to make faster: its 384 probe and 128 capacitance transients a corner are 30 % of its count.
+The measured figures come from runs A, B and C of the whole script (Latest whole run, above). The projection for the full library is 49 minutes at run A's pace, 55 at run B's and 60 at run C's. Runs B and C are past the plan's 50-minute line, and run C's reaches the 60-minute limit. Of the 1.8 minutes that each gained at commit cc0cfd6, 1.1 are the latch's finer search step (Characterisation, above) and 0.7 the test of that step in `tests/test_latch.py`, which took 41 s on 2 cores (`taskset -c 0,1`) at cc0cfd6. By design review R15, the slowest step is therefore made faster before the next cell, and signoff/pending holds this as `target:ci_budget`. The characterisation is 20 to 29 of the measured minutes, and mu_mux4_1 takes 14 to 23 of them (Characterisation, above). It is the step to make faster: its 384 probe and 128 capacitance transients a corner are 30 % of its count.
 
 The projection adds the cells not yet characterised: mu_mux2_1 and mu_rdbit_1 at 440 transients a corner each, and mu_inv_4 and mu_buf_2 at the inverter's 106. This is about 4 minutes at run A's pace, 5 at run B's and 6 at run C's. The cost of a transient is taken as about 0.3 s of a core, between the inverter's 0.11 s and the 0.47 s of mu_mux4_1 in run A. The sign-off run grows from about 3 minutes to a projected 6, with six more cells and the restorer's fault. The fast corner (plan, section Characterisation) would add 12 to 18 minutes at the present cost, so it cannot join CI until the characterisation is faster.
