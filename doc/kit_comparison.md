@@ -7,7 +7,7 @@ Each input has a default arc, without a `when`. An input of `WHEN_PINS` also has
 
 Delays run from 50 % of the input to 50 % of the output, and the input slew is taken from 20 to 80 %. A simulated figure at an index point of the 7x7 tables is the table entry. A load off the index (100 fF) is simulated as a transient of its own for each state of the other inputs in which the output follows the input, measured as the tables are; a `when` arc takes the slowest state that its condition allows and a default arc the slowest of all. The kit's Liberty figure there is interpolated linearly in load between the two index loads beside it, as a timing tool reads the table. Internal energy is the supply's energy over the transition, less VDD times the charge that the load took on an output rise; the kit's Liberty column gives its rise_power and fall_power entries. Our characteriser books the charge that the cell's own capacitances draw from VDD to the output rise, so a fall can come out below zero, while the kit's Liberty splits the energy more evenly between the edges. The split is a convention of the characteriser, so the per-edge Liberty figures are not comparable with the simulated ones; the sum of a rise and a fall does not depend on it and is compared in its own row, the only energy row of a `when` arc. A simulated input capacitance is the larger of the rise and fall values over the states of the other inputs in which the pin reaches the output, so a pass input is taken conducting, while the kit's Liberty column gives its `capacitance` attribute. Leakage is given as the mean over the input states and for each state. The ratio is that of our cell to the kit cell as both were simulated here.
 
-The figures were made at commit b93f6f5 on 2026-12-21 at 21:10 UTC by `python -m muxlet.compare`.
+The figures were made at commit 0ba92b8 on 2026-12-21 at 23:25 UTC by `python -m muxlet.compare`.
 
 ## mu_inv_1 against sg13g2_inv_1
 
@@ -208,10 +208,10 @@ The kit's Liberty delays of sg13g2_dlhq_1 differ from our simulation of the same
 | D -> Q, fall delay, 96.6 ps slew, 23.4 fF (ps) | 197.5 | 241.4 | 246.2 | 0.82 |
 | G -> Q, rise delay, 96.6 ps slew, 23.4 fF (ps) | 253.0 | 257.8 | 250.9 | 0.98 |
 | G -> Q, fall delay, 96.6 ps slew, 23.4 fF (ps) | 260.0 | 260.9 | 251.6 | 1.00 |
-| setup, D rise against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | 15.0 | 116.4 | 117.6 | -101.4 ps |
-| setup, D fall against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | 85.4 | 36.6 | 44.7 | +48.8 ps |
-| hold, D rise against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | 0.0 | -107.9 | -108.0 | +107.9 ps |
-| hold, D fall against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | -46.0 | -30.0 | -35.6 | -16.0 ps |
+| setup, D rise against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | 14.1 | 115.4 | 117.6 | -101.4 ps |
+| setup, D fall against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | 84.5 | 36.6 | 44.7 | +47.9 ps |
+| hold, D rise against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | 2.8 | -107.0 | -108.0 | +109.8 ps |
+| hold, D fall against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | -43.2 | -29.1 | -35.6 | -14.1 ps |
 | leakage, mean of the states (pW) | 417.3 | 334.2 | 368.5 | 1.25 |
 
 ### slow_1p08V_125C
@@ -226,9 +226,9 @@ The kit's Liberty delays of sg13g2_dlhq_1 differ from our simulation of the same
 | G -> Q, rise delay, 96.6 ps slew, 23.4 fF (ps) | 385.8 | 391.7 | 377.3 | 0.98 |
 | G -> Q, fall delay, 96.6 ps slew, 23.4 fF (ps) | 396.2 | 402.3 | 384.5 | 0.98 |
 | setup, D rise against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | 26.3 | 171.7 | 178.9 | -145.5 ps |
-| setup, D fall against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | 123.9 | 63.8 | 74.3 | +60.1 ps |
-| hold, D rise against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | -0.9 | -158.6 | -164.0 | +157.7 ps |
-| hold, D fall against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | -66.6 | -50.7 | -60.2 | -16.0 ps |
+| setup, D fall against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | 122.9 | 63.8 | 74.3 | +59.1 ps |
+| hold, D rise against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | 0.0 | -157.7 | -164.0 | +157.7 ps |
+| hold, D fall against G fall, 96.6 ps D slew, 96.6 ps G slew (ps) | -64.8 | -50.7 | -60.2 | -14.1 ps |
 | leakage, mean of the states (pW) | 2175.3 | 1678.8 | 1700.6 | 1.30 |
 
 ## mu_mux4_1 against sg13g2_mux4_1
@@ -437,7 +437,7 @@ The kit's Liberty delays of sg13g2_mux4_1 differ from our simulation of the same
 
 The read and select spreads come from the matched-read bench `mux4_reads` (Muxlet architecture, section Studies), which signoff sim runs on both cells as extracted from their layouts. It reads each input at its own loads and input slew, not at the points of the tables above. A read spread is the worst (max - min) / mean of the four data-to-output delays over both edges and every load of the bench, and the select spread the worst over S0 and S1 and both Z edges of (max - min) / mean of the select-to-Z delays over both select edges and the branch states. The bench times the selects of mu_mux4_1 only, so it gives no select spread for sg13g2_mux4_1.
 
-The figures were made at commit b93f6f5 on 2026-12-21 at 21:10 UTC by `signoff sim signoff/muxlet.toml mux4_reads --corner typ_1p20V_25C,slow_1p08V_125C --out build/compare/mux4_reads`, and are read from the `spec/values.csv` that it leaves, where each is named by its specification row, given beside it.
+The figures were made at commit 0ba92b8 on 2026-12-21 at 23:25 UTC by `signoff sim signoff/muxlet.toml mux4_reads --corner typ_1p20V_25C,slow_1p08V_125C --out build/compare/mux4_reads`, and are read from the `spec/values.csv` that it leaves, where each is named by its specification row, given beside it.
 
 | figure | corner | mu_mux4_1 (ours, bench) | sg13g2_mux4_1 (bench) |
 |---|---|---|---|
