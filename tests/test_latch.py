@@ -396,10 +396,15 @@ R1_SHARE = 0.05
 R1_FOUND = {}  # corner -> {edge: [setup in ns at each load]}
 
 
-def setup_against_load(netlist, corner_name, build):
+def dlhq_limits(netlist, corner_name, build, kinds, points, loads=(latch.CONSTRAINT_LOAD,)):
+    """limits() of mu_dlhq_1 from a copy of an extracted netlist in a build folder of its own."""
     (build / "extracted").mkdir(parents=True, exist_ok=True)
     shutil.copy(netlist, build / "extracted" / "mu_dlhq_1.spice")
-    found = limits(module("mu_dlhq_1"), corners()[corner_name], build, ("setup",), [R1_POINT], R1_LOADS, jobs=3)
+    return limits(module("mu_dlhq_1"), corners()[corner_name], build, kinds, points, loads, jobs=3)
+
+
+def setup_against_load(netlist, corner_name, build):
+    found = dlhq_limits(netlist, corner_name, build, ("setup",), [R1_POINT], R1_LOADS)
     return {edge: [found[("setup", edge, load)][0] for load in R1_LOADS] for edge in ("rise", "fall")}
 
 
@@ -445,12 +450,9 @@ def step_limits(corner_name, step, build):
     """{(kind, edge): setup or hold in ns} of the extracted mu_dlhq_1 at STEP_POINT, searched
     with `step` as the largest time step."""
     if (corner_name, step) not in STEP_FOUND:
-        (build / "extracted").mkdir(parents=True, exist_ok=True)
-        shutil.copy(STEP_NETLIST, build / "extracted" / "mu_dlhq_1.spice")
         with pytest.MonkeyPatch.context() as patch:
             patch.setattr(latch, "SEARCH_STEP", step)
-            found = limits(module("mu_dlhq_1"), corners()[corner_name], build, ("setup", "hold"), [STEP_POINT],
-                           jobs=3)
+            found = dlhq_limits(STEP_NETLIST, corner_name, build, ("setup", "hold"), [STEP_POINT])
         STEP_FOUND[(corner_name, step)] = {(kind, edge): values[0] for (kind, edge, _), values in found.items()}
     return STEP_FOUND[(corner_name, step)]
 

@@ -53,7 +53,7 @@ A cell that declares a `LATCH` (`mu_dlhq_1`, transparent while G is high) is cha
 | input energy | `passive` tables of 7 slews for D with G low, and for G with Q equal to D (`!D&!Q`, `D&Q`) |
 | leakage | an operating point for each consistent state of D, G and Q |
 
-Setup is the shortest time from D's 50 % crossing to G's falling 50 % crossing at which Q ends within 10 % of VDD of the new value and D-to-Q, timed from the D edge, is at most 10 % longer than with D well ahead (design review R6). Hold is the shortest time from G's falling 50 % crossing to D's that keeps the stored Q within 10 % of VDD of its rail. Both are found by bisection over a window of a quarter of both ramps plus 0.4 ns on each side of the closing edge, in 10 steps, so each bracket ends at most 5 ps wide. Each search transient, and the D-to-Q run with G held high that setup is judged against, takes a largest time step of 5 ps (see Accuracy). Each step is one deck that holds all 16 points of a table, and the passing end of each bracket goes into the Liberty. A probe at which the latch does not store the value, or at which Q never crosses, is an outcome of the search. A window that holds no passing probe, or a setup or hold window with no failing one, stops the build and names the deck, as does an ngspice error or a measurement missing outside a search. A G pulse that stores its value at every probe is given the shortest length of its window, its own ramp.
+Setup is the shortest time from D's 50 % crossing to G's falling 50 % crossing at which Q ends within 10 % of VDD of the new value and D-to-Q, timed from the D edge, is at most 10 % longer than with D well ahead (design review R6). Hold is the shortest time from G's falling 50 % crossing to D's that keeps the stored Q within 10 % of VDD of its rail. Both are found by bisection over a window of a quarter of both ramps plus 0.4 ns on each side of the closing edge, in 10 steps, so each bracket ends at most 5 ps wide. Each search transient, and the D-to-Q run with G held high that setup is judged against, takes a largest time step of 5 ps, checked under Accuracy. Each step is one deck that holds all 16 points of a table, and the passing end of each bracket goes into the Liberty. A probe at which the latch does not store the value, or at which Q never crosses, is an outcome of the search. A window that holds no passing probe, or a setup or hold window with no failing one, stops the build and names the deck, as does an ngspice error or a measurement missing outside a search. A G pulse that stores its value at every probe is given the shortest length of its window, its own ramp.
 
 The energy of D while the latch is transparent is booked to Q's arc from D, and the energy of G opening onto new data to Q's arc from G, so no energy is counted twice. The leakage of each state is an operating point started from the node voltages that a short transient left, because the floating nodes of a closed latch take microseconds to settle and an average over a transient overstated those states about fifty times.
 
@@ -67,7 +67,7 @@ A deck whose ngspice run exits with an error, prints an error or does not finish
 - `tests/test_characterise_reference.py` compares one delay of `mu_inv_1` with a hand calculation from the device currents, and one energy and output slew with a second simulation that has an explicit load capacitor and measures with ngspice's own `.meas`.
   Run by pytest at commit f2cd50c (`typ_1p20V_25C`, `mu_inv_1` with its 0.74 um NMOS and 1.12 um PMOS), the delays at slew 0.0186 ns and 0.3 pF were 673.1 ps against 666.6 ps by hand for the fall and 842.7 ps against 834.9 ps for the rise, 1.0 % and 0.9 % above the hand value, which leaves out the drain junctions. At slew 0.0966 ns and 1 fF the energies were 3.771 fJ against 3.770 fJ for the rise and -0.678 fJ against -0.678 fJ for the fall, and the output slews were 28.81 ps against 28.79 ps for the rise and 24.85 ps against 24.83 ps for the fall. The tolerances are 3 % on a delay, 0.1 fJ on an energy and 2 % on a slew. The test also fails if either energy, or the difference between them, lies within 0.1 fJ, and if the two slews lie within 2 % of each other or of the input slew, because a doubled or swapped figure could then still pass.
 - The window and time step were checked once on `mu_inv_1` at commit 480f804 (2026-12-20) against a run with a 3 ns settling time and a largest step of 1/20000 of the window. Over both corners and all 98 points of each corner, delays moved by at most 0.36 ps, slews by at most 0.15 ps and internal energies by at most 0.003 fJ.
-- The time step of the latch's constraint searches is 5 ps, for every probe and for the D-to-Q run with G held high that setup is judged against. In the slowest G column D-to-Q reaches the 10 % push-out along a flat curve, so a small error in D-to-Q moves setup many times as far. The step was checked once on the extracted `mu_dlhq_1` on 2026-12-21: the whole setup and hold tables of both D edges and the pulse widths of both stored values, at both corners, as committed at cc0cfd6, against the same searches of `limits()` in `muxlet/characterise/latch.py` with the step set to 1 ps. Every point agreed within 5 % or 2 ps. The largest difference was 2.84 ps, hold for D falling at D 2.5074 ns and G 0.0186 ns at `typ_1p20V_25C`, where 5 % is 13.8 ps, and no other point differed by more than 1.83 ps. With the 20 ps step used before, 8 points at `typ_1p20V_25C` and 5 at `slow_1p08V_125C` missed that bar, by up to 14.2 ps. `tests/test_latch.py` holds setup and hold at D 0.0186 ns and G 2.5074 ns, both D edges and both corners, within 5 % or 2 ps of a search with a 2 ps step on every run.
+- The 5 ps time step of the latch's constraint searches (Latches, above) matters most in the slowest G column, where D-to-Q reaches the 10 % push-out along a flat curve, so a small error in D-to-Q moves setup many times as far. The step was checked once on the extracted `mu_dlhq_1` on 2026-12-21: the whole setup and hold tables of both D edges and the pulse widths of both stored values, at both corners, as committed at cc0cfd6, against the same searches of `limits()` in `muxlet/characterise/latch.py` with the step set to 1 ps. Every point agreed within 5 % or 2 ps. The largest difference was 2.84 ps, hold for D falling at D 2.5074 ns and G 0.0186 ns at `typ_1p20V_25C`, where 5 % is 13.8 ps, and no other point differed by more than 1.83 ps. With the 20 ps step used before, 8 points at `typ_1p20V_25C` and 5 at `slow_1p08V_125C` missed that bar, by up to 14.2 ps. `tests/test_latch.py` holds setup and hold at D 0.0186 ns and G 2.5074 ns, both D edges and both corners, within 5 % or 2 ps of a search with a 2 ps step on every run.
 - On the routed block, `python -m muxlet routed-timing` simulates one chain of eight `mu_inv_1` in ngspice, with the extracted cells, each net's total capacitance from the block's SPEF and the SDC's driving cell and load, and compares the arrivals with OpenSTA's on our Liberty. A chain's arrival must agree within 5 % of the ngspice figure, and its rise less fall within 1 ps, so that a swapped edge, which changes the sign of that difference, is caught. `tests/test_routed_timing.py` runs chain 0 at both corners.
   At commit 14b7e88, all eight chains were run at both corners. OpenSTA was 2.6 % to 4.3 % below ngspice at `typ_1p20V_25C` and 4.0 % to 5.0 % below at `slow_1p08V_125C` (chain 5, -4.99 %), and rise less fall agreed within 0.55 ps. A single stage agrees less well. At the first cell of a chain, OpenSTA's arrival was up to 10.8 % above ngspice at `typ_1p20V_25C` (chain 7, rise). The errors of single stages partly cancel along a chain, so the 5 % is held on whole chains only, and the first-stage figures are printed but not judged.
   The loads in the block lie between 3 and 6 fF, and our tables use the kit's load index, which goes from 1 fF straight to 23.4 fF. Every stage in the block is therefore interpolated across that first interval, and the input waveforms in the chain are not the ramps of the tables. An index point near 5 fF would be expected to reduce the single-stage error, and that change to the characteriser has not been made.
