@@ -37,7 +37,7 @@ Findings of the design review
        ``typ_1p20V_25C`` (69.8 and 69.8 ps) and 1.4 % at ``slow_1p08V_125C`` (112.0 and 113.6 ps).
        For D rising it moved by 17 % (14.6 and 12.2 ps) and 7 % (25.2 and 23.5 ps), a miss that
        stands in ``signoff/pending``: the load still reaches X through the gate-drain capacitance
-       of Q's inverter, though by under 3 ps.
+       of Q's inverter.
    * - R2
      - The restorer limit was found with D on an ideal ground. Behind a real output stage in series
        with the pass NMOS the limit falls from about 1.45 um to about 0.95 um, so a restorer chosen

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import threading
 import time
@@ -844,7 +845,7 @@ def test_extract_needs_each_of_our_netlists(tmp_path, monkeypatch, names, stale,
 
 # READ BENCHES
 FIGURE_ROWS = {"spread_pct": "mux4_read_spread", "select_spread_pct": "mux4_select_spread",
-               "kit_spread_pct": "kit_mux4_read_spread"}
+               "kit_spread_pct": "kit_mux4_read_spread", "driven_spread_pct": "mux4_driven_read_spread"}
 
 
 def bench_project(tmp_path):
@@ -883,29 +884,31 @@ def test_bench_rows_fail(tmp_path, path, old, new, message):
 def test_bench_values():
     found = compare.bench_values(VALUES.read_text(), FIGURE_ROWS, CORNERS)
     assert found == {
-        "typ_1p20V_25C": {"spread_pct": 4.1758437643154, "kit_spread_pct": 5.595468085222384,
-                          "select_spread_pct": 2.934792720084719},
-        "slow_1p08V_125C": {"spread_pct": 4.36822181618331, "kit_spread_pct": 6.489638147613196,
-                            "select_spread_pct": 2.966902261298549},
+        "typ_1p20V_25C": {"spread_pct": 1.0902379025837547, "kit_spread_pct": 5.595468085222384,
+                          "select_spread_pct": 2.5774943938665205, "driven_spread_pct": 1.0132263131008958},
+        "slow_1p08V_125C": {"spread_pct": 1.1287638951159906, "kit_spread_pct": 6.489638147613196,
+                            "select_spread_pct": 2.939253547588575, "driven_spread_pct": 1.0230389214903317},
     }
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("row,where,value,unit,netlist", "row,where,value,unit", "values.csv begins with"),
-    ("mux4_read_spread,typ_1p20V_25C,4.1758437643154,%,layout", "", "garbled line of values.csv: \\[\\]"),
-    ("mux4_select_spread,slow_1p08V_125C,2.966902261298549,%,layout",
-     "mux4_select_spread,slow_1p08V_125C,2.966902261298549,%", "garbled line"),
+    ("mux4_read_spread,typ_1p20V_25C,1.0902379025837547,%,layout", "", "garbled line of values.csv: \\[\\]"),
+    ("mux4_select_spread,slow_1p08V_125C,2.939253547588575,%,layout",
+     "mux4_select_spread,slow_1p08V_125C,2.939253547588575,%", "garbled line"),
     ("kit_mux4_read_spread,slow_1p08V_125C,6.489638147613196,%,layout",
      "kit_mux4_read_spread,slow_1p08V_125C,6.489638147613196,%,schematic", "simulated on the schematic"),
-    ("mux4_read_spread,slow_1p08V_125C,4.36822181618331,%,layout", "mux4_read_spread,slow_1p08V_125C,0.0436,,layout",
+    ("mux4_read_spread,slow_1p08V_125C,1.1287638951159906,%,layout", "mux4_read_spread,slow_1p08V_125C,0.0113,,layout",
      "is in , not %"),
-    ("mux4_select_spread,typ_1p20V_25C,2.934792720084719", "mux4_select_spread,typ_1p20V_25C,2.93x", "is '2.93x'"),
-    ("mux4_select_spread,typ_1p20V_25C,2.934792720084719", "mux4_select_spread,typ_1p20V_25C,nan", "is nan"),
-    ("mux4_read_spread,slow_1p08V_125C,4.36822181618331,%,layout",
-     "mux4_read_spread,typ_1p20V_25C,4.36822181618331,%,layout", "mux4_read_spread has two values at typ"),
+    ("mux4_select_spread,typ_1p20V_25C,2.5774943938665205", "mux4_select_spread,typ_1p20V_25C,2.57x", "is '2.57x'"),
+    ("mux4_select_spread,typ_1p20V_25C,2.5774943938665205", "mux4_select_spread,typ_1p20V_25C,nan", "is nan"),
+    ("mux4_read_spread,slow_1p08V_125C,1.1287638951159906,%,layout",
+     "mux4_read_spread,typ_1p20V_25C,1.1287638951159906,%,layout", "mux4_read_spread has two values at typ"),
     ("kit_mux4_read_spread,typ_1p20V_25C,5.595468085222384,%,layout",
      "kit_mux4_read_spread,fast_1p32V_m40C,5.595468085222384,%,layout",
      "values.csv has no kit_mux4_read_spread at typ_1p20V_25C$"),
+    ("mux4_driven_read_spread,slow_1p08V_125C,1.0230389214903317,%,layout\n", "",
+     "values.csv has no mux4_driven_read_spread at slow_1p08V_125C$"),
 ])
 def test_garbled_bench_values_fail(old, new, message):
     text = VALUES.read_text()
@@ -1269,11 +1272,24 @@ def test_document_with_a_latch():
     (["a"], "a"), (["a", "b"], "a and b"), (["a", "b", "c"], "a, b and c")])
 def test_listed(items, text):
     assert compare.listed(items) == text
+    assert compare.listed(items, "or") == text.replace(" and ", " or ")
+
+
+def test_bench_conditions_are_the_decks():
+    """The ramp and loads that the document names are those of benches/mux4_reads.sp."""
+    deck = (ROOT / "benches" / "mux4_reads.sp").read_text()
+    ramp = re.search(r"^vramp ramp 0 pwl\(0 0 ([\d.]+)n 0 ([\d.]+)n \{vdd\}", deck, re.M)
+    rail_to_rail_ps = 1000 * (float(ramp[2]) - float(ramp[1]))
+    assert 0.6 * rail_to_rail_ps == pytest.approx(compare.BENCH_RAMP_PS)
+    loads = {float(load) for load in re.findall(r"^c\S+ \S+ 0 ([\d.]+)f$", deck, re.M)}
+    assert loads == set(compare.BENCH_LOADS_FF)
 
 
 def bench_run():
-    figures = {"typ": {"spread_pct": 4.176, "select_spread_pct": 2.935, "kit_spread_pct": 5.595},
-               "slow": {"spread_pct": 4.368, "select_spread_pct": 2.967, "kit_spread_pct": 6.49}}
+    figures = {"typ": {"spread_pct": 4.176, "select_spread_pct": 2.935, "kit_spread_pct": 5.595,
+                       "driven_spread_pct": 1.013},
+               "slow": {"spread_pct": 4.368, "select_spread_pct": 2.967, "kit_spread_pct": 6.49,
+                        "driven_spread_pct": 1.023}}
     command = "signoff sim signoff/muxlet.toml mux4_reads --corner typ,slow --out build/compare/mux4_reads"
     return compare.BenchRun(command, "def5678", "2026-12-21 at 11:00 UTC", FIGURE_ROWS, figures)
 
@@ -1288,7 +1304,10 @@ def test_document_with_a_read_cell():
         "### Read bench"]
     assert "The kit's pins A0, A1, A2, A3 and X are our D0, D1, D2, D3 and Z." in text
     assert "the leakage of each of its 64 input states are left to the two Liberty files" in text
-    assert "The bench times the selects of mu_mux4_1 only, so it gives no select spread for sg13g2_mux4_1." in text
+    assert ("Z is loaded with 2, 10 and 30 fF, and in the read and select spreads each D pin and select is "
+            "driven by an ideal ramp of 60 ps (20 to 80 %)") in text
+    assert ("The bench times the selects and the driven reads of mu_mux4_1 only, so it gives no select spread or "
+            "driven read spread for sg13g2_mux4_1.") in text
     assert ("The figures were made at commit def5678 on 2026-12-21 at 11:00 UTC by `signoff sim signoff/muxlet.toml "
             "mux4_reads --corner typ,slow --out build/compare/mux4_reads`") in text
     assert lines[lines.index("### Read bench") + 6:] == [
@@ -1298,6 +1317,8 @@ def test_document_with_a_read_cell():
         "| read spread (%) | slow | 4.37 (`mux4_read_spread`) | 6.49 (`kit_mux4_read_spread`) |",
         "| select spread (%) | typ | 2.94 (`mux4_select_spread`) | not timed by the bench |",
         "| select spread (%) | slow | 2.97 (`mux4_select_spread`) | not timed by the bench |",
+        "| driven read spread (%) | typ | 1.01 (`mux4_driven_read_spread`) | not timed by the bench |",
+        "| driven read spread (%) | slow | 1.02 (`mux4_driven_read_spread`) | not timed by the bench |",
     ]
     with pytest.raises(compare.ComparisonError, match="no run of the bench mux4_reads"):
         compare.document(tables, "abc1234", "today", (pair,))

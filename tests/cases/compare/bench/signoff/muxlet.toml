@@ -10,3 +10,9 @@ name = "mux4_select_spread"
 figure = "mux4_reads.select_spread_pct"
 max = 5
 unit = "%"
+
+[[spec]]
+name = "mux4_driven_read_spread"
+figure = "mux4_reads.driven_spread_pct"
+max = 5
+unit = "%"

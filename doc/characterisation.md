@@ -47,7 +47,7 @@ A cell that declares a `LATCH` (`mu_dlhq_1`, transparent while G is high) is cha
 |---|---|
 | D to Q | G held high and D moving, on the 7 x 7 grid, Q starting at the other rail (`combinational`, positive unate) |
 | G to Q | the latch closed on one value, D at the other, and G rising on the 7 x 7 grid (`rising_edge`) |
-| setup and hold | D against the falling G, on 4 x 4 tables of D's slew and G's slew (0.0186, 0.51636, 1.263 and 2.5074 ns, the kit's `CONSTRAINT_4x4`), for D rising and D falling, with 1 fF on Q |
+| setup and hold | D against the falling G, on 4 x 4 tables of D's slew and G's slew (0.0186, 0.51636, 1.263 and 2.5074 ns, the kit's `CONSTRAINT_4x4`), for D rising and D falling, with 1 fF on Q. The tables hold for that load. With a heavier load on Q, such as a mux4 D pin, setup by this definition is larger. |
 | pulse width | the shortest high pulse of G that stores a new value, for G's four slews, the larger of storing a 1 and storing a 0 |
 | pin capacitance | the largest charge over swing into D and into G among the table and passive runs at slew 0.0966 ns |
 | input energy | `passive` tables of 7 slews for D with G low, and for G with Q equal to D (`!D&!Q`, `D&Q`) |
