@@ -7,7 +7,7 @@ Each input has a default arc, without a `when`. An input of `WHEN_PINS` also has
 
 Delays run from 50 % of the input to 50 % of the output, and the input slew is taken from 20 to 80 %. A simulated figure at an index point of the 7x7 tables is the table entry. A load off the index (100 fF) is simulated as a transient of its own for each state of the other inputs in which the output follows the input, measured as the tables are; a `when` arc takes the slowest state that its condition allows and a default arc the slowest of all. The kit's Liberty figure there is interpolated linearly in load between the two index loads beside it, as a timing tool reads the table. Internal energy is the supply's energy over the transition, less VDD times the charge that the load took on an output rise; the kit's Liberty column gives its rise_power and fall_power entries. Our characteriser books the charge that the cell's own capacitances draw from VDD to the output rise, so a fall can come out below zero, while the kit's Liberty splits the energy more evenly between the edges. The split is a convention of the characteriser, so the per-edge Liberty figures are not comparable with the simulated ones; the sum of a rise and a fall does not depend on it and is compared in its own row, the only energy row of a `when` arc. A simulated input capacitance is the larger of the rise and fall values over the states of the other inputs in which the pin reaches the output, so a pass input is taken conducting, while the kit's Liberty column gives its `capacitance` attribute. Leakage is given as the mean over the input states and for each state. The ratio is that of our cell to the kit cell as both were simulated here.
 
-The figures were made at commit 0ba92b8 on 2026-12-21 at 23:25 UTC by `python -m muxlet.compare`.
+The figures were made at commit 47e2d71 on 2026-12-22 at 00:53 UTC by `python -m muxlet.compare`.
 
 ## mu_inv_1 against sg13g2_inv_1
 
@@ -435,9 +435,9 @@ The kit's Liberty delays of sg13g2_mux4_1 differ from our simulation of the same
 
 ### Read bench
 
-The read and select spreads come from the matched-read bench `mux4_reads` (Muxlet architecture, section Studies), which signoff sim runs on both cells as extracted from their layouts. It reads each input at its own loads and input slew, not at the points of the tables above. A read spread is the worst (max - min) / mean of the four data-to-output delays over both edges and every load of the bench, and the select spread the worst over S0 and S1 and both Z edges of (max - min) / mean of the select-to-Z delays over both select edges and the branch states. The bench times the selects of mu_mux4_1 only, so it gives no select spread for sg13g2_mux4_1.
+The spreads come from the matched-read bench `mux4_reads` (Muxlet architecture, section Studies), which signoff sim runs on both cells as extracted from their layouts. Z is loaded with 2, 10 and 30 fF, and in the read and select spreads each D pin and select is driven by an ideal ramp of 60 ps (20 to 80 %); these are not the points of the tables above. A read spread is the worst (max - min) / mean of the four data-to-output delays over both edges and every load of the bench, and the select spread the worst over S0 and S1 and both Z edges of (max - min) / mean of the select-to-Z delays over both select edges and the branch states. The select spread grows with the select's slew, because the select inputs do not switch at VDD/2, and with slower select edges it exceeds 5 %. The driven read spread is the read spread with each D pin driven by its own mu_inv_1, whose input takes the ramp's complement, and each delay timed from the D pin. The bench times the selects and the driven reads of mu_mux4_1 only, so it gives no select spread or driven read spread for sg13g2_mux4_1.
 
-The figures were made at commit 0ba92b8 on 2026-12-21 at 23:25 UTC by `signoff sim signoff/muxlet.toml mux4_reads --corner typ_1p20V_25C,slow_1p08V_125C --out build/compare/mux4_reads`, and are read from the `spec/values.csv` that it leaves, where each is named by its specification row, given beside it.
+The figures were made at commit 47e2d71 on 2026-12-22 at 00:53 UTC by `signoff sim signoff/muxlet.toml mux4_reads --corner typ_1p20V_25C,slow_1p08V_125C --out build/compare/mux4_reads`, and are read from the `spec/values.csv` that it leaves, where each is named by its specification row, given beside it.
 
 | figure | corner | mu_mux4_1 (ours, bench) | sg13g2_mux4_1 (bench) |
 |---|---|---|---|
@@ -445,3 +445,5 @@ The figures were made at commit 0ba92b8 on 2026-12-21 at 23:25 UTC by `signoff s
 | read spread (%) | slow_1p08V_125C | 1.13 (`mux4_read_spread`) | 6.49 (`kit_mux4_read_spread`) |
 | select spread (%) | typ_1p20V_25C | 2.58 (`mux4_select_spread`) | not timed by the bench |
 | select spread (%) | slow_1p08V_125C | 2.94 (`mux4_select_spread`) | not timed by the bench |
+| driven read spread (%) | typ_1p20V_25C | 1.01 (`mux4_driven_read_spread`) | not timed by the bench |
+| driven read spread (%) | slow_1p08V_125C | 1.02 (`mux4_driven_read_spread`) | not timed by the bench |
