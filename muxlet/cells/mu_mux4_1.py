@@ -22,9 +22,8 @@ def device(name, drain, gate, source, w):
 # SELECT PAIRS
 # The input inverter makes S_N. The true select is S_N inverted again, and the complement is
 # S_N passed by a pair gated by the select pin, which has switched by the time S_N moves. The
-# sizes hold the select spread of the extracted cell at both corners with the read bench's 60 ps
-# select edges; slower select edges spread further. S1 drives the second stage,
-# which needs its complement later than S0's does, so its pass pair is a stack of two.
+# sizes hold the select spread of the extracted cell at both corners with 60 ps select edges.
+# S1 drives the second stage, which needs its complement later than S0's, so its pass pair is a stack of two.
 SIZES = {  # (input inverter N and P, true inverter N and P, pass pair N and P)
     "S0": (0.45, 0.80, 0.30, 0.60, 0.30, 1.00),
     "S1": (0.45, 0.80, 0.30, 0.45, 0.30, 0.60),
