@@ -431,11 +431,10 @@ def test_setup_does_not_follow_the_load(tmp_path, corner_name, edge):
 
 
 # THE SEARCH'S TIME STEP
-# In the slowest G column, D-to-Q reaches the push-out along a flat curve, so a small error in
-# D-to-Q moves setup by many picoseconds, and a coarse time step gives that error. Setup and hold
+# The step matters most in the slowest G column (Characterisation, section Accuracy). Setup and hold
 # of the extracted mu_dlhq_1 at one point of that column, for both D edges at both corners, are
 # searched with the characteriser's own time step and again with a largest step of 2 ps, and must
-# agree within 5 % of the fine-step figure or 2 ps, the specification's re-simulation bar. Both
+# agree within 5 % of the fine-step figure or 2 ps, the bar of signoff's arcs check. Both
 # searches bisect the same windows, so they differ only by the time step. At this point a 1 ps step
 # gives the same eight figures as the 2 ps step.
 STEP_NETLIST = ROOT / "build" / "extracted" / "mu_dlhq_1.spice"

@@ -25,9 +25,8 @@ CONSTRAINT_LOAD = LOADS[0]  # pF on the output while a constraint is searched
 PUSH_OUT = 0.10  # setup: D-to-Q may be this much longer than with D well ahead
 HELD = 0.10  # share of VDD: how far a held output may move, and how near its rail a stored value must end
 RESOLUTION = 0.005  # ns, the widest bracket that a search may end with
-# ns, largest time step of a search transient and of its D-to-Q reference. In the slowest G column
-# D-to-Q reaches the push-out along a flat curve, so a small error in D-to-Q moves setup many times
-# as far. On mu_dlhq_1 this step puts every table point within 5 % or 2 ps of a 1 ps step.
+# ns, largest time step of a search transient and of its D-to-Q reference; why it is this fine, and
+# its check against a 1 ps step, are in Characterisation, section Accuracy
 SEARCH_STEP = 0.005
 SEARCH_SETTLE = 1.0  # ns after the last edge of a search transient, plus the load's share
 WINDOW_SHARE = 0.25  # of both ramps together, on each side of the closing edge
